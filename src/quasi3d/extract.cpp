@@ -154,17 +154,51 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
             run.horizontal = objective.horizontal;
             run.start = start;
             run.end = end;
-            double ground = solution.maxwell(objective_index, objective_index);
+
+            // virtual ground, equation 1
+            Row row;
+            std::vector<std::string> supplies;
             for (std::size_t m = 0; m < ordered.size(); ++m) {
-                if (static_cast<int>(m) == objective_index) continue;
-                double entry = solution.maxwell(objective_index, static_cast<int>(m));
-                if (is_signal(layout_case, ordered[m].net)) {
-                    ground += entry;
-                    run.coupling[ordered[m].net] = -entry * length_um * 1e-3;
-                }
+                row[ordered[m].net] = solution.maxwell(objective_index, static_cast<int>(m));
+                if (!is_signal(layout_case, ordered[m].net)) supplies.push_back(ordered[m].net);
             }
-            run.ground = ground * length_um * 1e-3;
+            VirtualGround kept = apply_virtual_ground(row, rect.net, supplies, options.virtual_ground);
+            double scale = length_um * 1e-3;
+            run.charge = row.at(rect.net) * scale;
+            run.ground = kept.ground * scale;
+            for (const auto& [other, value] : kept.coupling) run.coupling[other] = value * scale;
+            for (auto line : kept.pruned) {
+                line.coupling *= scale;
+                run.pruned.push_back(line);
+            }
             extraction.runs.push_back(run);
+        }
+    }
+
+    // A pair pruned from either side is ground on both, over the stretch
+    // where it was pruned, so every coupling capacitor has two ends.
+    std::map<std::pair<std::string, std::string>, std::vector<std::pair<double, double>>> pruned_stretches;
+    for (const auto& run : extraction.runs)
+        for (const auto& line : run.pruned) pruned_stretches[{line.net, run.net}].push_back({run.start, run.end});
+    for (auto& run : extraction.runs) {
+        for (auto entry = run.coupling.begin(); entry != run.coupling.end();) {
+            auto stretches = pruned_stretches.find({run.net, entry->first});
+            if (stretches == pruned_stretches.end()) {
+                ++entry;
+                continue;
+            }
+            double shared = 0.0;
+            for (const auto& [start, end] : stretches->second)
+                shared += std::max(0.0, overlap(run.start, run.end, start, end));
+            double share = std::min(1.0, shared / (run.end - run.start));
+            double moved = entry->second * share;
+            run.ground += moved;
+            run.pruned.push_back({entry->first, entry->second / run.charge, moved, true});
+            entry->second -= moved;
+            if (share >= 1.0 - 1e-12)
+                entry = run.coupling.erase(entry);
+            else
+                ++entry;
         }
     }
 
@@ -191,6 +225,27 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
         for (const auto& [other, value] : run.coupling) total.coupling[other] += value;
     }
     return extraction;
+}
+
+std::vector<PrunedPair> pruned_pairs(const Extraction& extraction) {
+    std::map<std::pair<std::string, std::string>, PrunedPair> pairs;
+    for (const auto& run : extraction.runs) {
+        for (const auto& line : run.pruned) {
+            PrunedPair& pair = pairs[{run.net, line.net}];
+            if (pair.objective.empty()) pair.mirrored = true;
+            pair.objective = run.net;
+            pair.net = line.net;
+            pair.coupling += line.coupling;
+            pair.mirrored = pair.mirrored && line.mirrored;
+        }
+    }
+    std::vector<PrunedPair> result;
+    for (auto& [key, pair] : pairs) {
+        double total = extraction.nets.at(pair.objective).total();
+        pair.share = total > 0.0 ? pair.coupling / total : 0.0;
+        result.push_back(pair);
+    }
+    return result;
 }
 
 namespace {

@@ -6,6 +6,7 @@
 
 #include "layout/case.h"
 #include "quasi3d/section_cache.h"
+#include "quasi3d/virtual_ground.h"
 #include "stack/stack.h"
 #include "views/spef.h"
 
@@ -19,8 +20,10 @@ struct Run {
     bool horizontal = true;
     double start = 0.0;  // along the wire, um
     double end = 0.0;
+    double charge = 0.0;  // Maxwell diagonal over the run, fF
     double ground = 0.0;
     std::map<std::string, double> coupling;
+    std::vector<PrunedLine> pruned;  // coupling in fF over the run, now in ground
 };
 
 struct NetCapacitance {
@@ -36,8 +39,20 @@ struct Extraction {
     std::map<std::string, NetCapacitance> nets;  // signal nets only
 };
 
+// Lines pruned as virtual ground, per objective net and pruned net, with the
+// coupling moved to ground summed over runs (fF), mirrored entries included.
+struct PrunedPair {
+    std::string objective;
+    std::string net;
+    double coupling = 0.0;
+    double share = 0.0;  // of the objective's total
+    bool mirrored = false;  // pruned from the other side only
+};
+std::vector<PrunedPair> pruned_pairs(const Extraction& extraction);
+
 struct ExtractOptions {
     double window = 20.0;  // um either side of the objective line
+    double virtual_ground = kVirtualGroundRatio;
 };
 
 Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, SectionCache& cache,
