@@ -11,6 +11,7 @@ namespace xtalk::stack {
 namespace {
 
 constexpr double kTolerance = 1e-5;
+constexpr double kSettled = 1e-4;
 
 // li1 to met3 are fitted. met4 and met5 carry no case wire and keep the
 // permittivity of the gap below them; fitted as well, a probe run put met4's
@@ -61,6 +62,16 @@ double fit(const std::string& what, double& eps, double target, const std::funct
 }
 
 }  // namespace
+
+CalibrationSettings calibration_settings(int max_sweeps) {
+    CalibrationSettings settings;
+    settings.tolerance = kTolerance;
+    settings.settled = kSettled;
+    settings.limits = calibration_limits();
+    settings.max_sweeps = max_sweeps;
+    settings.top_fitted_level = kTopFittedLevel;
+    return settings;
+}
 
 void require_fitted_range(const Stack& stack) {
     for (const auto& layer : stack.layers) {
@@ -155,7 +166,7 @@ std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps) {
             largest_move = std::max({largest_move, std::abs(layer.eps_level - level_before) / level_before,
                                      std::abs(layer.eps_between - between_before) / between_before});
         }
-        if (largest_move < 1e-4) {
+        if (largest_move < kSettled) {
             require_fitted_range(stack);
             return results;
         }

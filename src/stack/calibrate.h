@@ -36,10 +36,23 @@ struct Calibration {
 field::CrossSection calibration_section(const Stack& stack, const std::string& layer);
 field::CrossSection isolated_section(const Stack& stack, const std::string& layer);
 
-// Sweeps the levels bottom up until no permittivity moves by more than 1e-4
-// relative, at most max_sweeps times. Throws when a fit does not converge or
-// a fitted value lies outside 2.5 to 8.
-std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps = 12);
+// Settings the fitted values depend on, besides the kit files and the solver.
+struct CalibrationSettings {
+    double tolerance = 0.0;            // relative, each fit against its target
+    double settled = 0.0;              // relative move below which the sweeps stop
+    field::Limits limits;              // every calibration solve
+    int max_sweeps = 0;
+    std::size_t top_fitted_level = 0;  // index into Stack::layers
+};
+
+constexpr int kCalibrationSweeps = 12;
+
+CalibrationSettings calibration_settings(int max_sweeps = kCalibrationSweeps);
+
+// Sweeps the levels bottom up until no permittivity moves by more than the
+// settled fraction, at most max_sweeps times. Throws when a fit does not
+// converge or a fitted value lies outside 2.5 to 8.
+std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps = kCalibrationSweeps);
 
 // Throws when eps_level or eps_between of any layer lies outside 2.5 to 8.
 void require_fitted_range(const Stack& stack);
