@@ -1,0 +1,63 @@
+#pragma once
+
+#include <functional>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "stack/calibrate.h"
+#include "stack/stack.h"
+
+namespace xtalk::stack {
+
+// Raise whenever the entry layout or the meaning of a stored value changes,
+// and whenever the field solver changes in a way that moves the fitted
+// values, because the key sees neither.
+constexpr int kCalibrationCacheFormat = 1;
+
+std::string sha256_hex(const std::string& bytes);
+
+// Throws naming the path when the file cannot be read.
+std::string file_sha256(const std::string& path);
+
+// SHA-256 over the role and content of each kit file that read_stack reads,
+// the calibration settings and the entry format. File locations do not enter,
+// so a copy of the kit elsewhere shares its entries.
+std::string calibration_key(const KitPaths& paths, const CalibrationSettings& settings);
+
+std::string calibration_entry_path(const std::string& folder, const std::string& key);
+
+enum class CacheOutcome { hit, missing, rejected };
+
+struct CacheLookup {
+    CacheOutcome outcome = CacheOutcome::missing;
+    std::string problem;  // why a present entry was rejected
+    std::vector<Calibration> calibrations;
+};
+
+// On a hit the stored permittivities are applied to the stack. A rejected
+// entry leaves the stack as it was.
+CacheLookup load_calibration(const std::string& folder, const std::string& key, Stack& stack);
+
+// Writes a temporary file beside the entry and renames it over the entry, so a
+// reader sees either the old entry or the whole new one. Throws naming the
+// path on any failure.
+void store_calibration(const std::string& folder, const std::string& key, const Stack& stack,
+                       const std::vector<Calibration>& calibrations);
+
+using Calibrator = std::function<std::vector<Calibration>(Stack&)>;
+
+struct CachedCalibration {
+    std::vector<Calibration> calibrations;
+    CacheOutcome outcome = CacheOutcome::missing;
+    std::string path;
+};
+
+// The stack must come straight from read_stack. A missing entry is calibrated
+// and stored; a rejected one is reported on the log in one line, then
+// calibrated and rewritten.
+CachedCalibration calibrate_cached(
+    Stack& stack, const std::string& folder, std::ostream& log,
+    const Calibrator& calibrate = [](Stack& stack) { return calibrate_lateral(stack); });
+
+}  // namespace xtalk::stack
