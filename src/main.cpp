@@ -15,6 +15,7 @@
 #include "project/pending.h"
 #include "quasi3d/extract.h"
 #include "stack/calibrate.h"
+#include "stack/calibration_cache.h"
 #include "stack/stack.h"
 #include "views/magic_netlist.h"
 #include "views/opensta.h"
@@ -49,10 +50,13 @@ struct Setup {
     std::vector<stack::Calibration> calibrations;
 };
 
+// set from --cache before any command runs
+std::string calibration_cache = "build/cache";
+
 Setup load_stack(const std::string& kit) {
     Setup setup;
     setup.stack = stack::read_stack(stack::kit_paths(pdk_root(), kit));
-    setup.calibrations = stack::calibrate_lateral(setup.stack);
+    setup.calibrations = stack::calibrate_cached(setup.stack, calibration_cache, std::cerr).calibrations;
     return setup;
 }
 
@@ -244,6 +248,7 @@ int main(int argc, char** argv) {
     app.require_subcommand(1);
     std::string kit = "sky130A";
     app.add_option("--kit", kit, "kit under PDK_ROOT");
+    app.add_option("--cache", calibration_cache, "folder of the stack calibration cache");
 
     std::string report;
     auto* stack_command = app.add_subcommand("stack", "read the kit files, calibrate and print the stack report");
