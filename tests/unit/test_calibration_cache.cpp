@@ -24,10 +24,21 @@ stack::KitPaths kit_files() {
     return stack::kit_paths(root, "sky130A");
 }
 
+// the kit copies hold a 13 MB Liberty file each, so every folder goes at exit
+struct Folders {
+    std::vector<fs::path> made;
+    ~Folders() {
+        std::error_code ignored;
+        for (const auto& folder : made) fs::remove_all(folder, ignored);
+    }
+};
+Folders folders;
+
 fs::path fresh_folder(const std::string& name) {
     fs::path folder = fs::temp_directory_path() / ("xtalk-calcache-" + name + "-" + std::to_string(::getpid()));
     fs::remove_all(folder);
     fs::create_directories(folder);
+    folders.made.push_back(folder);
     return folder;
 }
 
