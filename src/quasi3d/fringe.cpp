@@ -25,11 +25,7 @@ std::string format(const char* pattern, double value) {
 
 // The shielded fringe is a difference of figures near 100 aF/um, so these
 // solves use the calibration's 0.2% between charge and energy.
-field::Limits comparison_limits() {
-    field::Limits limits;
-    limits.charge_energy = 0.002;
-    return limits;
-}
+field::Limits comparison_limits() { return stack::calibration_settings().limits; }
 
 const stack::Layer& checked_level(const stack::Stack& stack, const std::string& name) {
     if (stack.index(name) < 0) throw std::runtime_error("fringe comparison: no level " + name + " in the stack");
