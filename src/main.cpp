@@ -203,8 +203,17 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     bench::CapacitanceSummary summary = bench::summarise(rows);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     fs::create_directories(work);
-    bench::write_comparison_csv(rows, (fs::path(work) / "nets.csv").string());
-    std::string text = bench::capacitance_report(rows, summary, command, commit_name(),
+    std::string csv = (fs::path(work) / "nets.csv").string();
+    bench::write_comparison_csv(rows, csv);
+
+    std::string commit = commit_name();
+    fs::path figures = report.empty() ? fs::path(work) : fs::path(report).parent_path();
+    if (figures.empty()) figures = ".";
+    fs::create_directories(figures);
+    std::string families = bench::draw_histograms(bench::histogram_python(), "scripts/histograms.py", csv,
+                                                  figures.string(), command + " at commit " + commit);
+
+    std::string text = bench::capacitance_report(rows, summary, families, command, commit,
                                                  stack::calibration_report(setup.calibrations), opensta_lines, seconds);
     if (!report.empty()) {
         std::ofstream output(report);

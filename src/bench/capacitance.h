@@ -49,10 +49,24 @@ CapacitanceSummary summarise(const std::vector<NetComparison>& rows);
 // The rows of largest absolute total error first; ties keep input order.
 std::vector<NetComparison> worst(const std::vector<NetComparison>& rows, std::size_t count);
 
+// families is the table printed by scripts/histograms.py; an empty one throws.
 std::string capacitance_report(const std::vector<NetComparison>& rows, const CapacitanceSummary& summary,
-                               const std::string& command, const std::string& commit, const std::string& calibration,
-                               int opensta_lines, double seconds);
+                               const std::string& families, const std::string& command, const std::string& commit,
+                               const std::string& calibration, int opensta_lines, double seconds);
 
 void write_comparison_csv(const std::vector<NetComparison>& rows, const std::string& path);
+
+// Written by scripts/histograms.py into its output folder
+inline const std::vector<std::string> kHistogramFiles = {"histogram-ground.png", "histogram-coupling.png"};
+
+// $XTALK_PYTHON, else Debian's interpreter, because the first python3 on PATH can lack matplotlib.
+std::string histogram_python();
+
+std::string shell_quote(const std::string& text);
+
+// Runs the histogram script on the bench's CSV and returns the family table it prints. Throws when the
+// interpreter or script is missing, the script fails, or a figure or the table is not written.
+std::string draw_histograms(const std::string& python, const std::string& script, const std::string& csv,
+                            const std::string& folder, const std::string& run);
 
 }  // namespace xtalk::bench

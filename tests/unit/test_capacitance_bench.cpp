@@ -1,10 +1,16 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include <unistd.h>
 
 #include "bench/capacitance.h"
 
 using namespace xtalk;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -32,6 +38,19 @@ stack::Stack met2_stack() {
     met2.min_spacing = 0.14;
     stack.layers.push_back(met2);
     return stack;
+}
+
+const std::string kScript = std::string(XTALK_SOURCE_DIR) + "/scripts/histograms.py";
+
+const std::string kFamilies =
+    "| family | nets | total | ground | coupling | no Magic coupling |\n|---|---|---|---|---|---|\n"
+    "| parallel | 2 | 4.00% | 4.00% | 4.00% | 0 |\n";
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("xtalk_histograms_" + std::to_string(getpid()) + "_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
 }
 
 }  // namespace
@@ -93,4 +112,65 @@ TEST(CapacitanceBench, CalibrationCaseIsTheMinimumPair) {
     layout::Case three = pair;
     three.rects.push_back({"met2", -0.28, 0.0, -0.14, 100.0, "A2"});
     EXPECT_FALSE(bench::is_calibration_case(three, stack));
+}
+
+TEST(CapacitanceBench, ShellQuote) {
+    EXPECT_EQ(bench::shell_quote("a b"), "'a b'");
+    EXPECT_EQ(bench::shell_quote("it's"), "'it'\\''s'");
+    EXPECT_EQ(bench::shell_quote(""), "''");
+}
+
+TEST(CapacitanceBench, HistogramPythonFollowsTheEnvironment) {
+    setenv("XTALK_PYTHON", "/opt/python/bin/python3", 1);
+    EXPECT_EQ(bench::histogram_python(), "/opt/python/bin/python3");
+    unsetenv("XTALK_PYTHON");
+    EXPECT_EQ(bench::histogram_python(), "/usr/bin/python3");
+}
+
+TEST(CapacitanceBench, HistogramsOfTwoNets) {
+    fs::path folder = scratch("good");
+    std::string csv = (folder / "nets.csv").string();
+    bench::write_comparison_csv({row("V", 104.0, 100.0), row("A1", 96.0, 100.0)}, csv);
+    std::string table =
+        bench::draw_histograms(bench::histogram_python(), kScript, csv, folder.string(), "unit test 'run'");
+    EXPECT_EQ(table, kFamilies);
+    for (const auto& name : bench::kHistogramFiles) EXPECT_TRUE(fs::is_regular_file(folder / name)) << name;
+    fs::remove_all(folder);
+}
+
+TEST(CapacitanceBench, HistogramsFailOnAZeroMagicTotal) {
+    fs::path folder = scratch("zero");
+    std::string csv = (folder / "nets.csv").string();
+    bench::write_comparison_csv({row("V", 104.0, 100.0), row("A1", 1.0, 0.0)}, csv);
+    std::ofstream(folder / bench::kHistogramFiles[0]) << "stale";
+    EXPECT_THROW(bench::draw_histograms(bench::histogram_python(), kScript, csv, folder.string(), "unit test"),
+                 std::runtime_error);
+    EXPECT_FALSE(fs::exists(folder / bench::kHistogramFiles[0]));
+    fs::remove_all(folder);
+}
+
+TEST(CapacitanceBench, HistogramsFailWithoutInterpreterScriptOrCsv) {
+    fs::path folder = scratch("missing");
+    std::string csv = (folder / "nets.csv").string();
+    bench::write_comparison_csv({row("V", 104.0, 100.0)}, csv);
+    EXPECT_THROW(bench::draw_histograms("/nonexistent/python3", kScript, csv, folder.string(), "unit test"),
+                 std::runtime_error);
+    EXPECT_THROW(bench::draw_histograms(bench::histogram_python(), kScript + ".absent", csv, folder.string(), "unit test"),
+                 std::runtime_error);
+    EXPECT_THROW(bench::draw_histograms(bench::histogram_python(), kScript, csv + ".absent", folder.string(), "unit test"),
+                 std::runtime_error);
+    fs::remove_all(folder);
+}
+
+TEST(CapacitanceBench, ReportCarriesTheFamilyTable) {
+    std::vector<bench::NetComparison> rows = {row("V", 104.0, 100.0), row("A1", 96.0, 100.0)};
+    auto summary = bench::summarise(rows);
+    std::string text = bench::capacitance_report(rows, summary, kFamilies, "xtalk capacitance", "abc", "", 0, 1.0);
+    auto section = text.find("## By family");
+    ASSERT_NE(section, std::string::npos);
+    EXPECT_NE(text.find(kFamilies, section), std::string::npos);
+    for (const auto& name : bench::kHistogramFiles)
+        EXPECT_NE(text.find("(" + name + ")", section), std::string::npos) << name;
+    EXPECT_THROW(bench::capacitance_report(rows, summary, "", "xtalk capacitance", "abc", "", 0, 1.0),
+                 std::runtime_error);
 }
