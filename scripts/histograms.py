@@ -12,9 +12,10 @@ from pathlib import Path
 COLUMNS = ["family", "net", "ours_total_ff", "magic_total_ff", "ours_ground_ff", "magic_ground_ff",
            "ours_coupling_ff", "magic_coupling_ff"]
 PARTS = [("ground", "Ground"), ("coupling", "Coupling")]
+BINS = 40
 
 
-class InputError(Exception):
+class Failure(Exception):
     pass
 
 
@@ -23,9 +24,9 @@ def number(path, line, row, column):
     try:
         value = float(text)
     except ValueError:
-        raise InputError(f"{path}:{line}: {column} is not a number: {text!r}")
+        raise Failure(f"{path}:{line}: {column} is not a number: {text!r}")
     if not math.isfinite(value):
-        raise InputError(f"{path}:{line}: {column} is not finite: {text!r}")
+        raise Failure(f"{path}:{line}: {column} is not finite: {text!r}")
     return value
 
 
@@ -37,35 +38,35 @@ def read_nets(path):
     try:
         handle = open(path, newline="")
     except OSError as error:
-        raise InputError(f"{path}: cannot open: {error.strerror}")
+        raise Failure(f"{path}: cannot open: {error.strerror}")
     with handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         if header is None:
-            raise InputError(f"{path}:1: the file is empty")
+            raise Failure(f"{path}:1: the file is empty")
         for column in COLUMNS:
             if column not in header:
-                raise InputError(f"{path}:1: no column {column}")
+                raise Failure(f"{path}:1: no column {column}")
         nets = []
         for fields in reader:
             line = reader.line_num
             if not fields:
                 continue
             if len(fields) != len(header):
-                raise InputError(f"{path}:{line}: {len(fields)} fields where the header has {len(header)}")
+                raise Failure(f"{path}:{line}: {len(fields)} fields where the header has {len(header)}")
             row = dict(zip(header, fields))
             if not row["family"]:
-                raise InputError(f"{path}:{line}: no family")
+                raise Failure(f"{path}:{line}: no family")
             values = {column: number(path, line, row, column) for column in COLUMNS[2:]}
             if values["magic_total_ff"] <= 0.0:
-                raise InputError(f"{path}:{line}: Magic total is not positive: {row['magic_total_ff']}")
+                raise Failure(f"{path}:{line}: Magic total is not positive: {row['magic_total_ff']}")
             if values["magic_ground_ff"] <= 0.0:
-                raise InputError(f"{path}:{line}: Magic ground is not positive: {row['magic_ground_ff']}")
+                raise Failure(f"{path}:{line}: Magic ground is not positive: {row['magic_ground_ff']}")
             if values["magic_coupling_ff"] < 0.0:
-                raise InputError(f"{path}:{line}: Magic coupling is negative: {row['magic_coupling_ff']}")
+                raise Failure(f"{path}:{line}: Magic coupling is negative: {row['magic_coupling_ff']}")
             nets.append({"family": row["family"], **values})
     if not nets:
-        raise InputError(f"{path}:2: no nets")
+        raise Failure(f"{path}:2: no nets")
     return nets
 
 
@@ -101,14 +102,17 @@ def draw(pyplot, families, part, title, run, path):
     low, high = (min(drawn), max(drawn)) if drawn else (-1.0, 1.0)
     if high - low < 1.0:
         low, high = low - 0.5, high + 0.5
-    edges = [low + (high - low) * step / 20 for step in range(21)]
+    # the last edge is set exactly, because a rounded one would drop the greatest error from the plot
+    edges = [low + (high - low) * step / BINS for step in range(BINS)] + [high]
 
     width = max(5.0, 0.6 + 3.0 * len(families))
     figure, axes = pyplot.subplots(1, len(families), figsize=(width, 3.0), sharex=True, squeeze=False)
     for axis, (name, family) in zip(axes[0], families.items()):
         errors = family[part]
         if errors:
-            axis.hist(errors, bins=edges, color="#4477aa", edgecolor="white", linewidth=0.5)
+            counts, _, _ = axis.hist(errors, bins=edges, color="#4477aa", edgecolor="white", linewidth=0.5)
+            if round(sum(counts)) != len(errors):
+                raise Failure(f"{path}: {name} histogram holds {sum(counts):.0f} of {len(errors)} nets")
         axis.axvline(0.0, color="black", linewidth=0.6)
         heading = f"{name}, {len(errors)} nets"
         if part == "coupling" and family["apart"]:
@@ -134,7 +138,7 @@ def main():
 
     try:
         families = errors_by_family(read_nets(arguments.csv))
-    except InputError as error:
+    except Failure as error:
         sys.exit(f"histograms.py: {error}")
 
     # imported late so a bad CSV is reported even where matplotlib is missing
@@ -148,8 +152,11 @@ def main():
     folder = Path(arguments.folder)
     if not folder.is_dir():
         sys.exit(f"histograms.py: {folder}: no such folder")
-    for part, title in PARTS:
-        draw(pyplot, families, part, title, arguments.run, folder / f"histogram-{part}.png")
+    try:
+        for part, title in PARTS:
+            draw(pyplot, families, part, title, arguments.run, folder / f"histogram-{part}.png")
+    except Failure as error:
+        sys.exit(f"histograms.py: {error}")
     sys.stdout.write(family_table(families))
 
 

@@ -78,6 +78,16 @@ class Histograms(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(self.table(result.stdout), {"shielded": ["1", "2.00%", "2.00%", "none", "1"]})
 
+    def test_greatest_error_is_drawn(self):
+        # total errors -10.86% and +7.82%, coupling -13.19% and +24.74%, whose forty equal steps
+        # from the least fall short of the greatest by one rounding
+        rows = ["cpl_a,parallel,met3,V,0,50.376386,56.5116,10,10,40.376386,46.5116",
+                "cpl_b,parallel,met3,V,0,15.769357,14.625,10,10,5.769357,4.625"]
+        for order in (rows, list(reversed(rows))):
+            result = self.run_script("\n".join([HEADER] + order) + "\n")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(self.table(result.stdout), {"parallel": ["2", "9.34%", "0.00%", "18.97%", "0"]})
+
     def test_missing_file(self):
         self.assert_fails(None, "nets.csv: cannot open")
 
