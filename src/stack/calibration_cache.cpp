@@ -1,5 +1,7 @@
 #include "stack/calibration_cache.h"
 
+#include "calibration_source.h"
+
 #include <openssl/evp.h>
 #include <unistd.h>
 
@@ -187,6 +189,7 @@ std::string calibration_key(const KitPaths& paths, const CalibrationSettings& se
     std::ostringstream text;
     text << "xtalk stack calibration\n";
     text << "format " << kCalibrationCacheFormat << "\n";
+    text << "source " << XTALK_CALIBRATION_SOURCE << "\n";
     text << "magic_tech " << file_sha256(paths.magic_tech) << "\n";
     text << "tech_lef " << file_sha256(paths.tech_lef) << "\n";
     text << "liberty " << file_sha256(paths.liberty) << "\n";

@@ -10,9 +10,9 @@
 
 namespace xtalk::stack {
 
-// Raise whenever the entry layout or the meaning of a stored value changes,
-// and whenever the field solver changes in a way that moves the fitted
-// values, because the key sees neither.
+// Raise whenever the entry layout or the meaning of a stored value changes.
+// Changes to the solver and stack code reach the key through the digest of
+// src/field and src/stack that the build writes.
 constexpr int kCalibrationCacheFormat = 1;
 
 std::string sha256_hex(const std::string& bytes);
@@ -21,7 +21,7 @@ std::string sha256_hex(const std::string& bytes);
 std::string file_sha256(const std::string& path);
 
 // SHA-256 over the role and content of each kit file that read_stack reads,
-// the calibration settings and the entry format. File locations do not enter,
+// the calibration settings, the entry format and the source digest. File locations do not enter,
 // so a copy of the kit elsewhere shares its entries.
 std::string calibration_key(const KitPaths& paths, const CalibrationSettings& settings);
 
