@@ -63,6 +63,35 @@ Net signal_net(const std::string& name, int driver, int choice) {
     return net;
 }
 
+struct MinimumRule {
+    long width = 0;    // steps of 0.01 um
+    long spacing = 0;
+};
+
+MinimumRule minimum_rule(const LayerRule& rule) {
+    if (!is_layer(rule.layer)) {
+        throw std::runtime_error("layer rule for unknown layer '" + rule.layer + "'");
+    }
+    return {grid_steps(rule.min_width, rule.layer + " width"), grid_steps(rule.min_spacing, rule.layer + " spacing")};
+}
+
+// V, A1, then A2 when there are two aggressors, then VGND. Consecutive
+// indices rotate the victim driver through the six cells.
+void add_nets(Case& layout_case, int index, int aggressors) {
+    const int cell_count = static_cast<int>(kCells.size());
+    const int victim = index % cell_count;
+    const int cycle = index / cell_count;
+    layout_case.nets.push_back(signal_net("V", victim, cycle));
+    layout_case.nets.push_back(signal_net("A1", (victim + 2) % cell_count, cycle + 1));
+    if (aggressors == 2) {
+        layout_case.nets.push_back(signal_net("A2", (victim + 4) % cell_count, cycle + 2));
+    }
+    Net ground;
+    ground.name = "VGND";
+    ground.supply = true;
+    layout_case.nets.push_back(ground);
+}
+
 // cross = offset across the wire, steps of 0.01 um
 Rect wire(const std::string& layer, bool horizontal, long cross, long width, long length,
           const std::string& net) {
@@ -89,15 +118,11 @@ std::vector<Case> generate_parallel(const std::vector<LayerRule>& rules) {
     std::vector<Case> cases;
     int index = 0;
     for (const LayerRule& rule : rules) {
-        if (!is_layer(rule.layer)) {
-            throw std::runtime_error("layer rule for unknown layer '" + rule.layer + "'");
-        }
-        const long width = grid_steps(rule.min_width, rule.layer + " width");
-        const long min_spacing = grid_steps(rule.min_spacing, rule.layer + " spacing");
+        const MinimumRule minimum = minimum_rule(rule);
         for (int factor : kSpacingFactors) {
             for (int length_um : kLengths) {
                 for (int aggressors = 1; aggressors <= 2; ++aggressors) {
-                    const long spacing = factor * min_spacing;
+                    const long spacing = factor * minimum.spacing;
                     const long length = length_um * 100L;
 
                     Case layout_case;
@@ -105,37 +130,55 @@ std::vector<Case> generate_parallel(const std::vector<LayerRule>& rules) {
                                        std::to_string(length_um) + "_a" +
                                        std::to_string(aggressors);
                     layout_case.family = "parallel";
-
-                    // drivers and receivers
-                    const int cell_count = static_cast<int>(kCells.size());
-                    const int victim = index % cell_count;
-                    const int cycle = index / cell_count;
-                    layout_case.nets.push_back(signal_net("V", victim, cycle));
-                    layout_case.nets.push_back(signal_net("A1", (victim + 2) % cell_count, cycle + 1));
-                    if (aggressors == 2) {
-                        layout_case.nets.push_back(signal_net("A2", (victim + 4) % cell_count, cycle + 2));
-                    }
-                    Net ground;
-                    ground.name = "VGND";
-                    ground.supply = true;
-                    layout_case.nets.push_back(ground);
+                    add_nets(layout_case, index, aggressors);
 
                     // wires, A2 below the victim and A1 above
-                    const long pitch = width + spacing;
+                    const long pitch = minimum.width + spacing;
                     const long victim_cross = aggressors == 2 ? pitch : 0;
                     layout_case.rects.push_back(
-                        wire(rule.layer, rule.horizontal, victim_cross, width, length, "V"));
+                        wire(rule.layer, rule.horizontal, victim_cross, minimum.width, length, "V"));
                     layout_case.rects.push_back(
-                        wire(rule.layer, rule.horizontal, victim_cross + pitch, width, length, "A1"));
+                        wire(rule.layer, rule.horizontal, victim_cross + pitch, minimum.width, length, "A1"));
                     if (aggressors == 2) {
                         layout_case.rects.push_back(
-                            wire(rule.layer, rule.horizontal, victim_cross - pitch, width, length, "A2"));
+                            wire(rule.layer, rule.horizontal, victim_cross - pitch, minimum.width, length, "A2"));
                     }
 
                     cases.push_back(layout_case);
                     ++index;
                 }
             }
+        }
+    }
+    return cases;
+}
+
+std::vector<Case> generate_shielded(const std::vector<LayerRule>& rules) {
+    std::vector<Case> cases;
+
+    // the cell rotation carries on from the parallel family
+    int index = static_cast<int>(generate_parallel(rules).size());
+    for (const LayerRule& rule : rules) {
+        const MinimumRule minimum = minimum_rule(rule);
+        for (int length_um : kLengths) {
+            const long length = length_um * 100L;
+
+            Case layout_case;
+            layout_case.name = "shd_" + rule.layer + "_l" + std::to_string(length_um);
+            layout_case.family = "shielded";
+            add_nets(layout_case, index, 2);
+
+            // A2, shield, V, shield, A1 upwards, all at the minimum pitch
+            const long pitch = minimum.width + minimum.spacing;
+            const long victim_cross = 2 * pitch;
+            for (const auto& [offset, net] : {std::pair{0L, "V"}, std::pair{2L, "A1"}, std::pair{-2L, "A2"},
+                                              std::pair{1L, "VGND"}, std::pair{-1L, "VGND"}}) {
+                layout_case.rects.push_back(wire(rule.layer, rule.horizontal, victim_cross + offset * pitch,
+                                                 minimum.width, length, net));
+            }
+
+            cases.push_back(layout_case);
+            ++index;
         }
     }
     return cases;

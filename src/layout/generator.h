@@ -19,6 +19,11 @@ struct LayerRule {
 // 100 and 400 um, one or two aggressors, all at minimum width.
 std::vector<Case> generate_parallel(const std::vector<LayerRule>& rules);
 
+// Family "shielded": per layer and length 100 and 400 um, the victim between
+// two VGND shields, with A1 and A2 outside them, all at minimum width and
+// spacing. Its cell rotation carries on from the parallel family.
+std::vector<Case> generate_shielded(const std::vector<LayerRule>& rules);
+
 // Writes DIRECTORY/NAME.case per case and DIRECTORY/FAMILY.list per family.
 void write_cases(const std::vector<Case>& cases, const std::string& directory);
 

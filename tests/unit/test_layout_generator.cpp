@@ -192,3 +192,116 @@ TEST(LayoutGenerator, WriteCasesAndList) {
     EXPECT_THROW(write_cases(twice, (folder / "twice").string()), std::runtime_error);
     fs::remove_all(folder);
 }
+
+TEST(ShieldedGenerator, Names) {
+    const std::vector<Case> cases = generate_shielded(kRules);
+    std::vector<std::string> names;
+    for (const Case& layout_case : cases) {
+        names.push_back(layout_case.name);
+        EXPECT_EQ(layout_case.family, "shielded");
+    }
+    const std::vector<std::string> expected = {"shd_met1_l100", "shd_met1_l400", "shd_met2_l100",
+                                               "shd_met2_l400", "shd_met3_l100", "shd_met3_l400"};
+    EXPECT_EQ(names, expected);
+}
+
+TEST(ShieldedGenerator, Geometry) {
+    std::map<std::string, LayerRule> rules;
+    for (const LayerRule& rule : kRules) rules[rule.layer] = rule;
+
+    for (const Case& layout_case : generate_shielded(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        const LayerRule& rule = rules.at(layout_case.rects.at(0).layer);
+        const long length = layout_case.name.find("_l400") != std::string::npos ? 40000 : 10000;
+        const long spacing = steps(rule.min_spacing);
+        ASSERT_EQ(layout_case.rects.size(), 5u);
+
+        std::vector<Span> shields;
+        for (const Rect& rect : layout_case.rects) {
+            EXPECT_EQ(rect.layer, rule.layer);
+            const Span wire = span(rect, rule.horizontal);
+            EXPECT_EQ(wire.cross1 - wire.cross0, steps(rule.min_width));
+            EXPECT_EQ(wire.along0, 0);
+            EXPECT_EQ(wire.along1, length);
+            if (rect.net == "VGND") shields.push_back(wire);
+        }
+        ASSERT_EQ(shields.size(), 2u);
+        const Span lower = shields[0].cross0 < shields[1].cross0 ? shields[0] : shields[1];
+        const Span upper = shields[0].cross0 < shields[1].cross0 ? shields[1] : shields[0];
+
+        // shields at minimum spacing either side of the victim
+        const Span victim = span(rect_of(layout_case, "V"), rule.horizontal);
+        EXPECT_EQ(victim.cross0 - lower.cross1, spacing);
+        EXPECT_EQ(upper.cross0 - victim.cross1, spacing);
+
+        // aggressors outside the shields, one on each side
+        const Span first = span(rect_of(layout_case, "A1"), rule.horizontal);
+        const Span second = span(rect_of(layout_case, "A2"), rule.horizontal);
+        EXPECT_EQ(first.cross0 - upper.cross1, spacing);
+        EXPECT_EQ(lower.cross0 - second.cross1, spacing);
+    }
+}
+
+TEST(ShieldedGenerator, NetsDeclared) {
+    for (const Case& layout_case : generate_shielded(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        ASSERT_EQ(layout_case.nets.size(), 4u);
+        for (const Rect& rect : layout_case.rects) {
+            EXPECT_NE(layout_case.find_net(rect.net), nullptr) << rect.net;
+        }
+        for (const char* name : {"V", "A1", "A2"}) {
+            const Net* net = layout_case.find_net(name);
+            ASSERT_NE(net, nullptr) << name;
+            EXPECT_FALSE(net->supply) << name;
+        }
+        const Net* ground = layout_case.find_net("VGND");
+        ASSERT_NE(ground, nullptr);
+        EXPECT_TRUE(ground->supply);
+    }
+}
+
+TEST(ShieldedGenerator, DriversAndReceivers) {
+    std::set<std::string> drivers;
+    std::set<std::string> receivers;
+    std::set<std::string> victim_drivers;
+    for (const Case& layout_case : generate_shielded(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        victim_drivers.insert(layout_case.find_net("V")->driver.cell);
+        std::set<std::string> case_drivers;
+        for (const Net& net : layout_case.nets) {
+            if (net.supply) continue;
+            EXPECT_TRUE(case_drivers.insert(net.driver.cell).second) << "aggressor shares its driver cell";
+            drivers.insert(net.driver.cell);
+            receivers.insert(net.receiver.cell);
+            if (clock_gate(net.driver.cell)) {
+                EXPECT_EQ(net.driver.pin, "GCLK");
+                EXPECT_FALSE(clock_gate(net.receiver.cell)) << net.name;
+                EXPECT_EQ(net.receiver.pin, net.receiver.cell == "dlxtp_1" ? "GATE" : "CLK") << net.name;
+            } else {
+                EXPECT_EQ(net.driver.pin, "Q");
+                EXPECT_EQ(net.receiver.pin, clock_gate(net.receiver.cell) ? "GATE" : "D") << net.name;
+            }
+        }
+    }
+    EXPECT_EQ(victim_drivers, kCells);
+    EXPECT_EQ(drivers, kCells);
+    EXPECT_EQ(receivers, kCells);
+}
+
+TEST(ShieldedGenerator, ContinuesTheCellRotation) {
+    const std::vector<Case> parallel = generate_parallel(kRules);
+    const std::vector<Case> shielded = generate_shielded(kRules);
+    const Net* last = parallel.back().find_net("V");
+    const Net* next = shielded.front().find_net("V");
+    ASSERT_NE(last, nullptr);
+    ASSERT_NE(next, nullptr);
+    EXPECT_EQ(last->driver.cell, "sdlclkp_4");
+    EXPECT_EQ(next->driver.cell, "dfrtp_4");
+}
+
+TEST(ShieldedGenerator, RejectsBadRules) {
+    EXPECT_THROW(generate_shielded({{"met1", 0.145, 0.14, true}}), std::runtime_error);
+    EXPECT_THROW(generate_shielded({{"met1", 0.14, 0.145, true}}), std::runtime_error);
+    EXPECT_THROW(generate_shielded({{"met6", 0.14, 0.14, true}}), std::runtime_error);
+    EXPECT_THROW(generate_shielded({{"met1", 0.14, 0.0, true}}), std::runtime_error);
+}
