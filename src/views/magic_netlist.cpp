@@ -174,7 +174,11 @@ std::vector<MagicCap> read_ext2spice(const std::string& path) {
         std::istringstream stream(line);
         std::vector<std::string> fields;
         std::string field;
-        while (stream >> field) fields.push_back(field);
+        while (stream >> field) {
+            // ngspice comment to the end of the line, as in "$ **FLOATING"
+            if (field[0] == '$') break;
+            fields.push_back(field);
+        }
         if (fields.empty() || fields[0][0] == '*') continue;
         const std::string keyword = lower(fields[0]);
         if (keyword == ".subckt" || keyword == ".ends" || keyword == ".end" || keyword == ".option" ||

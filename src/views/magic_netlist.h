@@ -29,7 +29,8 @@ struct MagicNetTotal {
 std::string run_magic(const layout::Case& layout_case, const std::string& work_dir,
                       const std::string& script_path);
 
-// Capacitors of a wire-only ext2spice netlist. Any other element throws.
+// Capacitors of a wire-only ext2spice netlist. A field starting with $ begins
+// a comment. Any other element throws.
 std::vector<MagicCap> read_ext2spice(const std::string& path);
 
 // per signal net, which is any node other than VSUBS and the supply nets

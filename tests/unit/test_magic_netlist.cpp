@@ -83,6 +83,33 @@ TEST_F(MagicNetlist, Suffixes) {
 
 TEST_F(MagicNetlist, GarbledLine) { expect_error("C0 A B 11.3636f\nC1 A VSUBS 4.1x4926f\n", 2); }
 
+// Magic's netlist of a lone met1 wire, 0.14 by 100 um, labelled V
+TEST(MagicNetlistFixture, FloatingNetComment) {
+    const std::vector<MagicCap> caps =
+        read_ext2spice(std::string(XTALK_SOURCE_DIR) + "/tests/fixtures/magic_isolated_met1.spice");
+    ASSERT_EQ(caps.size(), 1u);
+    EXPECT_EQ(caps[0].node, "V");
+    EXPECT_EQ(caps[0].other, "VSUBS");
+    EXPECT_DOUBLE_EQ(caps[0].value, 8.48628);
+}
+
+TEST_F(MagicNetlist, Comments) {
+    const std::vector<MagicCap> caps = read_ext2spice(write("C0 A VSUBS 1.5f $no space after\n"
+                                                           "$ whole line\n"
+                                                           "C1 B VSUBS 2.5f\t$ tab before\n"));
+    ASSERT_EQ(caps.size(), 2u);
+    EXPECT_DOUBLE_EQ(caps[0].value, 1.5);
+    EXPECT_EQ(caps[1].node, "B");
+    EXPECT_DOUBLE_EQ(caps[1].value, 2.5);
+}
+
+TEST_F(MagicNetlist, GarbledBeforeComment) {
+    expect_error("C0 A B 1f\nC0 V VSUBS 8.4x8628f $ **FLOATING\n", 2);
+    expect_error("C0 V VSUBS $ 8.48628f\n", 1);
+    expect_error("C0 V 8.48628f $ **FLOATING\n", 1);
+    expect_error("R0 V VSUBS 8.48628f $ **FLOATING\n", 1);
+}
+
 TEST_F(MagicNetlist, UnknownSuffix) {
     expect_error("C0 A B 1meg\n", 1);
     expect_error("C0 A B 1ff\n", 1);
