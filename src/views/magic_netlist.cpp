@@ -11,6 +11,7 @@
 #include <deque>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 #include <stdexcept>
 
@@ -126,9 +127,35 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
     const std::string base = work_dir + "/" + layout_case.name;
     const std::string spice_path = base + ".spice";
     const std::string log_path = work_dir + "/magic.log";
+    const std::string pieces_path = base + ".pieces.spice";
     fs::remove(spice_path);
+    fs::remove(pieces_path);
     fs::remove(base + ".ext");
-    layout::write_mag(layout_case, base + ".mag");
+
+    // Magic names an unlabelled piece after its corner, so each further rect
+    // of a supply net is drawn as a net NAME_k of its own and joined back to
+    // NAME below. Signal nets keep one label, so a stray piece still fails.
+    layout::Case drawn = layout_case;
+    std::map<std::string, std::string> piece_of;
+    std::map<std::string, int> rect_count;
+    for (layout::Rect& rect : drawn.rects) {
+        const layout::Net* net = layout_case.find_net(rect.net);
+        if (!net || !net->supply) continue;
+        const int count = ++rect_count[rect.net];
+        if (count == 1) continue;
+        const std::string piece = rect.net + "_" + std::to_string(count);
+        if (layout_case.find_net(piece)) {
+            throw std::runtime_error("case " + layout_case.name + " has a net " + piece +
+                                     ", the label of a piece of supply net " + rect.net);
+        }
+        piece_of[piece] = rect.net;
+        layout::Net piece_net;
+        piece_net.name = piece;
+        piece_net.supply = true;
+        drawn.nets.push_back(piece_net);
+        rect.net = piece;
+    }
+    layout::write_mag(drawn, base + ".mag");
 
     const int exit_code = run_in_folder({"magic", "-dnull", "-noconsole", "-rcfile", rc_file, script}, work_dir,
                                         log_path, "XTALK_CASE=" + layout_case.name);
@@ -144,14 +171,34 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
     // An unlabelled piece of a net would come back under a made-up name and
     // be counted as a net of its own, so every node must be a case net.
     std::set<std::string> found;
-    for (const MagicCap& cap : read_ext2spice(spice_path)) {
-        for (const std::string& node : {cap.node, cap.other}) {
-            if (node != kSubstrate && !layout_case.find_net(node)) {
-                throw std::runtime_error(spice_path + ": node " + node + " is not a net of case " +
+    std::vector<MagicCap> joined;
+    for (MagicCap cap : read_ext2spice(spice_path)) {
+        for (std::string* node : {&cap.node, &cap.other}) {
+            if (*node != kSubstrate && !drawn.find_net(*node)) {
+                throw std::runtime_error(spice_path + ": node " + *node + " is not a net of case " +
                                          layout_case.name);
             }
-            found.insert(node);
+            const auto piece = piece_of.find(*node);
+            if (piece != piece_of.end()) *node = piece->second;
+            found.insert(*node);
         }
+
+        // pieces of one supply net are shorted together
+        if (cap.node != cap.other) joined.push_back(cap);
+    }
+
+    // joined netlist in place of Magic's, which is kept beside it
+    if (!piece_of.empty()) {
+        fs::rename(spice_path, pieces_path);
+        std::ofstream output(spice_path);
+        if (!output) throw std::runtime_error(spice_path + ": cannot write joined netlist");
+        output << "* " << fs::path(pieces_path).filename().string() << " with supply pieces joined\n";
+        output << std::setprecision(17);
+        for (std::size_t index = 0; index < joined.size(); ++index) {
+            output << "C" << index << " " << joined[index].node << " " << joined[index].other << " "
+                   << joined[index].value << "f\n";
+        }
+        if (!output) throw std::runtime_error(spice_path + ": write failed");
     }
     for (const layout::Rect& rect : layout_case.rects) {
         if (!found.count(rect.net)) {

@@ -25,7 +25,10 @@ struct MagicNetTotal {
 // Writes WORK_DIR/CASE.mag, runs Magic there with XTALK_CASE set and returns
 // the path of WORK_DIR/CASE.spice. Throws with the tail of magic.log when
 // Magic fails or writes no netlist, and throws when a drawn net has no
-// capacitor or a node is no net of the case.
+// capacitor or a node is no net of the case. A supply net of several rects is
+// labelled NET, NET_2, NET_3 and so on, and when there are such pieces Magic's
+// netlist is kept as CASE.pieces.spice and CASE.spice holds it with the pieces
+// renamed NET and the capacitors between them dropped.
 std::string run_magic(const layout::Case& layout_case, const std::string& work_dir,
                       const std::string& script_path);
 

@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <string>
 
 #include "layout/generator.h"
@@ -64,14 +65,82 @@ TEST_F(MagicRun, Met2PairAtMinimumSpacing) {
 
 TEST_F(MagicRun, UnlabelledPieceFails) {
     Case layout_case = generated("par_met2_s1_l100_a1");
-    layout_case.rects.push_back({"met2", 0.56, 0.0, 0.70, 100.0, "VGND"});
-    layout_case.rects.push_back({"met2", -0.28, 0.0, -0.14, 100.0, "VGND"});
+    layout_case.rects.push_back({"met2", 0.56, 0.0, 0.70, 100.0, "A1"});
     try {
         run_magic(layout_case, folder_.string(), kScript);
-        FAIL() << "a second VGND piece passed";
+        FAIL() << "a second A1 piece passed";
     } catch (const std::runtime_error& error) {
         EXPECT_NE(std::string(error.what()).find("is not a net of case par_met2_s1_l100_a1"), std::string::npos)
             << error.what();
+    }
+}
+
+TEST_F(MagicRun, SupplyPiecesJoined) {
+    Case layout_case = generated("par_met2_s1_l100_a1");
+    layout_case.rects.push_back({"met2", 0.56, 0.0, 0.70, 100.0, "VGND"});
+    layout_case.rects.push_back({"met2", -0.28, 0.0, -0.14, 100.0, "VGND"});
+    const std::string spice = run_magic(layout_case, folder_.string(), kScript);
+    EXPECT_EQ(spice, (folder_ / "par_met2_s1_l100_a1.spice").string());
+
+    // Magic's own netlist carries the second piece as VGND_2
+    const std::vector<MagicCap> pieces = read_ext2spice((folder_ / "par_met2_s1_l100_a1.pieces.spice").string());
+    std::set<std::string> piece_nodes;
+    for (const MagicCap& cap : pieces) piece_nodes.insert({cap.node, cap.other});
+    EXPECT_EQ(piece_nodes, (std::set<std::string>{"V", "A1", "VGND", "VGND_2", "VSUBS"}));
+
+    std::set<std::string> nodes;
+    const std::vector<MagicCap> joined = read_ext2spice(spice);
+    for (const MagicCap& cap : joined) nodes.insert({cap.node, cap.other});
+    EXPECT_EQ(nodes, (std::set<std::string>{"V", "A1", "VGND", "VSUBS"}));
+
+    // same signal totals, with VGND_2 counted as ground
+    const auto before = magic_net_totals(pieces, {"VGND", "VGND_2"});
+    const auto after = magic_net_totals(joined, {"VGND"});
+    ASSERT_EQ(after.size(), 2u);
+    for (const char* net : {"V", "A1"}) {
+        EXPECT_DOUBLE_EQ(after.at(net).total, before.at(net).total) << net;
+        EXPECT_DOUBLE_EQ(after.at(net).ground, before.at(net).ground) << net;
+        EXPECT_DOUBLE_EQ(after.at(net).coupling, before.at(net).coupling) << net;
+    }
+    EXPECT_GT(after.at("V").ground, after.at("V").coupling);
+    EXPECT_GT(after.at("A1").ground, after.at("A1").coupling);
+}
+
+// With Magic's met2 sidewall rule of 50 / (s + 0.3) aF/um, the victim sees
+// that figure twice, to its two shields, and no signal coupling.
+TEST_F(MagicRun, ShieldedMet2) {
+    Case layout_case;
+    for (const Case& shielded :
+         generate_shielded({{"met1", 0.14, 0.14, true}, {"met2", 0.14, 0.14, false}, {"met3", 0.30, 0.30, true}})) {
+        if (shielded.name == "shd_met2_l100") layout_case = shielded;
+    }
+    ASSERT_EQ(layout_case.name, "shd_met2_l100");
+    const std::vector<MagicCap> caps = read_ext2spice(run_magic(layout_case, folder_.string(), kScript));
+    const auto totals = magic_net_totals(caps, {"VGND"});
+    ASSERT_EQ(totals.size(), 3u);
+    for (const char* net : {"V", "A1", "A2"}) EXPECT_DOUBLE_EQ(totals.at(net).coupling, 0.0) << net;
+
+    double to_shields = 0.0;
+    for (const MagicCap& cap : caps) {
+        if ((cap.node == "V" && cap.other == "VGND") || (cap.node == "VGND" && cap.other == "V")) {
+            to_shields += cap.value;
+        }
+    }
+    const double expected = 2 * 50.0 / (0.14 + 0.3) * 100.0 / 1000.0;  // fF
+    EXPECT_NEAR(to_shields, expected, 0.01 * expected);
+    EXPECT_GT(totals.at("V").ground, to_shields);
+}
+
+TEST_F(MagicRun, PieceLabelTaken) {
+    Case layout_case = generated("par_met2_s1_l100_a1");
+    layout_case.rects.push_back({"met2", 0.56, 0.0, 0.70, 100.0, "VGND"});
+    layout_case.rects.push_back({"met2", -0.28, 0.0, -0.14, 100.0, "VGND"});
+    layout_case.nets.push_back({"VGND_2", true, {}, {}});
+    try {
+        run_magic(layout_case, folder_.string(), kScript);
+        FAIL() << "a case net named like a supply piece passed";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("VGND_2"), std::string::npos) << error.what();
     }
 }
 
