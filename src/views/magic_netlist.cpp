@@ -5,13 +5,13 @@
 #include <unistd.h>
 
 #include <cctype>
+#include <charconv>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <deque>
 #include <filesystem>
 #include <fstream>
-#include <iomanip>
 #include <sstream>
 #include <stdexcept>
 
@@ -178,9 +178,9 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
                 throw std::runtime_error(spice_path + ": node " + *node + " is not a net of case " +
                                          layout_case.name);
             }
+            found.insert(*node);
             const auto piece = piece_of.find(*node);
             if (piece != piece_of.end()) *node = piece->second;
-            found.insert(*node);
         }
 
         // pieces of one supply net are shorted together
@@ -193,14 +193,15 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
         std::ofstream output(spice_path);
         if (!output) throw std::runtime_error(spice_path + ": cannot write joined netlist");
         output << "* " << fs::path(pieces_path).filename().string() << " with supply pieces joined\n";
-        output << std::setprecision(17);
         for (std::size_t index = 0; index < joined.size(); ++index) {
+            char value[32];
+            const auto end = std::to_chars(value, value + sizeof value, joined[index].value).ptr;
             output << "C" << index << " " << joined[index].node << " " << joined[index].other << " "
-                   << joined[index].value << "f\n";
+                   << std::string(value, end) << "f\n";
         }
         if (!output) throw std::runtime_error(spice_path + ": write failed");
     }
-    for (const layout::Rect& rect : layout_case.rects) {
+    for (const layout::Rect& rect : drawn.rects) {
         if (!found.count(rect.net)) {
             throw std::runtime_error(spice_path + ": net " + rect.net + " of case " + layout_case.name +
                                      " has no capacitor");
