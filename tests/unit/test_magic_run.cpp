@@ -106,6 +106,25 @@ TEST_F(MagicRun, SupplyPiecesJoined) {
     EXPECT_GT(after.at("A1").ground, after.at("A1").coupling);
 }
 
+// Two neighbouring pieces couple in Magic's netlist, and the joined netlist
+// drops that capacitor since the pieces are one net.
+TEST_F(MagicRun, CouplingBetweenPiecesDropped) {
+    Case layout_case = generated("par_met2_s1_l100_a1");
+    layout_case.rects.push_back({"met2", 0.56, 0.0, 0.70, 100.0, "VGND"});
+    layout_case.rects.push_back({"met2", 0.84, 0.0, 0.98, 100.0, "VGND"});
+    const std::string spice = run_magic(layout_case, folder_.string(), kScript);
+
+    int between = 0;
+    for (const MagicCap& cap : read_ext2spice((folder_ / "par_met2_s1_l100_a1.pieces.spice").string())) {
+        if ((cap.node == "VGND" && cap.other == "VGND_2") || (cap.node == "VGND_2" && cap.other == "VGND")) ++between;
+    }
+    EXPECT_EQ(between, 1);
+
+    const std::vector<MagicCap> joined = read_ext2spice(spice);
+    for (const MagicCap& cap : joined) EXPECT_NE(cap.node, cap.other) << cap.node;
+    EXPECT_NO_THROW(magic_net_totals(joined, {"VGND"}));
+}
+
 // With Magic's met2 sidewall rule of 50 / (s + 0.3) aF/um, the victim sees
 // that figure twice, to its two shields, and no signal coupling.
 TEST_F(MagicRun, ShieldedMet2) {
