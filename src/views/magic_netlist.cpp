@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include <cctype>
+#include <charconv>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
@@ -126,9 +127,35 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
     const std::string base = work_dir + "/" + layout_case.name;
     const std::string spice_path = base + ".spice";
     const std::string log_path = work_dir + "/magic.log";
+    const std::string pieces_path = base + ".pieces.spice";
     fs::remove(spice_path);
+    fs::remove(pieces_path);
     fs::remove(base + ".ext");
-    layout::write_mag(layout_case, base + ".mag");
+
+    // Magic names an unlabelled piece after its corner, so each further rect
+    // of a supply net is drawn as a net NAME_k of its own and joined back to
+    // NAME below. Signal nets keep one label, so a stray piece still fails.
+    layout::Case drawn = layout_case;
+    std::map<std::string, std::string> piece_of;
+    std::map<std::string, int> rect_count;
+    for (layout::Rect& rect : drawn.rects) {
+        const layout::Net* net = layout_case.find_net(rect.net);
+        if (!net || !net->supply) continue;
+        const int count = ++rect_count[rect.net];
+        if (count == 1) continue;
+        const std::string piece = rect.net + "_" + std::to_string(count);
+        if (layout_case.find_net(piece)) {
+            throw std::runtime_error("case " + layout_case.name + " has a net " + piece +
+                                     ", the label of a piece of supply net " + rect.net);
+        }
+        piece_of[piece] = rect.net;
+        layout::Net piece_net;
+        piece_net.name = piece;
+        piece_net.supply = true;
+        drawn.nets.push_back(piece_net);
+        rect.net = piece;
+    }
+    layout::write_mag(drawn, base + ".mag");
 
     const int exit_code = run_in_folder({"magic", "-dnull", "-noconsole", "-rcfile", rc_file, script}, work_dir,
                                         log_path, "XTALK_CASE=" + layout_case.name);
@@ -144,16 +171,37 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
     // An unlabelled piece of a net would come back under a made-up name and
     // be counted as a net of its own, so every node must be a case net.
     std::set<std::string> found;
-    for (const MagicCap& cap : read_ext2spice(spice_path)) {
-        for (const std::string& node : {cap.node, cap.other}) {
-            if (node != kSubstrate && !layout_case.find_net(node)) {
-                throw std::runtime_error(spice_path + ": node " + node + " is not a net of case " +
+    std::vector<MagicCap> joined;
+    for (MagicCap cap : read_ext2spice(spice_path)) {
+        for (std::string* node : {&cap.node, &cap.other}) {
+            if (*node != kSubstrate && !drawn.find_net(*node)) {
+                throw std::runtime_error(spice_path + ": node " + *node + " is not a net of case " +
                                          layout_case.name);
             }
-            found.insert(node);
+            found.insert(*node);
+            const auto piece = piece_of.find(*node);
+            if (piece != piece_of.end()) *node = piece->second;
         }
+
+        // pieces of one supply net are shorted together
+        if (cap.node != cap.other) joined.push_back(cap);
     }
-    for (const layout::Rect& rect : layout_case.rects) {
+
+    // joined netlist in place of Magic's, which is kept beside it
+    if (!piece_of.empty()) {
+        fs::rename(spice_path, pieces_path);
+        std::ofstream output(spice_path);
+        if (!output) throw std::runtime_error(spice_path + ": cannot write joined netlist");
+        output << "* " << fs::path(pieces_path).filename().string() << " with supply pieces joined\n";
+        for (std::size_t index = 0; index < joined.size(); ++index) {
+            char value[32];
+            const auto end = std::to_chars(value, value + sizeof value, joined[index].value).ptr;
+            output << "C" << index << " " << joined[index].node << " " << joined[index].other << " "
+                   << std::string(value, end) << "f\n";
+        }
+        if (!output) throw std::runtime_error(spice_path + ": write failed");
+    }
+    for (const layout::Rect& rect : drawn.rects) {
         if (!found.count(rect.net)) {
             throw std::runtime_error(spice_path + ": net " + rect.net + " of case " + layout_case.name +
                                      " has no capacitor");
@@ -174,7 +222,11 @@ std::vector<MagicCap> read_ext2spice(const std::string& path) {
         std::istringstream stream(line);
         std::vector<std::string> fields;
         std::string field;
-        while (stream >> field) fields.push_back(field);
+        while (stream >> field) {
+            // ngspice comment to the end of the line, as in "$ **FLOATING"
+            if (field[0] == '$') break;
+            fields.push_back(field);
+        }
         if (fields.empty() || fields[0][0] == '*') continue;
         const std::string keyword = lower(fields[0]);
         if (keyword == ".subckt" || keyword == ".ends" || keyword == ".end" || keyword == ".option" ||
