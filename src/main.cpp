@@ -175,6 +175,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::string sta_script = "sta/read_parasitics.tcl";
 
     std::vector<bench::NetComparison> rows;
+    std::vector<bench::PrunedRecord> pruned;
     int opensta_lines = 0;
     for (const auto& path : case_paths(list)) {
         CaseViews views = write_views(path, setup, cache, pins, fs::path(work) / "views");
@@ -186,6 +187,10 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
         for (const auto& net : layout_case.nets)
             if (net.supply) supplies.insert(net.name);
         auto magic = xtalk::views::magic_net_totals(xtalk::views::read_ext2spice(netlist), supplies);
+
+        for (const auto& pair : quasi3d::pruned_pairs(views.extraction))
+            pruned.push_back({layout_case.name, layout_case.family, pair.objective, pair.net, pair.coupling, pair.share,
+                              pair.mirrored});
 
         bool calibration = bench::is_calibration_case(layout_case, setup.stack);
         for (const auto& [name, ours] : views.extraction.nets) {
@@ -223,6 +228,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
 
     std::string text = bench::capacitance_report(rows, summary, families, command, commit,
                                                  stack::calibration_report(setup.calibrations), opensta_lines, seconds);
+    text += "\n" + bench::virtual_ground_report(pruned, rows);
     if (!report.empty()) {
         std::ofstream output(report);
         if (!output) throw std::runtime_error(report + ": cannot write the report");
@@ -238,6 +244,8 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::printf("coupling_median_error_pct = %.4f\n", summary.coupling_median);
     std::printf("worst_error_pct = %.4f\n", summary.worst_total);
     std::printf("opensta_message_lines = %d\n", opensta_lines);
+    std::printf("coupling_without_magic_nets = %d\n", summary.coupling_without_magic);
+    std::printf("pruned_pairs = %zu\n", pruned.size());
     std::printf("field_solves = %ld\n", cache.solves());
     return 0;
 }

@@ -61,9 +61,14 @@ CapacitanceSummary summarise(const std::vector<NetComparison>& rows) {
         total.push_back(error);
         (row.calibration ? calibration : predicted).push_back(error);
         ground.push_back(std::abs(error_pct(row.ours_ground, row.magic_ground)));
-        if (row.magic_coupling > 0.0) coupling.push_back(std::abs(error_pct(row.ours_coupling, row.magic_coupling)));
-        else if (row.ours_coupling > 0.0)
-            throw std::runtime_error(row.case_name + "/" + row.net + ": coupling where Magic has none");
+        if (row.magic_coupling > 0.0) {
+            coupling.push_back(std::abs(error_pct(row.ours_coupling, row.magic_coupling)));
+        } else if (row.ours_coupling > 0.0) {
+            // Magic couples across no grounded shield; the field solve does, over the top
+            ++summary.coupling_without_magic;
+            summary.largest_coupling_without_magic =
+                std::max(summary.largest_coupling_without_magic, 100.0 * row.ours_coupling / row.ours_total);
+        }
         summary.worst_total = std::max(summary.worst_total, error);
         cases[row.case_name] += 1;
     }
@@ -108,6 +113,10 @@ std::string capacitance_report(const std::vector<NetComparison>& rows, const Cap
     text << "| median absolute error of the ground part | " << format("%.2f", summary.ground_median) << "% |\n";
     text << "| median absolute error of the coupling part | " << format("%.2f", summary.coupling_median) << "% |\n";
     text << "| worst absolute error of the total | " << format("%.2f", summary.worst_total) << "% |\n";
+    text << "| nets with coupling where Magic has none | " << summary.coupling_without_magic;
+    if (summary.coupling_without_magic > 0)
+        text << " (at most " << format("%.2f", summary.largest_coupling_without_magic) << "% of the net's total)";
+    text << " |\n";
     text << "| OpenSTA log lines with Warning or Error | " << opensta_lines << " |\n\n";
 
     text << "## By family\n\nThe table gives each family's median absolute error of the total, the ground part and the "
@@ -157,6 +166,39 @@ std::string capacitance_report(const std::vector<NetComparison>& rows, const Cap
     text << "| group | nets | median absolute error |\n|---|---|---|\n";
     for (const auto& [key, errors] : groups)
         text << "| " << key << " | " << errors.size() << " | " << format("%.2f%%", median(errors)) << " |\n";
+    return text.str();
+}
+
+std::string virtual_ground_report(const std::vector<PrunedRecord>& records, const std::vector<NetComparison>& rows) {
+    std::map<std::string, int> count;
+    std::map<std::string, const PrunedRecord*> largest;
+    for (const auto& row : rows) count[row.family] += 0;
+    for (const auto& record : records) {
+        if (!count.count(record.family))
+            throw std::runtime_error("pruned line in family " + record.family + ", which has no compared net");
+        if (!(record.coupling >= 0.0) || !(record.share >= 0.0))
+            throw std::runtime_error(record.case_name + "/" + record.objective + ": pruned coupling is not a number");
+        ++count[record.family];
+        auto& best = largest[record.family];
+        if (!best || record.coupling > best->coupling) best = &record;
+    }
+
+    std::ostringstream text;
+    text << "## Virtual ground\n\nA line whose coupling to the objective is under 1% of the objective's own charge "
+         << "(equation 1 of the quasi-3D paper) is taken as ground, and the pair is ground on both sides. The totals "
+         << "do not move. Each pruned pair is counted once from each side that holds it.\n\n";
+    text << "| family | pruned pairs | largest coupling moved to ground |\n|---|---|---|\n";
+    for (const auto& [family, number] : count) {
+        text << "| " << family << " | " << number << " | ";
+        if (largest.count(family)) {
+            const PrunedRecord& record = *largest.at(family);
+            text << format("%.4f", record.coupling) << " fF, " << format("%.2f", 100.0 * record.share) << "% of "
+                 << record.objective << " in " << record.case_name << " (to " << record.net << ")";
+        } else {
+            text << "none";
+        }
+        text << " |\n";
+    }
     return text.str();
 }
 

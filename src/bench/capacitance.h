@@ -42,6 +42,8 @@ struct CapacitanceSummary {
     double ground_median = 0.0;
     double coupling_median = 0.0;
     double worst_total = 0.0;
+    int coupling_without_magic = 0;         // nets where Magic has no coupling and we have some
+    double largest_coupling_without_magic = 0.0;  // that coupling as a share of our total, percent
 };
 
 CapacitanceSummary summarise(const std::vector<NetComparison>& rows);
@@ -53,6 +55,22 @@ std::vector<NetComparison> worst(const std::vector<NetComparison>& rows, std::si
 std::string capacitance_report(const std::vector<NetComparison>& rows, const CapacitanceSummary& summary,
                                const std::string& families, const std::string& command, const std::string& commit,
                                const std::string& calibration, int opensta_lines, double seconds);
+
+// A pair of lines pruned as virtual ground in one case, with the coupling
+// moved to the objective's ground in fF and as a share of its total.
+struct PrunedRecord {
+    std::string case_name;
+    std::string family;
+    std::string objective;
+    std::string net;
+    double coupling = 0.0;
+    double share = 0.0;
+    bool mirrored = false;
+};
+
+// Markdown section with the count of pruned pairs per family, including
+// families with none, and the largest coupling moved.
+std::string virtual_ground_report(const std::vector<PrunedRecord>& records, const std::vector<NetComparison>& rows);
 
 void write_comparison_csv(const std::vector<NetComparison>& rows, const std::string& path);
 

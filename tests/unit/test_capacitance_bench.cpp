@@ -174,3 +174,47 @@ TEST(CapacitanceBench, ReportCarriesTheFamilyTable) {
     EXPECT_THROW(bench::capacitance_report(rows, summary, "", "xtalk capacitance", "abc", "", 0, 1.0),
                  std::runtime_error);
 }
+
+namespace {
+
+bench::NetComparison net_row(const std::string& family, double ours_coupling, double magic_coupling) {
+    return {"case_" + family, family, "met2", "V", false, 10.0, 10.0 - ours_coupling, ours_coupling, 10.0,
+            10.0 - magic_coupling, magic_coupling};
+}
+
+}  // namespace
+
+TEST(CapacitanceBench, CouplingWhereMagicHasNoneIsCounted) {
+    std::vector<bench::NetComparison> rows = {net_row("parallel", 2.0, 2.0), net_row("shielded", 0.8, 0.0),
+                                              net_row("shielded", 0.3, 0.0)};
+    bench::CapacitanceSummary summary = bench::summarise(rows);
+    EXPECT_EQ(summary.coupling_without_magic, 2);
+    EXPECT_NEAR(summary.largest_coupling_without_magic, 8.0, 1e-9);
+    EXPECT_NEAR(summary.coupling_median, 0.0, 1e-9);
+    std::swap(rows[1], rows[2]);
+    EXPECT_NEAR(bench::summarise(rows).largest_coupling_without_magic, 8.0, 1e-9);
+}
+
+TEST(CapacitanceBench, NoCouplingAnywhereStillFails) {
+    std::vector<bench::NetComparison> rows = {net_row("shielded", 0.8, 0.0)};
+    EXPECT_THROW(bench::summarise(rows), std::runtime_error);
+}
+
+TEST(CapacitanceBench, VirtualGroundLargestInBothOrders) {
+    std::vector<bench::NetComparison> rows = {net_row("parallel", 2.0, 2.0), net_row("shielded", 1.0, 1.0)};
+    bench::PrunedRecord small{"case_shielded", "shielded", "A1", "A2", 0.0125, 0.001, false};
+    bench::PrunedRecord large{"case_shielded", "shielded", "A2", "A1", 0.0375, 0.003, true};
+    for (auto records : {std::vector{small, large}, std::vector{large, small}}) {
+        std::string text = bench::virtual_ground_report(records, rows);
+        EXPECT_NE(text.find("| shielded | 2 | 0.0375 fF, 0.30% of A2"), std::string::npos) << text;
+        EXPECT_NE(text.find("| parallel | 0 | none |"), std::string::npos) << text;
+    }
+}
+
+TEST(CapacitanceBench, VirtualGroundRejectsGarbledRecords) {
+    std::vector<bench::NetComparison> rows = {net_row("parallel", 2.0, 2.0)};
+    bench::PrunedRecord stray{"case_x", "crossing", "V", "A1", 0.01, 0.001, false};
+    EXPECT_THROW(bench::virtual_ground_report({stray}, rows), std::runtime_error);
+    bench::PrunedRecord garbled{"case_parallel", "parallel", "V", "A1", NAN, 0.001, false};
+    EXPECT_THROW(bench::virtual_ground_report({garbled}, rows), std::runtime_error);
+}
