@@ -92,12 +92,71 @@ is still on ``signoff/pending``.
        permittivity of 4, met3 lines every 2.5 um leave the line 28.41
        aF/um to ground, where a solid met3 plane leaves 23.14.
      - high
-     - Open. The printed delta_w of equation 5 needs replacing by a
-       measured effective width, a change to the design. The crossing work
-       and both 3D probes stand on branch ``issue-3-crossings``, which fails
-       row ``capacitance_unequal_density`` and is not merged.
-     - the branch's capacitance bench, ``tests/probes/crossing3d.cpp`` and
-       ``tests/probes/unequal3d.cpp`` on the branch
+     - Open. The design now measures delta_w with our own 3D solver. The
+       branch ``issue-3-crossings`` that held the crossing work and both 3D
+       probes did not survive, so the figures here are from its closing note.
+     - not built yet
+   * - M1
+     - The Magic netlist reader rejected ``C0 V VSUBS 8.48628f $ **FLOATING``,
+       a valid ext2spice line for a net with nothing but substrate
+       capacitance, so a lone wire could not be compared.
+     - medium
+     - A field that starts with ``$`` ends the line as a comment. A garbled
+       value before the comment still fails.
+     - ``MagicNetlistFixture.FloatingNetComment`` on Magic's own netlist of a
+       lone met1 wire, ``MagicNetlist.GarbledBeforeComment``,
+       ``MagicNetlist.GarbledLine``
+   * - M2
+     - A supply net drawn as two shields came back from Magic with the second
+       piece named after its corner (``m2_56_0#``), which the reader refuses
+       as no net of the case.
+     - medium
+     - Each further rect of a supply net is labelled ``VGND_2`` and so on and
+       joined back after extraction, with the capacitors between pieces of
+       one supply dropped. Signal nets keep one label, so a stray piece of a
+       signal net still fails.
+     - ``MagicRun.SupplyPiecesJoined``, ``MagicRun.CouplingBetweenPiecesDropped``,
+       ``MagicRun.UnlabelledPieceFails``, ``MagicRun.PieceLabelTaken``
+   * - M3
+     - The stack calibration took 13.2 of the 13.3 s of ``xtalk sheets`` on
+       the CI sample and ran again on every command.
+     - medium
+     - The fitted values are cached under ``build/cache/``, keyed by the
+       SHA-256 of each kit file the stack reads, the calibration settings, the
+       entry format and a digest of ``src/field`` and ``src/stack`` written at
+       build time. A garbled, mismatched or out-of-range entry is recomputed.
+     - ``CalibrationCache.*``, ``CalibrationKey.*``, ``SourceHash.Script``;
+       ``xtalk sheets`` cold and warm in the closing note of the issue
+   * - M4
+     - The virtual ground ratio of equation 1 is not symmetric, because each
+       line's coupling is divided by its own charge. A pair pruned from one
+       side only would leave a coupling capacitor with one end.
+     - medium
+     - A pair pruned from either side is moved to ground on both, over the
+       stretch where it was pruned, so every total is kept.
+     - ``VirtualGround.PairPrunedFromOneSideIsGroundOnBoth``,
+       ``VirtualGround.ShieldedCaseKeepsEveryTotal``
+   * - M5
+     - Magic puts no coupling across a grounded shield, while our 2D solve
+       finds coupling over the open top worth up to 10.2% of a shielded net's
+       total (outer aggressors see the victim at zeta 0.03 to 0.05, and each
+       other at 0.02 to 0.03, all above the pruning ratio). The capacitance
+       bench stopped on the first such net.
+     - medium
+     - The totals agree (shielded median 3.53%), so the bench counts these
+       nets apart and reports the largest share. Magic cannot be the
+       reference for coupling across a shield, which matters for the glitch
+       row later. The 3D solver is to check it.
+     - ``CapacitanceBench.CouplingWhereMagicHasNoneIsCounted``;
+       ``reports/capacitance.md``
+   * - M6
+     - Equation 3 with the line's height over the substrate shields the
+       fringe to ground far more than our 2D solver does: 44 to 73% low on
+       met1 to met3 with one neighbour at 1, 2 and 4 times minimum spacing.
+     - low
+     - Equation 3 is printed for the record and used nowhere in the
+       extraction, where the neighbours are in the solve itself.
+     - ``Fringe.*``; ``reports/stack.md``
    * - R4
      - Interpolating delay across the alignment cliff gives 165 ps of error.
      - high

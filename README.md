@@ -10,9 +10,11 @@
 | `make test` | builds, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md` |
 
-`xtalk stack` prints the layer table and how each permittivity was derived, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench.
+`xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
 
-The build needs cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11 and ccache from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
+The build needs make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
+
+The stack calibration takes about half a minute and is cached under `build/cache/` (`--cache` moves it). An entry is keyed by the SHA-256 of the kit files, the calibration settings and a digest of the solver and stack sources, so a changed kit or solver calibrates afresh.
 
 ## Sign-off
 
@@ -20,7 +22,7 @@ The project needs the `signoff` command, which judges what we build against the 
 
 ## How capacitance is extracted
 
-Each straight run of wire is solved in cross-section by our own finite-volume Laplace solver, with the substrate at the bottom, an open top and the kit's metal stack. The quasi-3D blend of equation 6 of the paper weighs four solves with solid planes on the layers around the wire by their filling factors. A layer that is empty over the run is never a plane. The solver checks every matrix for symmetry, diagonal dominance and agreement of charge with field energy, and refines the grid at most twice before it gives up with the measured figures.
+Each straight run of wire is solved in cross-section by our own finite-volume Laplace solver, with the substrate at the bottom, an open top and the kit's metal stack. Every line of the same layer within 20 um is in the solve. A line whose coupling is under 1% of the wire's own charge is taken as ground (the virtual ground of equation 1), and the pair is ground from both sides, so no total moves. On the parallel and shielded families no line falls under that ratio. The quasi-3D blend of equation 6 of the paper weighs four solves with solid planes on the layers around the wire by their filling factors. A layer that is empty over the run is never a plane. The solver checks every matrix for symmetry, diagonal dominance and agreement of charge with field energy, and refines the grid at most twice before it gives up with the measured figures.
 
 The kit's files state no dielectric constant, so we derive them from the capacitances that Magic's own extractor uses.
 
@@ -29,20 +31,25 @@ The kit's files state no dielectric constant, so we derive them from the capacit
 
 A single permittivity per level, set on the sidewall figure alone, left the parallel family 16% below Magic at the median, because the low value that brings the minimum-spacing coupling down also takes a fifth off every line's fringe. The two figures per level are the only calibration points, and every case is a prediction. Any derived or fitted value outside 2.5 to 8 stops the run. The fitted values, and how far each solve sat from Magic before the fit, are in `reports/stack.md`.
 
-On the parallel family the median error of the total is 3.7% (4.2% over predicted nets alone), from the run that wrote `reports/capacitance.md`. The misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Each net past 10% stands on `signoff/pending`.
+Two families of cases are generated. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
+
+From the run that wrote `reports/capacitance.md`, the median error of the total is 3.58% over 108 nets (3.67% on the parallel family, 3.53% on the shielded one). The misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Each net past 10% stands on `signoff/pending`. Magic puts no coupling across a grounded shield, while our solve finds up to 10% of a shielded net's total over the top of the shields. The bench counts those nets apart, and their totals still agree.
+
+Equation 3 of the paper, which shields a line's fringe by its neighbour, comes out 44 to 73% below our own 2D solves on met1 to met3 (`reports/stack.md`). It is printed for the record and is not used, because the neighbours are in the solve itself.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `src/stack/` | Magic technology, LEF and Liberty header readers, layer table, lateral calibration |
+| `src/stack/` | Magic technology, LEF and Liberty header readers, layer table, lateral calibration and its cache |
 | `src/layout/` | case files, the generator, Magic layout and Verilog writers |
 | `src/field/` | finite-volume Laplace solver and its checks |
-| `src/quasi3d/` | blend, runs, cross-section cache, pi-sections |
+| `src/quasi3d/` | blend, virtual ground, equation 3, runs, cross-section cache, pi-sections |
 | `src/views/` | SPEF writer, Magic netlist reader, OpenSTA check |
 | `src/bench/` | the capacitance bench |
-| `sta/`, `scripts/` | OpenSTA and Magic scripts |
-| `tests/unit/`, `tests/cases/` | GoogleTest, our generated layouts and case lists |
+| `sta/`, `scripts/` | OpenSTA and Magic scripts, the histogram script |
+| `cmake/` | the source digest for the calibration cache |
+| `tests/unit/`, `tests/cases/`, `tests/fixtures/` | GoogleTest, our generated layouts and case lists, files from elsewhere (Magic's netlists) |
 | `signoff/` | configuration, locked limits, `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
 | `reports/` | short committed reports, each naming the run that made it |
