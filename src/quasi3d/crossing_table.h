@@ -1,0 +1,60 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "stack/stack.h"
+
+namespace xtalk::quasi3d {
+
+// Far planes are a layer name, "substrate" or "open_top".
+struct CrossingGeometry {
+    std::string objective_layer;
+    double objective_width = 0.0;  // um
+    std::string crossing_layer;
+    double crossing_width = 0.0;
+    std::string far_below = "substrate";
+    std::string far_above = "open_top";
+
+    std::string name() const;  // such as met2_under_met3
+};
+
+// One 3D solve of a periodic row of crossing lines, or of one isolated line.
+struct CrossingPoint {
+    bool isolated = false;
+    double pitch = 0.0;           // um, 0 when isolated
+    double gap = 0.0;             // pitch minus crossing width, 0 when isolated
+    double coupling = 0.0;        // C_x, aF to one crossing line
+    double plane_coupling = 0.0;  // c_plane, aF/um to a solid plane of the crossing layer
+    double delta_w = 0.0;         // (C_x / c_plane - w) / 2, um
+    long unknowns = 0;
+    int iterations = 0;
+    double seconds = 0.0;
+};
+
+struct CrossingTable {
+    std::string command;                        // that generated it
+    std::map<std::string, std::string> kit_sha256;  // role (magic_tech, tech_lef, liberty) to digest
+    std::vector<std::pair<CrossingGeometry, std::vector<CrossingPoint>>> geometries;
+
+    const std::vector<CrossingPoint>& points(const std::string& objective_layer,
+                                             const std::string& crossing_layer) const;
+};
+
+// CSV with '#' header lines that say it is generated, by which command, and
+// the SHA-256 of each kit file. Every unparsed line, missing column, repeated
+// point, non-finite value or geometry without an isolated point fails.
+CrossingTable read_crossing_table(const std::string& path);
+void write_crossing_table(const CrossingTable& table, const std::string& path);
+
+// Throws unless every kit digest in the table equals the file the stack read.
+void require_kit(const CrossingTable& table, const stack::KitPaths& kit);
+
+// delta_w at gap s, linear in 1/s between table points. Past the widest gap
+// it runs linearly in 1/s to the isolated value at 1/s = 0. Below the
+// narrowest gap it holds the narrowest point's value. s must be positive;
+// an infinite s gives the isolated value.
+double interpolate_delta_w(const std::vector<CrossingPoint>& points, double gap);
+
+}  // namespace xtalk::quasi3d
