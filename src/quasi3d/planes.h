@@ -13,6 +13,11 @@ namespace xtalk::quasi3d {
 // Name of the plane conductor that stands for a layer, such as "plane:met3".
 std::string plane_name(const std::string& layer);
 
+// Appends a solid plane conductor over the z range of layer (an index into
+// Stack::layers). Fails for an unknown index, or when the level already holds
+// a line or a plane of the section.
+void add_plane(field::CrossSection& section, const stack::Stack& stack, int layer);
+
 // The section with a solid plane conductor added for each of below and
 // above that is a layer (kSubstrate and kOpenTop add nothing).
 field::CrossSection with_planes(const field::CrossSection& lines, const stack::Stack& stack, int below, int above);
