@@ -1,5 +1,8 @@
 #pragma once
 
+#include <string>
+#include <vector>
+
 #include "field/solver3d.h"
 #include "quasi3d/crossing_table.h"
 #include "quasi3d/section_cache.h"
@@ -21,6 +24,11 @@ struct CrossingCell {
     std::string name() const;  // such as met2_under_met3_p2.5, met2_under_met3_isolated, met2_under_met3_flush
 };
 
+// The layer pairs of the crossing table, met2 under met3, met2 over met1,
+// met1 under met2, met3 over met2 and met3 over met1, each at both layers'
+// minimum widths over the substrate and under the open top.
+std::vector<CrossingGeometry> crossing_geometries(const stack::Stack& stack);
+
 // The 3D section of a cell. The objective lies along x, mirrored at y = 0,
 // and the crossing lines along y, mirrored at x = 0 (and at x = pitch / 2
 // for a periodic row), so the domain holds a quarter of one crossing. Both
@@ -38,6 +46,13 @@ struct CellResult {
     field::Figures3 figures;
 };
 
+// The figures of a cell from a solve with the objective driven first, the
+// crossing line's charge in column 1. Fails when that row is missing, the
+// diagonal is not positive or the charge is not negative.
+CellResult cell_result(const CrossingCell& cell, const field::Solution3& solution);
+
+// An isolated cell has no run, so its total is 0 and crossing equals
+// per_crossing.
 CellResult solve_cell(const stack::Stack& stack, const CrossingCell& cell, const field::Limits3& limits);
 
 // c_plane: 2D coupling per unit length (aF/um) of the objective to a solid
