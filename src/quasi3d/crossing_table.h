@@ -17,6 +17,7 @@ struct CrossingGeometry {
     std::string far_below = "substrate";
     std::string far_above = "open_top";
 
+    // a layer other than li1 or metN throws
     std::string name() const;  // such as met2_under_met3
 };
 
@@ -38,13 +39,20 @@ struct CrossingTable {
     std::map<std::string, std::string> kit_sha256;  // role (magic_tech, tech_lef, liberty) to digest
     std::vector<std::pair<CrossingGeometry, std::vector<CrossingPoint>>> geometries;
 
+    // Throws when no geometry or more than one has these layers.
     const std::vector<CrossingPoint>& points(const std::string& objective_layer,
                                              const std::string& crossing_layer) const;
+    // The geometry with equal layers and far planes, and widths within 1e-6 um.
+    const std::vector<CrossingPoint>& points(const CrossingGeometry& geometry) const;
 };
 
 // CSV with '#' header lines that say it is generated, by which command, and
 // the SHA-256 of each kit file. Every unparsed line, missing column, repeated
 // point, non-finite value or geometry without an isolated point fails.
+// Gaps must equal pitch minus crossing width, and delta_w must equal
+// (coupling / plane coupling - crossing width) / 2, each within 1e-6 um.
+// Every row of one geometry carries the same plane coupling. The writer
+// refuses a table that the reader would refuse.
 CrossingTable read_crossing_table(const std::string& path);
 void write_crossing_table(const CrossingTable& table, const std::string& path);
 
@@ -54,7 +62,7 @@ void require_kit(const CrossingTable& table, const stack::KitPaths& kit);
 // delta_w at gap s, linear in 1/s between table points. Past the widest gap
 // it runs linearly in 1/s to the isolated value at 1/s = 0. Below the
 // narrowest gap it holds the narrowest point's value. s must be positive;
-// an infinite s gives the isolated value.
+// an infinite s gives the isolated value. The points may come in any order.
 double interpolate_delta_w(const std::vector<CrossingPoint>& points, double gap);
 
 }  // namespace xtalk::quasi3d
