@@ -29,6 +29,8 @@ struct Filling {
 // to [run_start, run_end], so a line flush with an end counts what lies over
 // the run and a line just beyond an end counts its overlap. eta is the sum of
 // clipped widths over the run length. Lines of one layer must not overlap.
+// Touching lines, a line without positive width, a run without positive
+// length and a negative or non-finite delta_w all throw.
 Filling filling_factor(double run_start, double run_end, std::vector<CrossingLine> lines,
                        const std::function<double(double gap)>& delta_w);
 
@@ -38,6 +40,8 @@ Filling filling_factor(double run_start, double run_end, std::vector<CrossingLin
 // whose eta is at least 0.5, else the substrate; far_above likewise above
 // near_above, else the open top. A layer that is absent from eta has no lines
 // over the run and is never a plane.
+// A layer whose eta is 0 counts as absent. An eta outside [0, 1], an eta for
+// the objective's own layer and a layer index outside the stack throw.
 struct Roles {
     int near_below = -1;
     int near_above = -2;
