@@ -23,7 +23,8 @@ is still on ``signoff/pending``.
      - high
      - The far plane is the nearest layer beyond the adjacent one with a
        filling factor of at least 0.5, else the substrate or the open top.
-     - ``Blend.EmptyLayersAreNeverPlanes``, ``Blend.FarPlaneAtHalfFilling``,
+     - ``Roles.NoLayersAtAll``, ``Roles.FarPlaneFromHalfFilling``,
+       ``Planes.EtaZeroGivesThePlainSolve``,
        ``Extract.Met3PairOverEmptyMet1IsThePlainSolve``; row
        ``capacitance_median``
    * - R2

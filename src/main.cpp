@@ -1,13 +1,16 @@
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
 
 #include "bench/capacitance.h"
+#include "bench/crossings.h"
 #include "layout/case.h"
 #include "layout/cell_pins.h"
 #include "layout/generator.h"
@@ -250,6 +253,124 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     return 0;
 }
 
+std::vector<quasi3d::CrossingGeometry> chosen_geometries(const stack::Stack& stack,
+                                                         const std::vector<std::string>& names) {
+    std::vector<quasi3d::CrossingGeometry> all = quasi3d::crossing_geometries(stack);
+    if (names.empty()) return all;
+    std::vector<quasi3d::CrossingGeometry> chosen;
+    for (const auto& name : names) {
+        auto found = std::find_if(all.begin(), all.end(), [&](const auto& geometry) { return geometry.name() == name; });
+        if (found == all.end()) throw std::runtime_error("no crossing geometry " + name);
+        chosen.push_back(*found);
+    }
+    return chosen;
+}
+
+int run_calibrate_crossings(const std::string& kit, const std::vector<std::string>& names, const std::string& out,
+                            int jobs, const std::string& command) {
+    auto started = std::chrono::steady_clock::now();
+    Setup setup = load_stack(kit);
+    auto table = bench::calibrate_crossings(setup.stack, chosen_geometries(setup.stack, names), jobs, command);
+    quasi3d::write_crossing_table(table, out);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    long largest = 0;
+    double solve_seconds = 0.0;
+    for (const auto& [geometry, points] : table.geometries)
+        for (const auto& point : points) {
+            largest = std::max(largest, point.unknowns);
+            solve_seconds += point.seconds;
+        }
+    std::printf("geometries = %zu\n", table.geometries.size());
+    std::printf("largest_unknowns = %ld\n", largest);
+    std::printf("solve_seconds = %.1f\n", solve_seconds);
+    std::printf("wall_seconds = %.1f\n", seconds);
+    return 0;
+}
+
+// geometry:pitch, or geometry:isolated
+std::pair<std::string, double> parse_point(const std::string& text) {
+    auto colon = text.rfind(':');
+    if (colon == std::string::npos) throw std::runtime_error("point " + text + " is not GEOMETRY:PITCH");
+    std::string pitch = text.substr(colon + 1);
+    if (pitch == "isolated") return {text.substr(0, colon), 0.0};
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(pitch, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != pitch.size() || !(value > 0.0)) throw std::runtime_error("point " + text + " has no valid pitch");
+    return {text.substr(0, colon), value};
+}
+
+int run_filling_factor(const std::string& kit, const std::string& table_path, const std::vector<std::string>& names,
+                       const std::string& recompute, const std::string& report, int jobs,
+                       const std::string& command) {
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable table = quasi3d::read_crossing_table(table_path);
+    quasi3d::require_kit(table, setup.stack.sources);
+
+    std::vector<quasi3d::CrossingCell> cells;
+    for (const auto& geometry : chosen_geometries(setup.stack, names))
+        for (const auto& cell : bench::predicted_cells(geometry)) cells.push_back(cell);
+
+    // the table point solved afresh runs beside the cells
+    std::vector<bench::CellComparison> compared(cells.size());
+    quasi3d::CrossingPoint recomputed;
+    double recomputed_error = 0.0;
+    bool recompute_point = !recompute.empty();
+    std::pair<std::string, double> point;
+    if (recompute_point) point = parse_point(recompute);
+    field::Limits3 limits = bench::crossing_limits();
+    std::vector<std::function<void()>> tasks;
+    for (std::size_t k = 0; k < cells.size(); ++k)
+        tasks.push_back([&, k] {
+            quasi3d::SectionCache cache;
+            compared[k] = bench::compare_cell(setup.stack, cells[k], table, cache, limits);
+        });
+    if (recompute_point)
+        tasks.push_back([&] {
+            auto geometry = chosen_geometries(setup.stack, {point.first}).front();
+            recomputed = bench::table_point(setup.stack, geometry, point.second == 0.0, point.second, limits);
+        });
+    bench::run_tasks(tasks, jobs);
+
+    if (recompute_point) {
+        const auto& points = table.points(chosen_geometries(setup.stack, {point.first}).front().objective_layer,
+                                          chosen_geometries(setup.stack, {point.first}).front().crossing_layer);
+        auto found = std::find_if(points.begin(), points.end(), [&](const auto& entry) {
+            return entry.isolated == (point.second == 0.0) && std::abs(entry.pitch - point.second) < 1e-9;
+        });
+        if (found == points.end()) throw std::runtime_error("the table has no point " + recompute);
+        recomputed_error = bench::point_error(*found, recomputed);
+    }
+
+    auto printed = bench::printed_rows(setup.stack, table);
+    std::string text = bench::filling_factor_report(table, printed, compared, recompute_point ? &recomputed : nullptr,
+                                                    recomputed_error, command, commit_name());
+    if (!report.empty()) {
+        std::ofstream output(report);
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+        output << text;
+    }
+
+    int misses = 0;
+    long largest = 0;
+    for (const auto& cell : compared) {
+        misses += cell.miss() ? 1 : 0;
+        largest = std::max(largest, cell.figures.unknowns);
+        std::fprintf(stderr, "cell %s total %+.2f%% coupling %+.2f%%%s\n", cell.name.c_str(), cell.total_error(),
+                    cell.coupling_error(), cell.miss() ? " miss" : "");
+    }
+    std::printf("cells = %zu\n", compared.size());
+    std::printf("cell_misses = %d\n", misses);
+    std::printf("total_median_error_pct = %.4f\n", bench::median_total_error(compared));
+    if (recompute_point) std::printf("table_point_error_pct = %.4f\n", recomputed_error);
+    std::printf("largest_unknowns = %ld\n", largest);
+    return 0;
+}
+
 int run_pending_check(const std::string& config, const std::string& pending) {
     auto rows = project::read_pending(pending);
     auto specs = project::spec_rows(config);
@@ -292,6 +413,25 @@ int main(int argc, char** argv) {
     capacitance_command->add_option("--report", capacitance_report, "report file");
     capacitance_command->add_option("--work", work, "work folder");
 
+    std::vector<std::string> geometries;
+    std::string table_path = "tech/sky130/crossing-extension.csv";
+    int jobs = 1;
+    auto* calibrate_command =
+        app.add_subcommand("calibrate-crossings", "measure delta_w of each crossing geometry with 3D solves");
+    calibrate_command->add_option("--geometry", geometries, "geometries to calibrate, all when none is given");
+    calibrate_command->add_option("--out", table_path, "table to write");
+    calibrate_command->add_option("--jobs", jobs, "solves at once, one thread each");
+
+    std::string recompute;
+    std::string filling_report = "reports/filling-factor.md";
+    auto* filling_command =
+        app.add_subcommand("filling-factor", "compare the blend with 3D solves of the predicted crossing cells");
+    filling_command->add_option("--table", table_path, "committed delta_w table");
+    filling_command->add_option("--geometry", geometries, "geometries whose cells are solved, all when none is given");
+    filling_command->add_option("--recompute", recompute, "table point solved afresh, GEOMETRY:PITCH or GEOMETRY:isolated");
+    filling_command->add_option("--report", filling_report, "report file");
+    filling_command->add_option("--jobs", jobs, "solves at once, one thread each");
+
     std::string config = "signoff/xtalk.toml";
     std::string pending = "signoff/pending";
     auto* pending_command = app.add_subcommand("pending-check", "fail when an accuracy row stands on the pending list");
@@ -309,6 +449,9 @@ int main(int argc, char** argv) {
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
         if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
         if (*pending_command) return run_pending_check(config, pending);
+        if (*calibrate_command) return run_calibrate_crossings(kit, geometries, table_path, jobs, command_line);
+        if (*filling_command)
+            return run_filling_factor(kit, table_path, geometries, recompute, filling_report, jobs, command_line);
     } catch (const std::exception& error) {
         std::cerr << "xtalk: " << error.what() << "\n";
         return 1;

@@ -22,11 +22,6 @@ void accumulate(Row& sum, const Row& row, double weight, const char* term) {
     for (const auto& [name, value] : row) sum[name] += weight * value;
 }
 
-double eta_of(const std::map<int, double>& eta, int layer) {
-    auto found = eta.find(layer);
-    return found == eta.end() ? 0.0 : found->second;
-}
-
 }  // namespace
 
 BlendWeights blend_weights(double eta_below, double eta_above) {
@@ -57,18 +52,6 @@ double printed_delta_w(double fringe, double shielded_fringe_sum, double width, 
     double denominator = count * (plate + objective_fringe_sum);
     if (!(denominator > 0.0)) throw std::invalid_argument("delta_w denominator is not positive");
     return (fringe + shielded_fringe_sum) * width / denominator;
-}
-
-int far_plane_below(int layer, const std::map<int, double>& eta) {
-    for (int candidate = layer - 2; candidate >= 0; --candidate)
-        if (eta_of(eta, candidate) >= 0.5) return candidate;
-    return kSubstrate;
-}
-
-int far_plane_above(int layer, int layer_count, const std::map<int, double>& eta) {
-    for (int candidate = layer + 2; candidate < layer_count; ++candidate)
-        if (eta_of(eta, candidate) >= 0.5) return candidate;
-    return kOpenTop;
 }
 
 }  // namespace xtalk::quasi3d

@@ -33,12 +33,9 @@ Row blend(const BlendWeights& weights, const IntermediateRows& rows, double leng
 double printed_delta_w(double fringe, double shielded_fringe_sum, double width, int count,
                        double plate, double objective_fringe_sum);
 
-// Layer index of the plane that stands for "i-2" or "i+2": the nearest layer
-// beyond the adjacent one whose filling factor is at least one half.
-// kSubstrate and kOpenTop stand for the substrate and the open top.
+// kSubstrate and kOpenTop stand for the substrate and the open top where a
+// role has no layer.
 constexpr int kSubstrate = -1;
 constexpr int kOpenTop = -2;
-int far_plane_below(int layer, const std::map<int, double>& eta);
-int far_plane_above(int layer, int layer_count, const std::map<int, double>& eta);
 
 }  // namespace xtalk::quasi3d

@@ -32,7 +32,7 @@ std::string pair_name(const CrossingGeometry& geometry) {
     int objective = name_position(geometry.objective_layer);
     int crossing = name_position(geometry.crossing_layer);
     if (objective == crossing) throw std::invalid_argument("objective and crossing both on " + geometry.crossing_layer);
-    return geometry.objective_layer + (crossing > objective ? "_under_" : "_over_") + geometry.crossing_layer;
+    return geometry.name();
 }
 
 struct Levels {

@@ -455,8 +455,10 @@ double interpolate_delta_w(const std::vector<CrossingPoint>& points, double gap)
     if (!has_isolated(points)) throw std::invalid_argument("delta_w table has no isolated point");
     std::sort(curve.begin(), curve.end());
 
+    // Below the narrowest gap the held value is capped at half the gap, where
+    // a periodic row of crossings becomes a solid plane.
     double x = 1.0 / gap;
-    if (x >= curve.back().first) return curve.back().second;
+    if (x >= curve.back().first) return std::min(curve.back().second, 0.5 * gap);
     auto upper = std::lower_bound(curve.begin(), curve.end(), std::pair{x, -std::numeric_limits<double>::infinity()});
     if (upper->first == x) return upper->second;
     auto lower = upper - 1;

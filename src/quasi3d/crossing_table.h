@@ -61,7 +61,8 @@ void require_kit(const CrossingTable& table, const stack::KitPaths& kit);
 
 // delta_w at gap s, linear in 1/s between table points. Past the widest gap
 // it runs linearly in 1/s to the isolated value at 1/s = 0. Below the
-// narrowest gap it holds the narrowest point's value. s must be positive;
+// narrowest gap it holds the narrowest point's value, capped at s / 2, where
+// a periodic row fills the layer. s must be positive;
 // an infinite s gives the isolated value. The points may come in any order.
 double interpolate_delta_w(const std::vector<CrossingPoint>& points, double gap);
 

@@ -69,26 +69,3 @@ TEST(Blend, WeightedTermWithoutRowFails) {
     EXPECT_THROW(blend(blend_weights(0.0, 0.0), rows, 0.0), std::invalid_argument);
 }
 
-// layers as indices li1 = 0, met1 = 1, met2 = 2, met3 = 3, met4 = 4, met5 = 5
-TEST(Blend, EmptyLayersAreNeverPlanes) {
-    EXPECT_EQ(far_plane_below(3, {}), kSubstrate);
-    EXPECT_EQ(far_plane_above(1, 6, {}), kOpenTop);
-    EXPECT_EQ(far_plane_below(3, {{1, 0.0}, {0, 0.0}}), kSubstrate);
-}
-
-TEST(Blend, FarPlaneAtHalfFilling) {
-    EXPECT_EQ(far_plane_below(3, {{1, 0.5}}), 1);
-    EXPECT_EQ(far_plane_below(3, {{1, 0.4999}}), kSubstrate);
-    EXPECT_EQ(far_plane_above(1, 6, {{3, 0.5}}), 3);
-    EXPECT_EQ(far_plane_above(1, 6, {{3, 0.4999}}), kOpenTop);
-    // the adjacent layer is never its own far plane
-    EXPECT_EQ(far_plane_below(3, {{2, 1.0}}), kSubstrate);
-}
-
-TEST(Blend, NearestDenseLayerWinsInBothOrders) {
-    EXPECT_EQ(far_plane_below(4, {{2, 0.9}, {1, 0.6}}), 2);
-    EXPECT_EQ(far_plane_below(4, {{2, 0.6}, {1, 0.9}}), 2);
-    EXPECT_EQ(far_plane_below(4, {{2, 0.3}, {1, 0.9}}), 1);
-    EXPECT_EQ(far_plane_above(0, 6, {{2, 0.6}, {3, 0.9}}), 2);
-    EXPECT_EQ(far_plane_above(0, 6, {{2, 0.3}, {3, 0.9}}), 3);
-}

@@ -531,9 +531,17 @@ TEST(DeltaW, PastTheWidestGap) {
 
 TEST(DeltaW, BelowTheNarrowestGapHolds) {
     auto points = curve_points();
-    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 0.25), 0.20);
-    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 1e-9), 0.20);
+    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 0.45), 0.20);
     EXPECT_NEAR(interpolate_delta_w(points, 0.5 + 1e-9), 0.20, 1e-8);
+}
+
+// held past the point where neighbouring extensions would overlap
+TEST(DeltaW, HeldValueCappedAtHalfTheGap) {
+    auto points = curve_points();
+    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 0.4), 0.20);
+    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 0.4 - 1e-9), 0.5 * (0.4 - 1e-9));
+    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 0.25), 0.125);
+    EXPECT_DOUBLE_EQ(interpolate_delta_w(points, 1e-9), 0.5e-9);
 }
 
 // values that do not rise monotonically with the gap
