@@ -94,6 +94,51 @@ private:
 // Throws std::invalid_argument naming the band, conductor or region at fault.
 void validate(const Section3& section);
 
+// Grid lines in um. Node (i, j, k) is x[i], y[j], z[k] with index
+// (k * y.size() + j) * x.size() + i. The nodes at z = 0 are the substrate.
+struct Grid3 {
+    std::vector<double> x;
+    std::vector<double> y;
+    std::vector<double> z;
+    std::vector<double> layer_eps_r;  // one per layer of cells in z
+    struct RegionCells {
+        size_t i0, i1, j0, j1, k0, k1;  // cells i0 <= i < i1, j0 <= j < j1, k0 <= k < k1
+        double eps_r;
+    };
+    std::vector<RegionCells> regions;  // the first that holds a cell sets its permittivity
+    struct ConductorNodes {
+        size_t i0, i1, j0, j1, k0, k1;  // nodes i0 <= i <= i1, j0 <= j <= j1, k0 <= k <= k1
+        int conductor;
+    };
+    std::vector<ConductorNodes> conductor_nodes;  // one per box
+    long nodes = 0;
+    long unknowns = 0;
+
+    double cell_eps_r(size_t i, size_t j, size_t k) const;
+};
+
+// Validates the section and the grid limits and counts the unknowns without
+// allocating anything per node. Regions are clipped to the domain.
+Grid3 build_grid3(const Section3& section, const Limits3& limits);
+
+// Checks on the rows of a Solution3. Each returns the conductor indices of
+// its worst entry in row and column, and throws std::invalid_argument when it
+// cannot run (shape mismatch, a driven index out of range or repeated, a
+// value that is not finite, a driven diagonal that is not positive).
+
+// worst abs(C_jj - 2W_j) / C_jj over driven j, passes when at most limit
+CheckResult check_driven_charge_energy(const Eigen::MatrixXd& rows, const std::vector<int>& driven,
+                                       const Eigen::VectorXd& twice_energy, double limit);
+
+// worst abs(C_ij - C_ji) / max(C_ii, C_jj) over driven pairs, passes when at most limit
+CheckResult check_driven_symmetry(const Eigen::MatrixXd& rows, const std::vector<int>& driven, double limit);
+
+// least (C_ii - sum of abs(C_ij) over other line conductors) / C_ii over
+// driven line rows, planes and the substrate taken as ground, passes when
+// strictly above zero
+CheckResult check_driven_dominance(const Eigen::MatrixXd& rows, const std::vector<int>& driven,
+                                   const std::vector<bool>& plane);
+
 // Solves with each conductor of driven at 1 V in turn. Throws Solve3Error
 // with the figures when the grid needs more than max_unknowns, a right-hand
 // side does not converge within max_iterations, or a check fails: charge
