@@ -12,10 +12,6 @@ namespace {
 // least clearance between two conductors.
 constexpr double kTolerance = 1e-6;
 
-// Cell size grows by this fraction of the distance from a corner line or a
-// key, so neighbouring cells differ by a ratio of about 1.3.
-constexpr double kGrading = 0.3;
-
 // far cells at most half the height of the highest conductor
 constexpr double kFarDivisions = 2.0;
 
@@ -53,6 +49,7 @@ double highest_top(const Section3& section) {
 struct Spacing {
     double corner = kInfinity;
     double far = kInfinity;
+    double grading = 0.3;
 };
 
 struct Source {
@@ -63,7 +60,7 @@ struct Source {
 // The grading of the 2D grid (graded_lines in grid.cpp), repeated here so
 // that the 2D solver and its calibration cache stay untouched. Lines fall
 // between sorted keys, each interval split by equidistributing the target
-// size min(far, size + kGrading * distance) over every source. Corner lines
+// size min(far, size + grading * distance) over every source. Corner lines
 // are sources with the corner size, and each key is a source with the length
 // of its shorter neighbouring interval.
 std::vector<double> graded_lines(std::vector<double> keys, const std::vector<double>& corners,
@@ -83,7 +80,7 @@ std::vector<double> graded_lines(std::vector<double> keys, const std::vector<dou
     auto size = [&](double position) {
         double target = spacing.far;
         for (const Source& source : sources)
-            target = std::min(target, source.size + kGrading * std::abs(position - source.position));
+            target = std::min(target, source.size + spacing.grading * std::abs(position - source.position));
         return target;
     };
 
@@ -253,6 +250,8 @@ Grid3 build_grid3(const Section3& section, const Limits3& limits) {
         throw std::invalid_argument("3D grid: corner_cell must be positive and finite");
     if (!std::isfinite(limits.top_factor) || !(limits.top_factor > 0.0))
         throw std::invalid_argument("3D grid: top_factor must be positive and finite");
+    if (!(limits.grading > 0.0 && limits.grading <= 1.0))
+        throw std::invalid_argument("3D grid: grading must be above 0 and at most 1");
     const Domain3& domain = section.domain;
 
     // keys and corner lines
@@ -299,6 +298,7 @@ Grid3 build_grid3(const Section3& section, const Limits3& limits) {
     Spacing spacing;
     spacing.corner = limits.corner_cell;
     spacing.far = std::max(highest / kFarDivisions, limits.corner_cell);
+    spacing.grading = limits.grading;
 
     Grid3 grid;
     grid.x = graded_lines(x_keys, x_corners, spacing);

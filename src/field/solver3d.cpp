@@ -51,7 +51,7 @@ void require_limits(const Limits3& limits) {
     auto positive = [](double value) { return std::isfinite(value) && value > 0.0; };
     if (!positive(limits.charge_energy) || !std::isfinite(limits.symmetry) || limits.symmetry < 0.0 ||
         limits.max_unknowns <= 0 || !positive(limits.corner_cell) || !positive(limits.top_factor) ||
-        limits.max_iterations <= 0 || !positive(limits.tolerance))
+        limits.max_iterations <= 0 || !positive(limits.tolerance) || !positive(limits.grading) || limits.grading > 1.0)
         throw std::invalid_argument("3D solve: a limit is negative, zero or not finite");
 }
 

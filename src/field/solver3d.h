@@ -59,6 +59,7 @@ struct Limits3 {
     double top_factor = 10.0;   // zero-flux top this many stack heights above the highest conductor
     int max_iterations = 5000;  // conjugate gradient, per right-hand side
     double tolerance = 1e-9;    // relative residual of each right-hand side
+    double grading = 0.3;       // cell growth per um of distance from a corner, so a ratio of about 1.3
 };
 
 struct Figures3 {

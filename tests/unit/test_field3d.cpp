@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -256,6 +257,31 @@ TEST(Field3, BadLimitsFail) {
     limits = Limits3{};
     limits.max_iterations = 0;
     EXPECT_THROW(solve3d(crossing(true), {0}, limits), std::invalid_argument);
+
+    limits = Limits3{};
+    limits.grading = 1.0;
+    EXPECT_NO_THROW(build_grid3(crossing(true), limits));
+    limits.grading = 1.0 + 1e-9;
+    EXPECT_THROW(build_grid3(crossing(true), limits), std::invalid_argument);
+    EXPECT_THROW(solve3d(crossing(true), {0}, limits), std::invalid_argument);
+    limits.grading = 0.0;
+    EXPECT_THROW(build_grid3(crossing(true), limits), std::invalid_argument);
+}
+
+TEST(Field3, SlowerGradingGivesMoreLines) {
+    Limits3 limits;
+    Grid3 coarse = build_grid3(crossing(true), limits);
+    limits.grading = 0.15;
+    Grid3 fine = build_grid3(crossing(true), limits);
+    EXPECT_GT(fine.x.size(), coarse.x.size());
+    EXPECT_GT(fine.z.size(), coarse.z.size());
+
+    // next to the upper line's edge at x = 0.1 the cells grow by about 1 + grading
+    auto edge = std::lower_bound(fine.x.begin(), fine.x.end(), kHalfWidth - 1e-9) - fine.x.begin();
+    double first = fine.x[static_cast<size_t>(edge) + 1] - fine.x[static_cast<size_t>(edge)];
+    double second = fine.x[static_cast<size_t>(edge) + 2] - fine.x[static_cast<size_t>(edge) + 1];
+    EXPECT_NEAR(first, limits.corner_cell, 0.2 * limits.corner_cell);
+    EXPECT_NEAR(second / first, 1.15, 0.1);
 }
 
 // garbled geometry
