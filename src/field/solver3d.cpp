@@ -52,7 +52,7 @@ void require_limits(const Limits3& limits) {
     if (!positive(limits.charge_energy) || !std::isfinite(limits.symmetry) || limits.symmetry < 0.0 ||
         limits.max_unknowns <= 0 || !positive(limits.corner_cell) || !positive(limits.top_factor) ||
         limits.max_iterations <= 0 || !positive(limits.tolerance) || !positive(limits.grading) || limits.grading > 1.0)
-        throw std::invalid_argument("3D solve: a limit is negative, zero or not finite");
+        throw std::invalid_argument("3D solve: a limit is negative, zero or not finite, or grading is above 1");
 }
 
 std::string conductor_name(const Section3& section, int index) {
