@@ -88,9 +88,13 @@ void run_tasks(const std::vector<std::function<void()>>& tasks, int jobs) {
     run_parallel(tasks.size(), jobs, [&](std::size_t index) { tasks[index](); });
 }
 
+// At the default grading of 0.3 the 3D couplings sit 0.6 to 0.9% high
+// against the energy, close to the 1% check, so the calibration grades at
+// half that rate (0.37% on the 2.5 um met2 under met3 cell).
 field::Limits3 crossing_limits() {
     field::Limits3 limits;
-    limits.corner_cell = 0.01;
+    limits.corner_cell = 0.005;
+    limits.grading = 0.15;
     return limits;
 }
 

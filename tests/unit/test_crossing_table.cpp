@@ -572,7 +572,8 @@ TEST(DeltaW, IsolatedOnly) {
     std::vector<CrossingPoint> points(1);
     points[0].isolated = true;
     points[0].delta_w = 0.3;
-    EXPECT_EQ(interpolate_delta_w(points, 0.1), 0.3);
+    EXPECT_EQ(interpolate_delta_w(points, 0.1), 0.05);  // capped at half the gap
+    EXPECT_EQ(interpolate_delta_w(points, 0.6), 0.3);
     EXPECT_EQ(interpolate_delta_w(points, 100.0), 0.3);
 }
 
