@@ -357,9 +357,11 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
 
     int misses = 0;
     long largest = 0;
+    double megabytes = 0.0;
     for (const auto& cell : compared) {
         misses += cell.miss() ? 1 : 0;
         largest = std::max(largest, cell.figures.unknowns);
+        megabytes = std::max(megabytes, cell.figures.megabytes);
         std::fprintf(stderr, "cell %s total %+.2f%% coupling %+.2f%%%s\n", cell.name.c_str(), cell.total_error(),
                     cell.coupling_error(), cell.miss() ? " miss" : "");
     }
@@ -368,6 +370,7 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     std::printf("total_median_error_pct = %.4f\n", bench::median_total_error(compared));
     if (recompute_point) std::printf("table_point_error_pct = %.4f\n", recomputed_error);
     std::printf("largest_unknowns = %ld\n", largest);
+    std::printf("largest_megabytes = %.1f\n", megabytes);
     return 0;
 }
 

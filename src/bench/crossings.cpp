@@ -345,14 +345,15 @@ std::string filling_factor_report(const quasi3d::CrossingTable& table, const std
          << format("%.0f", kCellTotalLimit) << "% in total or " << format("%.0f", kCellCouplingLimit)
          << "% in coupling is a miss and stands on `signoff/pending`.\n\n";
     text << "| cell | run (um) | eta | total 3D (aF) | total blend (aF) | error | coupling 3D (aF) | coupling blend (aF) | "
-            "error | unknowns | seconds | |\n";
-    text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+            "error | unknowns | MB | seconds | |\n";
+    text << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& cell : cells) {
         text << "| " << cell.name << " | " << format("%.1f", cell.run_length) << " | " << format("%.3f", cell.eta)
              << " | " << format("%.2f", cell.total_3d) << " | " << format("%.2f", cell.total_blend) << " | "
              << format("%+.1f%%", cell.total_error()) << " | " << format("%.2f", cell.coupling_3d) << " | "
              << format("%.2f", cell.coupling_blend) << " | " << format("%+.1f%%", cell.coupling_error()) << " | "
-             << cell.figures.unknowns << " | " << format("%.1f", cell.figures.seconds) << " | "
+             << cell.figures.unknowns << " | " << format("%.0f", cell.figures.megabytes) << " | "
+             << format("%.1f", cell.figures.seconds) << " | "
              << (cell.miss() ? "miss" : "") << " |\n";
     }
     if (!cells.empty())
