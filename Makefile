@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 XTALK = $(BUILD)/xtalk
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: build sheets test full
+.PHONY: build sheets test full crossing-table
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
@@ -21,3 +21,7 @@ test: build
 
 full: build
 	$(XTALK) capacitance --list tests/cases/all.list --report reports/capacitance-full.md --work build/full
+	$(XTALK) filling-factor --report reports/filling-factor-full.md --jobs $(JOBS)
+
+crossing-table: build
+	$(XTALK) calibrate-crossings --out tech/sky130/crossing-extension.csv --jobs $(JOBS)
