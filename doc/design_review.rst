@@ -93,10 +93,85 @@ is still on ``signoff/pending``.
        permittivity of 4, met3 lines every 2.5 um leave the line 28.41
        aF/um to ground, where a solid met3 plane leaves 23.14.
      - high
-     - Open. The design now measures delta_w with our own 3D solver. The
-       branch ``issue-3-crossings`` that held the crossing work and both 3D
-       probes did not survive, so the figures here are from its closing note.
-     - not built yet
+     - delta_w is measured with our own 3D solver per geometry at five
+       pitches and for an isolated crossing. At a 2.5 um met3 pitch over a
+       met2 line the table gives eta = (0.30 + 2 x 0.801) / 2.5 = 0.76. The
+       branch ``issue-3-crossings`` with the first attempt and its 3D probes
+       did not survive. The unequal-density case waits for the filling factor
+       in the extraction.
+     - ``tech/sky130/crossing-extension.csv``; row ``crossing_table_point``;
+       ``reports/filling-factor.md``
+   * - F2
+     - An empty adjacent layer hid the next one: a met3 line over met1 lines
+       with met2 empty kept the substrate as its plane until met1 reached
+       eta 0.5.
+     - high
+     - The near roles go to the nearest layers with lines over the run, each
+       with its own eta; the far planes are the nearest layers beyond them
+       with eta at least 0.5.
+     - ``Roles.EmptyAdjacentLayerPassesItsRole``,
+       ``Planes.NearBelowPassesOverAnEmptyLayer``; the predicted cells of
+       met3 over met1 in ``reports/filling-factor-full.md``
+   * - F3
+     - Equation 3 with the objective's height over-shields the crossing
+       extension, putting coupling to met1 crossings 25 to 44% low.
+     - high
+     - delta_w is measured at five pitches and interpolated in 1/s.
+       Equation 3 and equation 5 as printed stand beside it in the report
+       with their errors, and are used nowhere.
+     - ``DeltaW.*``; row ``filling_factor_3d``; ``reports/filling-factor.md``
+   * - F4
+     - The 3D budget was ten times short.
+     - high
+     - Quarter cells with mirror walls, conjugate gradient with an
+       incomplete Cholesky preconditioner in the grid's own order, at most
+       1,000,000 unknowns. The cells take 190,000 to 400,000 unknowns and 17
+       to 34 s for two right-hand sides at a grading of 0.15, and the
+       flush-end cells up to 792,000 and 55 s. The table was computed once
+       and committed; CI solves one point afresh and eight cells.
+     - ``Field3.*``; row ``crossing_table_point``; the CI wall time
+   * - F5
+     - A crossing flush with the end of a run was counted as a mid-line
+       crossing, and one just beyond the end as nothing.
+     - medium
+     - Effective widths are clipped to the run, and a line within delta_w
+       beyond an end counts its overlap.
+     - ``Filling.FlushWithAnEnd``, ``Filling.JustBeyondAnEndCountsItsOverlap``;
+       the flush cells of ``reports/filling-factor.md``
+   * - G1
+     - The blend of equation 6 with the measured eta puts the total of a
+       periodic crossing cell 5 to 10% above our 3D solve while its coupling
+       to the crossings agrees within 5%, because the ground part comes out
+       11 to 14% high. Over the twenty cells the median is 7.7%, against the
+       5% the quasi-3D paper reports; met2 over met1 at a 2 um pitch misses
+       at +10.0%.
+     - medium
+     - None yet. The cell stands on ``signoff/pending`` with its error, and
+       the median row holds.
+     - row ``filling_factor_3d``; ``reports/filling-factor-full.md``
+   * - G2
+     - A crossing flush with the end of a run couples 12 to 19% more in 3D
+       than its clipped width gives, because the end face of the objective
+       couples to it too.
+     - low
+     - None; within the specification's 20% for coupling.
+     - the flush cells of ``reports/filling-factor-full.md``
+   * - G3
+     - Below the narrowest gap of the table the held delta_w can exceed half
+       the gap, so neighbouring extensions overlap and eta is held up only
+       by its clip at 1.
+     - medium
+     - The held value is capped at half the gap, where a periodic row fills
+       its layer.
+     - ``DeltaW.HeldValueCappedAtHalfTheGap``
+   * - G4
+     - In 3D a full-width layer drawn as a box rather than a plane leaves the
+       line above it shielded from ground, with a dominance margin at
+       round-off (R2 again).
+     - low
+     - A full-width layer is marked as a plane, whose row needs only a sum of
+       at least -1e-9 of its diagonal.
+     - ``Field3.PlaneAboveIsThePlaneSolve``, ``Field3.PlaneBelowIsThePlaneSolve``
    * - M1
      - The Magic netlist reader rejected ``C0 V VSUBS 8.48628f $ **FLOATING``,
        a valid ext2spice line for a net with nothing but substrate

@@ -429,7 +429,7 @@ TEST(CrossingCells, PlaneCouplingWithFarPlanes) {
 
 // Crossing lines as wide as their pitch make a solid plane, so the periodic
 // cell must give the 2D figures per unit length. Needs the 3D solver.
-TEST(CrossingCells, PlaneLimitNeeds3D) {
+TEST(CrossingCells, PlaneLimitIsThePlaneSolve) {
     const auto& stack = kit_stack();
     CrossingGeometry under = geometry("met2", "met3");
     CrossingCell cell = periodic(under, under.crossing_width);

@@ -8,7 +8,8 @@
 |---|---|
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
 | `make test` | builds, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
-| `make full` | compares every generated case with Magic into `reports/capacitance-full.md` |
+| `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, and every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md` |
+| `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
 
@@ -37,16 +38,25 @@ From the run that wrote `reports/capacitance.md`, the median error of the total 
 
 Equation 3 of the paper, which shields a line's fringe by its neighbour, comes out 44 to 73% below our own 2D solves on met1 to met3 (`reports/stack.md`). It is printed for the record and is not used, because the neighbours are in the solve itself.
 
+## Crossings and the filling factor
+
+A line of another layer that crosses a wire takes part of the wire's field, so the blend of equation 6 weighs a solve with that layer as a solid plane by its filling factor eta. Equation 5 of the paper widens each crossing by delta_w, and its printed delta_w undercounts crossings about threefold. We measure delta_w instead, with our own 3D finite-volume solver, on quarter cells with mirror walls: a periodic row of crossings at pitches of 1, 1.5, 2.5, 5 and 10 um, and one isolated crossing, for met2 under met3, met2 over met1, met1 under met2, met3 over met2 and met3 over met1. delta_w is (C_x / c_plane - w) / 2, where C_x is the 3D coupling to one crossing and c_plane the 2D coupling per unit length to a solid plane of that layer. For met2 under met3 at a 2.5 um pitch it is 0.80 um, which makes eta 0.76.
+
+The table is committed with the SHA-256 of the kit files it was made from, and a table made from another kit is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
+
+Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. The crossings do not yet enter the extraction of the cases.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `src/stack/` | Magic technology, LEF and Liberty header readers, layer table, lateral calibration and its cache |
 | `src/layout/` | case files, the generator, Magic layout and Verilog writers |
-| `src/field/` | finite-volume Laplace solver and its checks |
-| `src/quasi3d/` | blend, virtual ground, equation 3, runs, cross-section cache, pi-sections |
+| `src/field/` | finite-volume Laplace solvers, 2D and 3D, and their checks |
+| `src/quasi3d/` | blend and its plane solves, filling factor, crossing table and cells, virtual ground, equation 3, runs, cross-section cache, pi-sections |
 | `src/views/` | SPEF writer, Magic netlist reader, OpenSTA check |
-| `src/bench/` | the capacitance bench |
+| `src/bench/` | the capacitance bench and the crossings bench |
+| `tech/sky130/` | the generated crossing extension table |
 | `sta/`, `scripts/` | OpenSTA and Magic scripts, the histogram script |
 | `cmake/` | the source digest for the calibration cache |
 | `tests/unit/`, `tests/cases/`, `tests/fixtures/` | GoogleTest, our generated layouts and case lists, files from elsewhere (Magic's netlists) |
