@@ -179,10 +179,12 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
 
     std::vector<bench::NetComparison> rows;
     std::vector<bench::PrunedRecord> pruned;
+    std::vector<std::string> compared;
     int opensta_lines = 0;
     for (const auto& path : case_paths(list)) {
         CaseViews views = write_views(path, setup, cache, pins, fs::path(work) / "views");
         const layout::Case& layout_case = views.layout_case;
+        compared.push_back(layout_case.name);
 
         std::string netlist = xtalk::views::run_magic(layout_case, (fs::path(work) / "magic" / layout_case.name).string(),
                                                       magic_script);
@@ -217,6 +219,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     }
 
     bench::CapacitanceSummary summary = bench::summarise(rows);
+    std::optional<double> unequal_density = bench::unequal_density_error(compared, rows);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     fs::create_directories(work);
     std::string csv = (fs::path(work) / "nets.csv").string();
@@ -246,6 +249,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::printf("ground_median_error_pct = %.4f\n", summary.ground_median);
     std::printf("coupling_median_error_pct = %.4f\n", summary.coupling_median);
     std::printf("worst_error_pct = %.4f\n", summary.worst_total);
+    if (unequal_density) std::printf("unequal_density_error_pct = %.4f\n", *unequal_density);
     std::printf("opensta_message_lines = %d\n", opensta_lines);
     std::printf("coupling_without_magic_nets = %d\n", summary.coupling_without_magic);
     std::printf("pruned_pairs = %zu\n", pruned.size());

@@ -83,6 +83,23 @@ CapacitanceSummary summarise(const std::vector<NetComparison>& rows) {
     return summary;
 }
 
+std::optional<double> unequal_density_error(const std::vector<std::string>& cases,
+                                            const std::vector<NetComparison>& rows) {
+    if (std::find(cases.begin(), cases.end(), kUnequalDensityCase) == cases.end()) return std::nullopt;
+    const NetComparison* victim = nullptr;
+    for (const auto& row : rows) {
+        if (row.case_name != kUnequalDensityCase || row.net != kUnequalDensityVictim) continue;
+        if (victim)
+            throw std::runtime_error(kUnequalDensityCase + ": more than one row for the victim " +
+                                     kUnequalDensityVictim);
+        victim = &row;
+    }
+    if (!victim)
+        throw std::runtime_error(kUnequalDensityCase + " was compared but has no row for the victim " +
+                                 kUnequalDensityVictim);
+    return std::abs(error_pct(victim->ours_total, victim->magic_total));
+}
+
 std::vector<NetComparison> worst(const std::vector<NetComparison>& rows, std::size_t count) {
     std::vector<NetComparison> sorted = rows;
     std::stable_sort(sorted.begin(), sorted.end(), [](const NetComparison& a, const NetComparison& b) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -47,6 +48,16 @@ struct CapacitanceSummary {
 };
 
 CapacitanceSummary summarise(const std::vector<NetComparison>& rows);
+
+// Row capacitance_unequal_density holds this victim alone, because the eta fault is judged there
+inline const std::string kUnequalDensityCase = "crs_met2_unequal";
+inline const std::string kUnequalDensityVictim = "V";
+
+// Absolute error of the victim's total against Magic, in percent, when cases
+// (the names of the compared cases) holds kUnequalDensityCase, else no value.
+// Throws when that case was compared without exactly one victim row.
+std::optional<double> unequal_density_error(const std::vector<std::string>& cases,
+                                            const std::vector<NetComparison>& rows);
 
 // The rows of largest absolute total error first; ties keep input order.
 std::vector<NetComparison> worst(const std::vector<NetComparison>& rows, std::size_t count);

@@ -218,3 +218,58 @@ TEST(CapacitanceBench, VirtualGroundRejectsGarbledRecords) {
     bench::PrunedRecord garbled{"case_parallel", "parallel", "V", "A1", NAN, 0.001, false};
     EXPECT_THROW(bench::virtual_ground_report({garbled}, rows), std::runtime_error);
 }
+
+namespace {
+
+bench::NetComparison unequal_row(const std::string& net, double ours, double magic) {
+    bench::NetComparison comparison = row(net, ours, magic);
+    comparison.case_name = bench::kUnequalDensityCase;
+    comparison.family = "crossing";
+    return comparison;
+}
+
+}  // namespace
+
+TEST(CapacitanceBench, UnequalDensityVictimJustPastTheLimit) {
+    // the 10% of row capacitance_unequal_density is judged by signoff on this figure
+    std::vector<std::string> cases = {"par_met2_s1_l100_a1", bench::kUnequalDensityCase};
+    auto high = bench::unequal_density_error(cases, {row("V", 130.0, 100.0), unequal_row("V", 110.01, 100.0)});
+    ASSERT_TRUE(high.has_value());
+    EXPECT_NEAR(*high, 10.01, 1e-9);
+
+    auto low = bench::unequal_density_error(cases, {unequal_row("A1", 150.0, 100.0), unequal_row("V", 89.99, 100.0)});
+    ASSERT_TRUE(low.has_value());
+    EXPECT_NEAR(*low, 10.01, 1e-9);
+}
+
+TEST(CapacitanceBench, UnequalDensityVictimInBothOrders) {
+    std::vector<std::string> cases = {bench::kUnequalDensityCase, "par_met2_s1_l100_a1"};
+    auto first = bench::unequal_density_error(cases, {row("V", 120.0, 100.0), unequal_row("V", 95.0, 100.0)});
+    auto second = bench::unequal_density_error(cases, {unequal_row("V", 95.0, 100.0), row("V", 120.0, 100.0)});
+    ASSERT_TRUE(first.has_value() && second.has_value());
+    EXPECT_NEAR(*first, 5.0, 1e-9);
+    EXPECT_NEAR(*second, 5.0, 1e-9);
+}
+
+TEST(CapacitanceBench, UnequalDensityAbsentGivesNoFigure) {
+    std::vector<std::string> cases = {"par_met2_s1_l100_a1"};
+    EXPECT_FALSE(bench::unequal_density_error(cases, {row("V", 120.0, 100.0)}).has_value());
+    // a stray row of the case does not count when the list did not name it
+    EXPECT_FALSE(bench::unequal_density_error(cases, {row("V", 120.0, 100.0), unequal_row("V", 95.0, 100.0)})
+                     .has_value());
+}
+
+TEST(CapacitanceBench, UnequalDensityWithoutVictimFails) {
+    std::vector<std::string> cases = {"par_met2_s1_l100_a1", bench::kUnequalDensityCase};
+    EXPECT_THROW(bench::unequal_density_error(cases, {row("V", 120.0, 100.0)}), std::runtime_error);
+    EXPECT_THROW(bench::unequal_density_error(cases, {row("V", 120.0, 100.0), unequal_row("A1", 95.0, 100.0)}),
+                 std::runtime_error);
+}
+
+TEST(CapacitanceBench, UnequalDensityGarbledVictimFails) {
+    std::vector<std::string> cases = {bench::kUnequalDensityCase};
+    EXPECT_THROW(bench::unequal_density_error(cases, {unequal_row("V", 95.0, 100.0), unequal_row("V", 96.0, 100.0)}),
+                 std::runtime_error);
+    EXPECT_THROW(bench::unequal_density_error(cases, {unequal_row("V", 95.0, 0.0)}), std::runtime_error);
+    EXPECT_THROW(bench::unequal_density_error(cases, {unequal_row("V", NAN, 100.0)}), std::runtime_error);
+}
