@@ -25,7 +25,7 @@ const stack::Stack& calibrated_stack() {
     return stack;
 }
 
-// minimum-width met2 victim V alone; its crossings enter as planes
+// minimum-width met2 victim V alone, with its crossings as planes
 field::CrossSection met2_victim() {
     const stack::Stack& stack = calibrated_stack();
     const stack::Layer& met2 = stack.layer("met2");
