@@ -54,6 +54,8 @@ struct Setup {
     std::vector<stack::Calibration> calibrations;
 };
 
+const std::string kCrossingTable = "tech/sky130/crossing-extension.csv";
+
 // set from --cache before any command runs
 std::string calibration_cache = "build/cache";
 
@@ -62,6 +64,13 @@ Setup load_stack(const std::string& kit) {
     setup.stack = stack::read_stack(stack::kit_paths(pdk_root(), kit));
     setup.calibrations = stack::calibrate_cached(setup.stack, calibration_cache, std::cerr).calibrations;
     return setup;
+}
+
+// the committed delta_w table, refused when it was made from another kit
+quasi3d::CrossingTable load_crossings(const Setup& setup, const std::string& path) {
+    quasi3d::CrossingTable table = quasi3d::read_crossing_table(path);
+    quasi3d::require_kit(table, setup.stack.sources);
+    return table;
 }
 
 std::vector<std::string> read_list(const std::string& path) {
@@ -113,11 +122,14 @@ struct CaseViews {
     std::string verilog;
 };
 
-CaseViews write_views(const std::string& case_path, const Setup& setup, quasi3d::SectionCache& cache,
+CaseViews write_views(const std::string& case_path, const Setup& setup, const quasi3d::CrossingTable& crossings,
+                      quasi3d::SectionCache& cache,
                       const layout::CellPins& pins, const fs::path& out) {
     CaseViews views;
     views.layout_case = layout::read_case(case_path);
-    views.extraction = quasi3d::extract(views.layout_case, setup.stack, cache);
+    quasi3d::ExtractOptions options;
+    options.crossings = &crossings;
+    views.extraction = quasi3d::extract(views.layout_case, setup.stack, cache, options);
     fs::path folder = out / views.layout_case.name;
     fs::create_directories(folder);
     views.spef = (folder / (views.layout_case.name + ".spef")).string();
@@ -158,10 +170,11 @@ int run_generate(const std::string& kit, const std::string& out) {
 
 int run_sheets(const std::string& kit, const std::string& list, const std::string& out) {
     Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
     quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
     for (const auto& path : case_paths(list)) {
-        CaseViews views = write_views(path, setup, cache, pins, out);
+        CaseViews views = write_views(path, setup, crossings, cache, pins, out);
         std::cout << views.layout_case.name << ": " << views.spef << "\n";
     }
     std::cout << "field solves " << cache.solves() << ", cache hits " << cache.hits() << "\n";
@@ -172,6 +185,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
                     const std::string& work, const std::string& command) {
     auto started = std::chrono::steady_clock::now();
     Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
     quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
     std::string magic_script = "scripts/magic_extract.tcl";
@@ -181,7 +195,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::vector<bench::PrunedRecord> pruned;
     int opensta_lines = 0;
     for (const auto& path : case_paths(list)) {
-        CaseViews views = write_views(path, setup, cache, pins, fs::path(work) / "views");
+        CaseViews views = write_views(path, setup, crossings, cache, pins, fs::path(work) / "views");
         const layout::Case& layout_case = views.layout_case;
 
         std::string netlist = xtalk::views::run_magic(layout_case, (fs::path(work) / "magic" / layout_case.name).string(),
@@ -417,7 +431,7 @@ int main(int argc, char** argv) {
     capacitance_command->add_option("--work", work, "work folder");
 
     std::vector<std::string> geometries;
-    std::string table_path = "tech/sky130/crossing-extension.csv";
+    std::string table_path = kCrossingTable;
     int jobs = 1;
     auto* calibrate_command =
         app.add_subcommand("calibrate-crossings", "measure delta_w of each crossing geometry with 3D solves");

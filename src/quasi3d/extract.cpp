@@ -6,6 +6,9 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "quasi3d/filling.h"
+#include "quasi3d/planes.h"
+
 namespace xtalk::quasi3d {
 
 namespace {
@@ -45,8 +48,16 @@ bool is_signal(const layout::Case& layout_case, const std::string& net) {
     return !found->supply;
 }
 
-std::vector<Wire> neighbours_of(const layout::Case& layout_case, const Wire& objective, double window) {
-    std::vector<Wire> neighbours;
+struct Nearby {
+    std::vector<Wire> lines;      // same layer, parallel, within the window
+    std::vector<Wire> crossings;  // other layers, orthogonal, across the objective's whole width
+};
+
+// An orthogonal wire of another layer that ends short of the objective is
+// left out of its extraction, because a cross-section cannot hold it. It
+// still counts from its own side when it is the objective.
+Nearby nearby_wires(const layout::Case& layout_case, const Wire& objective, double window) {
+    Nearby nearby;
     const layout::Rect& own = *objective.rect;
     for (const auto& rect : layout_case.rects) {
         if (&rect == &own) continue;
@@ -57,21 +68,25 @@ std::vector<Wire> neighbours_of(const layout::Case& layout_case, const Wire& obj
             // an orthogonal wire seen along the objective's axis
             double across = overlap(objective.along0, objective.along1, other.lateral0, other.lateral1);
             double reach = std::max(other.along0 - objective.lateral1, objective.lateral0 - other.along1);
-            if (across > kGrid && reach <= window)
-                unsupported(layout_case, "net " + own.net + " on " + own.layer + " has a crossing or orthogonal wire of net " +
-                                             rect.net + " on " + rect.layer +
-                                             " within the window; crossings need the filling factor, which is not built yet");
+            if (rect.layer == own.layer) {
+                if (across > kGrid && reach <= window)
+                    unsupported(layout_case, "net " + own.net + " on " + own.layer + " has an orthogonal wire of net " +
+                                                 rect.net + " on its own layer within the window, which is not supported");
+                continue;
+            }
+            if (other.along0 <= objective.lateral0 + kGrid && other.along1 >= objective.lateral1 - kGrid)
+                nearby.crossings.push_back(other);
             continue;
         }
         if (along <= kGrid || gap > window) continue;
         if (rect.layer != own.layer)
             unsupported(layout_case, "net " + own.net + " on " + own.layer + " runs beside net " + rect.net + " on " +
-                                         rect.layer + "; wires on other layers need the filling factor, which is not built yet");
+                                         rect.layer + "; parallel wires on other layers are not supported");
         if (gap < kGrid && rect.net != own.net)
             unsupported(layout_case, "nets " + own.net + " and " + rect.net + " touch or overlap on " + own.layer);
-        neighbours.push_back(other);
+        nearby.lines.push_back(other);
     }
-    return neighbours;
+    return nearby;
 }
 
 struct Member {
@@ -98,7 +113,13 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
         if (stack.index(rect.layer) < 0) unsupported(layout_case, "unknown layer " + rect.layer);
         const stack::Layer& layer = stack.layer(rect.layer);
         Wire objective = wire_of(rect);
-        std::vector<Wire> neighbours = neighbours_of(layout_case, objective, options.window);
+        Nearby nearby = nearby_wires(layout_case, objective, options.window);
+        const std::vector<Wire>& neighbours = nearby.lines;
+        std::map<int, std::vector<CrossingLine>> crossing_lines;  // by layer index
+        for (const auto& wire : nearby.crossings)
+            crossing_lines[stack.index(wire.rect->layer)].push_back({wire.rect->net, wire.lateral0, wire.lateral1});
+        if (!crossing_lines.empty() && !options.crossings)
+            unsupported(layout_case, "net " + rect.net + " has crossings, which need the crossing extension table");
 
         // run boundaries
         std::set<double> cuts = {objective.along0, objective.along1};
@@ -146,7 +167,6 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
                 boxes.insert(boxes.end(), conductor.boxes.begin(), conductor.boxes.end());
             section.regions = stack.shells(rect.layer, boxes);
 
-            const field::Solution& solution = cache.solve(section);
             double length_um = end - start;
             Run run;
             run.net = rect.net;
@@ -155,21 +175,77 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
             run.start = start;
             run.end = end;
 
-            // virtual ground, equation 1
-            Row row;
-            std::vector<std::string> supplies;
-            for (std::size_t m = 0; m < ordered.size(); ++m) {
-                row[ordered[m].net] = solution.maxwell(objective_index, static_cast<int>(m));
-                if (!is_signal(layout_case, ordered[m].net)) supplies.push_back(ordered[m].net);
+            // filling factor of each layer with crossings over the run
+            int level = stack.index(rect.layer);
+            std::map<int, double> eta;
+            std::map<int, Filling> fillings;
+            for (const auto& [index, lines] : crossing_lines) {
+                const std::string& name = stack.layers[static_cast<std::size_t>(index)].name;
+                const auto& points = options.crossings->points(rect.layer, name);
+                auto delta_w = [&](double gap) { return interpolate_delta_w(points, gap); };
+                Filling filling = filling_factor(start, end, lines, delta_w);
+                if (filling.eta > 0.0) {
+                    eta[index] = filling.eta;
+                    fillings[index] = filling;
+                }
             }
-            VirtualGround kept = apply_virtual_ground(row, rect.net, supplies, options.virtual_ground);
+            Roles roles = assign_roles(level, static_cast<int>(stack.layers.size()), eta);
+
+            // virtual ground, equation 1, on the planes of the heaviest term
+            BlendWeights weights = blend_weights(roles.eta_below, roles.eta_above);
+            std::pair<double, std::pair<int, int>> heaviest = {weights.far_below_far_above,
+                                                               {roles.far_below, roles.far_above}};
+            for (auto term : {std::pair{weights.near_below_near_above, std::pair{roles.near_below, roles.near_above}},
+                              std::pair{weights.near_below_far_above, std::pair{roles.near_below, roles.far_above}},
+                              std::pair{weights.far_below_near_above, std::pair{roles.far_below, roles.near_above}}})
+                if (term.first > heaviest.first) heaviest = term;
+            field::CrossSection first = with_planes(section, stack, heaviest.second.first, heaviest.second.second);
+            const field::Solution& solution = cache.solve(first);
+            Row first_row;
+            std::vector<std::string> grounded;
+            for (std::size_t m = 0; m < first.conductors.size(); ++m) {
+                const std::string& name = first.conductors[m].name;
+                first_row[name] = solution.maxwell(objective_index, static_cast<int>(m));
+                if (first.conductors[m].plane || !is_signal(layout_case, name)) grounded.push_back(name);
+            }
+            VirtualGround pruning = apply_virtual_ground(first_row, rect.net, grounded, options.virtual_ground);
+
+            // blended row, equation 6
+            Row row = blended_row(section, rect.net, stack, roles, cache).row;
             double scale = length_um * 1e-3;
             run.charge = row.at(rect.net) * scale;
-            run.ground = kept.ground * scale;
-            for (const auto& [other, value] : kept.coupling) run.coupling[other] = value * scale;
-            for (auto line : kept.pruned) {
-                line.coupling *= scale;
+            run.ground = run.charge;
+            for (const auto& [name, entry] : row) {
+                if (name == rect.net || !members.count(name) || !is_signal(layout_case, name)) continue;
+                bool pruned = std::any_of(pruning.pruned.begin(), pruning.pruned.end(),
+                                          [&](const PrunedLine& line) { return line.net == name; });
+                if (pruned) continue;
+                run.coupling[name] = -entry * scale;
+                run.ground += entry * scale;
+            }
+            for (auto line : pruning.pruned) {
+                line.coupling = -row.at(line.net) * scale;
                 run.pruned.push_back(line);
+            }
+
+            // charge on a plane is coupling to that layer's nets, by their clipped widths
+            for (const auto& [index, filling] : fillings) {
+                const std::string& name = stack.layers[static_cast<std::size_t>(index)].name;
+                auto plane = row.find(plane_name(name));
+                if (plane == row.end()) continue;
+                double width_sum = 0.0;
+                for (const auto& line : filling.lines) width_sum += line.width;
+                if (!(width_sum > 0.0)) continue;
+                for (const auto& line : filling.lines) {
+                    if (!is_signal(layout_case, line.net)) continue;
+                    double value = -plane->second * scale * line.width / width_sum;
+                    const Wire* crossing = nullptr;
+                    for (const auto& wire : nearby.crossings)
+                        if (wire.rect->net == line.net) crossing = &wire;
+                    run.crossings.push_back({line.net, 0.5 * (crossing->lateral0 + crossing->lateral1),
+                                             0.5 * (objective.lateral0 + objective.lateral1), value});
+                    run.ground -= value;
+                }
             }
             extraction.runs.push_back(run);
         }
@@ -204,14 +280,18 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
 
     // coupling seen from each side, made equal
     std::map<std::pair<std::string, std::string>, double> seen;
-    for (const auto& run : extraction.runs)
+    for (const auto& run : extraction.runs) {
         for (const auto& [other, value] : run.coupling) seen[{run.net, other}] += value;
+        for (const auto& crossing : run.crossings) seen[{run.net, crossing.net}] += crossing.value;
+    }
+    auto balance = [&](const std::string& net, const std::string& other, double& value) {
+        double forward = seen[{net, other}];
+        double backward = seen.count({other, net}) ? seen[{other, net}] : 0.0;
+        if (forward > 0.0) value *= 0.5 * (forward + backward) / forward;
+    };
     for (auto& run : extraction.runs) {
-        for (auto& [other, value] : run.coupling) {
-            double forward = seen[{run.net, other}];
-            double backward = seen.count({other, run.net}) ? seen[{other, run.net}] : 0.0;
-            if (forward > 0.0) value *= 0.5 * (forward + backward) / forward;
-        }
+        for (auto& [other, value] : run.coupling) balance(run.net, other, value);
+        for (auto& crossing : run.crossings) balance(run.net, crossing.net, crossing.value);
     }
 
     for (const auto& net : layout_case.nets) {
@@ -223,6 +303,7 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
         NetCapacitance& total = extraction.nets[run.net];
         total.ground += run.ground;
         for (const auto& [other, value] : run.coupling) total.coupling[other] += value;
+        for (const auto& crossing : run.crossings) total.coupling[crossing.net] += crossing.value;
     }
     return extraction;
 }
@@ -338,12 +419,20 @@ views::SpefDesign assemble_spef(const layout::Case& layout_case, const stack::St
                 for (const auto& [other, value] : run.coupling) {
                     const NetNodes& facing = nodes.at(other);
                     if (facing.wire.horizontal != entry.wire.horizontal)
-                        unsupported(layout_case, "coupling between wires of different direction is not assembled yet");
+                        unsupported(layout_case, "coupling between parallel runs of different direction");
                     coupling[{entry.names[k], facing.nearest(from)}] += 0.5 * value * share;
                     coupling[{entry.names[k + 1], facing.nearest(to)}] += 0.5 * value * share;
                 }
             }
         }
+        // each crossing at the node nearest it on both nets
+        for (const auto& run : extraction.runs) {
+            if (run.net != name) continue;
+            for (const auto& crossing : run.crossings)
+                coupling[{entry.nearest(crossing.along), nodes.at(crossing.net).nearest(crossing.across)}] +=
+                    crossing.value;
+        }
+
         for (const auto& node : entry.names)
             if (ground.count(node)) net.caps.push_back({node, "", ground[node] * cap_scale});
         for (const auto& [pair, value] : coupling) net.caps.push_back({pair.first, pair.second, value * cap_scale});

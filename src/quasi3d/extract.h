@@ -5,12 +5,24 @@
 #include <vector>
 
 #include "layout/case.h"
+#include "quasi3d/crossing_table.h"
 #include "quasi3d/section_cache.h"
 #include "quasi3d/virtual_ground.h"
 #include "stack/stack.h"
 #include "views/spef.h"
 
 namespace xtalk::quasi3d {
+
+// Coupling to one line of another layer that crosses the run, taken from the
+// charge on that layer's plane in the blend. along is the crossing's centre
+// on the objective's axis and across the objective's centre on the crossing
+// line's axis, both in um.
+struct CrossingCoupling {
+    std::string net;
+    double along = 0.0;
+    double across = 0.0;
+    double value = 0.0;  // fF
+};
 
 // A straight stretch of one wire whose cross-section does not change.
 // Capacitances are over the whole run, in fF.
@@ -24,6 +36,7 @@ struct Run {
     double ground = 0.0;
     std::map<std::string, double> coupling;
     std::vector<PrunedLine> pruned;  // coupling in fF over the run, now in ground
+    std::vector<CrossingCoupling> crossings;
 };
 
 struct NetCapacitance {
@@ -53,6 +66,7 @@ std::vector<PrunedPair> pruned_pairs(const Extraction& extraction);
 struct ExtractOptions {
     double window = 20.0;  // um either side of the objective line
     double virtual_ground = kVirtualGroundRatio;
+    const CrossingTable* crossings = nullptr;  // needed once any wire is crossed
 };
 
 Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, SectionCache& cache,

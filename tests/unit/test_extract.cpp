@@ -104,15 +104,6 @@ TEST(Extract, UnequalNeighboursInBothOrders) {
     EXPECT_NEAR(near_below.nets.at("V").coupling.at("A2"), near_above.nets.at("V").coupling.at("A1"), 1e-6);
 }
 
-TEST(Extract, CrossingWithoutFillingFactorFails) {
-    const stack::Stack& stack = kit_stack();
-    quasi3d::SectionCache cache;
-    layout::Case crossing = met3_pair(100.0);
-    crossing.nets.push_back({"X", false, {"dlclkp_1", "GCLK"}, {"dfrtp_4", "CLK"}});
-    crossing.rects.push_back({"met2", 50.0, -5.0, 50.14, 5.0, "X"});
-    EXPECT_THROW(quasi3d::extract(crossing, stack, cache), std::runtime_error);
-}
-
 TEST(Extract, UnknownLayerFails) {
     const stack::Stack& stack = kit_stack();
     quasi3d::SectionCache cache;
