@@ -148,6 +148,8 @@ int run_generate(const std::string& kit, const std::string& out) {
     auto cases = layout::generate_parallel(rules);
     auto shielded = layout::generate_shielded(rules);
     cases.insert(cases.end(), shielded.begin(), shielded.end());
+    auto crossing = layout::generate_crossing(rules);
+    cases.insert(cases.end(), crossing.begin(), crossing.end());
     layout::write_cases(cases, out);
     std::ofstream all((fs::path(out) / "all.list").string());
     for (const auto& layout_case : cases) all << layout_case.name << "\n";

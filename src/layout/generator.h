@@ -24,6 +24,14 @@ std::vector<Case> generate_parallel(const std::vector<LayerRule>& rules);
 // spacing. Its cell rotation carries on from the parallel family.
 std::vector<Case> generate_shielded(const std::vector<LayerRule>& rules);
 
+// Family "crossing": a victim V at minimum width crossed at right angles by
+// lines of the layer below, the layer above or both, each line running 10 um
+// past the victim on either side. Two-layer cases carry signal lines A1, A2
+// and so on in order along the victim. Three-layer cases and the density cases
+// draw their lines on VGND. Needs rules for met1, met2 and met3, and its cell
+// rotation carries on from the shielded family.
+std::vector<Case> generate_crossing(const std::vector<LayerRule>& rules);
+
 // Writes DIRECTORY/NAME.case per case and DIRECTORY/FAMILY.list per family.
 void write_cases(const std::vector<Case>& cases, const std::string& directory);
 
