@@ -49,15 +49,29 @@ bool clip(Plan& rect, const field::Domain3& domain) {
     return rect.x1 - rect.x0 > kSliver && rect.y1 - rect.y0 > kSliver;
 }
 
-bool symmetric_about(const std::vector<Plan>& rects, double centre) {
+Plan image_in_y(Plan rect, double centre) {
+    double low = 2.0 * centre - rect.y1;
+    rect.y1 = 2.0 * centre - rect.y0;
+    rect.y0 = low;
+    return rect;
+}
+
+Plan image_in_x(Plan rect, double middle) {
+    double low = 2.0 * middle - rect.x1;
+    rect.x1 = 2.0 * middle - rect.x0;
+    rect.x0 = low;
+    return rect;
+}
+
+template <typename Image>
+bool symmetric(const std::vector<Plan>& rects, Image image) {
     for (const Plan& rect : rects) {
-        double low = 2.0 * centre - rect.y1;
-        double high = 2.0 * centre - rect.y0;
-        auto image = std::find_if(rects.begin(), rects.end(), [&](const Plan& other) {
-            return other.layer == rect.layer && other.net == rect.net && same(other.x0, rect.x0) &&
-                   same(other.x1, rect.x1) && same(other.y0, low) && same(other.y1, high);
+        Plan mirror = image(rect);
+        auto found = std::find_if(rects.begin(), rects.end(), [&](const Plan& other) {
+            return other.layer == mirror.layer && other.net == mirror.net && same(other.x0, mirror.x0) &&
+                   same(other.x1, mirror.x1) && same(other.y0, mirror.y0) && same(other.y1, mirror.y1);
         });
-        if (image == rects.end()) return false;
+        if (found == rects.end()) return false;
     }
     return true;
 }
@@ -112,7 +126,7 @@ std::vector<field::Region3> shells_along(const stack::Stack& stack, const Plan& 
 }  // namespace
 
 field::Section3 window_section(const stack::Stack& stack, const layout::Case& layout_case, const std::string& victim,
-                               double far, bool& mirrored, MirrorUse use) {
+                               double far, Mirrors& mirrors, MirrorUse use) {
     std::string where = "window of " + victim + " in case " + layout_case.name;
     if (!std::isfinite(far) || !(far > 0.0))
         throw std::invalid_argument(where + ": reach " + text(far) + " um is not positive");
@@ -149,14 +163,19 @@ field::Section3 window_section(const stack::Stack& stack, const layout::Case& la
     for (Plan rect : rects)
         if (clip(rect, domain)) inside.push_back(rect);
 
+    // mirror walls, each tested on the whole window
     double centre = 0.5 * (victim_rect.y0 + victim_rect.y1);
-    mirrored = use == MirrorUse::when_symmetric && symmetric_about(inside, centre);
-    if (mirrored) {
-        domain.y0 = centre;
-        std::vector<Plan> half;
+    double middle = 0.5 * (victim_rect.x0 + victim_rect.x1);
+    bool allowed = use == MirrorUse::when_symmetric;
+    mirrors.centre_line = allowed && symmetric(inside, [&](const Plan& rect) { return image_in_y(rect, centre); });
+    mirrors.middle = allowed && symmetric(inside, [&](const Plan& rect) { return image_in_x(rect, middle); });
+    if (mirrors.centre_line) domain.y0 = centre;
+    if (mirrors.middle) domain.x0 = middle;
+    if (mirrors.centre_line || mirrors.middle) {
+        std::vector<Plan> kept;
         for (Plan rect : inside)
-            if (clip(rect, domain)) half.push_back(rect);
-        inside = std::move(half);
+            if (clip(rect, domain)) kept.push_back(rect);
+        inside = std::move(kept);
     }
 
     // one conductor per net, the victim first
@@ -216,7 +235,7 @@ WindowResult solve_window(const stack::Stack& stack, const layout::Case& layout_
                           const field::Limits3& limits, double far, MirrorUse use) {
     WindowResult result;
     result.victim = victim;
-    field::Section3 section = window_section(stack, layout_case, victim, far, result.mirrored, use);
+    field::Section3 section = window_section(stack, layout_case, victim, far, result.mirrors, use);
     for (const layout::Rect& rect : layout_case.rects)
         if (rect.net == victim) result.length = std::max(rect.x1 - rect.x0, rect.y1 - rect.y0);
 
@@ -230,7 +249,7 @@ WindowResult solve_window(const stack::Stack& stack, const layout::Case& layout_
     result.figures = solution.figures;
 
     // aF in the domain to fF over the window
-    double scale = (result.mirrored ? 2.0 : 1.0) / 1000.0;
+    double scale = result.mirrors.factor() / 1000.0;
     result.total = scale * solution.rows(0, 0);
     result.ground = result.total;
     for (size_t index = 1; index < section.conductors.size(); ++index) {

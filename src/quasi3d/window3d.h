@@ -11,6 +11,15 @@ namespace xtalk::quasi3d {
 
 enum class MirrorUse { when_symmetric, never };
 
+// Mirror walls of a window: one at the victim's centre line (along x) and
+// one across the victim at its middle. Each halves the domain, so each
+// doubles the charges of a solve.
+struct Mirrors {
+    bool centre_line = false;
+    bool middle = false;
+    double factor() const { return (centre_line ? 2.0 : 1.0) * (middle ? 2.0 : 1.0); }
+};
+
 // The 3D section of a victim's window. The victim's wire lies along x, so a
 // vertical wire has x and y of the whole case swapped. The domain reaches far
 // um past the wire on every side in plan, and every rect that reaches into it
@@ -20,12 +29,14 @@ enum class MirrorUse { when_symmetric, never };
 // along its length as Stack::shells gives them across it.
 //
 // When every rect has its mirror image about the victim's centre line, the
-// domain keeps only the half above that line and mirrored is set, so the
-// charges of a solve are half of the window's.
+// domain keeps only the half above that line. When every rect has its image
+// about the line across the victim's middle, the domain keeps only the half
+// past that line too. A window with both mirrors holds a quarter of the
+// window's charge.
 //
 // Fails when the victim has no rect or more than one, or far is not positive.
 field::Section3 window_section(const stack::Stack& stack, const layout::Case& layout_case, const std::string& victim,
-                               double far, bool& mirrored, MirrorUse use = MirrorUse::when_symmetric);
+                               double far, Mirrors& mirrors, MirrorUse use = MirrorUse::when_symmetric);
 
 // Conductor driven beside the victim for the symmetry check: the first other
 // signal net of the case that has a conductor in the section, else the first
@@ -36,7 +47,7 @@ int symmetry_partner(const layout::Case& layout_case, const field::Section3& sec
 struct WindowResult {
     std::string victim;
     double length = 0.0;  // um of victim wire
-    bool mirrored = false;
+    Mirrors mirrors;
     std::string partner;  // the other driven net, empty when there is none
     double total = 0.0;
     double ground = 0.0;  // to the substrate

@@ -78,16 +78,19 @@ void expect_clear_shells(const field::Section3& section) {
 
 }  // namespace
 
-TEST(Window3d, ThreeCrossingsBoxesDomainAndMirror) {
+TEST(Window3d, ThreeCrossingsBoxesDomainAndMirrors) {
     const auto& stack = kit_stack();
     const auto& met2 = stack.layer("met2");
     const auto& met3 = stack.layer("met3");
     const auto& met4 = stack.layer("met4");
-    bool mirrored = false;
-    auto section = quasi3d::window_section(stack, three_crossings(), "V", 5.0, mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(stack, three_crossings(), "V", 5.0, mirrors);
 
-    EXPECT_TRUE(mirrored);
-    EXPECT_DOUBLE_EQ(section.domain.x0, -5.0);
+    // a quarter: above the centre line and past the middle crossing's centre
+    EXPECT_TRUE(mirrors.centre_line);
+    EXPECT_TRUE(mirrors.middle);
+    EXPECT_DOUBLE_EQ(mirrors.factor(), 4.0);
+    EXPECT_DOUBLE_EQ(section.domain.x0, 10.0);
     EXPECT_DOUBLE_EQ(section.domain.x1, 25.0);
     EXPECT_DOUBLE_EQ(section.domain.y0, 0.07);
     EXPECT_DOUBLE_EQ(section.domain.y1, 5.14);
@@ -97,33 +100,50 @@ TEST(Window3d, ThreeCrossingsBoxesDomainAndMirror) {
     EXPECT_EQ(section.conductors[1].name, "VGND");
     EXPECT_FALSE(section.conductors[1].plane);
     ASSERT_EQ(section.conductors[0].boxes.size(), 1u);
-    expect_box(section.conductors[0].boxes[0], 0.0, 20.0, 0.07, 0.14, met2.bottom, met2.top());
-    ASSERT_EQ(section.conductors[1].boxes.size(), 3u);
-    for (size_t k = 0; k < 3; ++k) {
-        double x0 = 4.85 + 5.0 * static_cast<double>(k);
-        expect_box(section.conductors[1].boxes[k], x0, x0 + 0.3, 0.07, 5.14, met3.bottom, met3.top());
-    }
+    expect_box(section.conductors[0].boxes[0], 10.0, 20.0, 0.07, 0.14, met2.bottom, met2.top());
+    ASSERT_EQ(section.conductors[1].boxes.size(), 2u);
+    expect_box(section.conductors[1].boxes[0], 10.0, 10.15, 0.07, 5.14, met3.bottom, met3.top());
+    expect_box(section.conductors[1].boxes[1], 14.85, 15.15, 0.07, 5.14, met3.bottom, met3.top());
 
-    // the victim's shell on the kept side, and both shells of each crossing
+    // the victim's shell on the kept side, and the crossings' shells past the middle
     double victim_shell = 0.5 * met2.min_spacing;
     double crossing_shell = 0.5 * met3.min_spacing;
-    ASSERT_EQ(section.regions.size(), 7u);
-    expect_box(section.regions[0].box, 0.0, 20.0, 0.14, 0.14 + victim_shell, met2.bottom, met3.bottom);
+    ASSERT_EQ(section.regions.size(), 4u);
+    expect_box(section.regions[0].box, 10.0, 20.0, 0.14, 0.14 + victim_shell, met2.bottom, met3.bottom);
     EXPECT_DOUBLE_EQ(section.regions[0].eps_r, met2.eps_between);
-    for (size_t k = 0; k < 3; ++k) {
-        double x0 = 4.85 + 5.0 * static_cast<double>(k);
-        expect_box(section.regions[1 + 2 * k].box, x0 - crossing_shell, x0, 0.07, 5.14, met3.bottom, met4.bottom);
-        expect_box(section.regions[2 + 2 * k].box, x0 + 0.3, x0 + 0.3 + crossing_shell, 0.07, 5.14, met3.bottom,
-                   met4.bottom);
-        EXPECT_DOUBLE_EQ(section.regions[1 + 2 * k].eps_r, met3.eps_between);
-    }
+    expect_box(section.regions[1].box, 10.15, 10.15 + crossing_shell, 0.07, 5.14, met3.bottom, met4.bottom);
+    expect_box(section.regions[2].box, 14.85 - crossing_shell, 14.85, 0.07, 5.14, met3.bottom, met4.bottom);
+    expect_box(section.regions[3].box, 15.15, 15.15 + crossing_shell, 0.07, 5.14, met3.bottom, met4.bottom);
+    for (size_t k = 1; k < 4; ++k) EXPECT_DOUBLE_EQ(section.regions[k].eps_r, met3.eps_between);
     EXPECT_NO_THROW(field::build_grid3(section, {}));
 }
 
+TEST(Window3d, OffCentreCrossingKeepsOnlyTheCentreLine) {
+    const auto& stack = kit_stack();
+    const auto& met3 = stack.layer("met3");
+    layout::Case layout_case = three_crossings();
+    layout_case.rects[3].x0 += 0.5;
+    layout_case.rects[3].x1 += 0.5;
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(stack, layout_case, "V", 5.0, mirrors);
+    EXPECT_TRUE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
+    EXPECT_DOUBLE_EQ(mirrors.factor(), 2.0);
+    EXPECT_DOUBLE_EQ(section.domain.x0, -5.0);
+    EXPECT_DOUBLE_EQ(section.domain.x1, 25.0);
+    EXPECT_DOUBLE_EQ(section.domain.y0, 0.07);
+    ASSERT_EQ(section.conductors[1].boxes.size(), 3u);
+    expect_box(section.conductors[1].boxes[2], 15.35, 15.65, 0.07, 5.14, met3.bottom, met3.top());
+    EXPECT_EQ(section.regions.size(), 7u);
+}
+
 TEST(Window3d, WithoutTheMirrorTheWholeWindow) {
-    bool mirrored = true;
-    auto section = quasi3d::window_section(kit_stack(), three_crossings(), "V", 5.0, mirrored, MirrorUse::never);
-    EXPECT_FALSE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), three_crossings(), "V", 5.0, mirrors, MirrorUse::never);
+    EXPECT_FALSE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
+    EXPECT_DOUBLE_EQ(mirrors.factor(), 1.0);
+    EXPECT_DOUBLE_EQ(section.domain.x0, -5.0);
     EXPECT_DOUBLE_EQ(section.domain.y0, -5.0);
     EXPECT_DOUBLE_EQ(section.domain.y1, 5.14);
     expect_box(section.conductors[0].boxes[0], 0.0, 20.0, 0.0, 0.14, kit_stack().layer("met2").bottom,
@@ -131,18 +151,20 @@ TEST(Window3d, WithoutTheMirrorTheWholeWindow) {
     EXPECT_EQ(section.regions.size(), 8u);
 }
 
-TEST(Window3d, CrossingEndingInsideTheWindowGetsNoMirror) {
+TEST(Window3d, CrossingEndingInsideTheWindowLosesTheCentreLine) {
     layout::Case layout_case = three_crossings();
     layout_case.rects[2].y0 = -3.0;
-    bool mirrored = true;
-    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_FALSE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_FALSE(mirrors.centre_line);
+    EXPECT_TRUE(mirrors.middle);
+    EXPECT_DOUBLE_EQ(section.domain.x0, 10.0);
     EXPECT_DOUBLE_EQ(section.domain.y0, -5.0);
-    expect_box(section.conductors[1].boxes[1], 9.85, 10.15, -3.0, 5.14, kit_stack().layer("met3").bottom,
+    expect_box(section.conductors[1].boxes[0], 10.0, 10.15, -3.0, 5.14, kit_stack().layer("met3").bottom,
                kit_stack().layer("met3").top());
 }
 
-TEST(Window3d, CrossingShiftedOneGridStepBelowGetsNoMirror) {
+TEST(Window3d, CrossingShiftedOneGridStepLosesItsMirror) {
     // each crossing drawn as two halves meeting at the centre line
     layout::Case layout_case = three_crossings();
     layout_case.rects.resize(1);
@@ -150,21 +172,32 @@ TEST(Window3d, CrossingShiftedOneGridStepBelowGetsNoMirror) {
         layout_case.rects.push_back({"met3", x0, 0.07, x0 + 0.3, 15.14, "VGND"});
         layout_case.rects.push_back({"met3", x0, -15.0, x0 + 0.3, 0.07, "VGND"});
     }
-    bool mirrored = false;
-    quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_TRUE(mirrored);
+    quasi3d::Mirrors mirrors;
+    quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_TRUE(mirrors.centre_line);
+    EXPECT_TRUE(mirrors.middle);
 
+    // the lower half of the last crossing a step along x
     layout_case.rects[6].x0 += 0.01;
     layout_case.rects[6].x1 += 0.01;
-    quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_FALSE(mirrored);
+    quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_FALSE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
+
+    // and the upper half with it
+    layout_case.rects[5].x0 += 0.01;
+    layout_case.rects[5].x1 += 0.01;
+    quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_TRUE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
 }
 
 TEST(Window3d, VerticalVictimIsTransposed) {
-    bool mirrored = false;
-    auto along_x = quasi3d::window_section(kit_stack(), three_crossings(), "V", 5.0, mirrored);
-    auto along_y = quasi3d::window_section(kit_stack(), transposed(three_crossings()), "V", 5.0, mirrored);
-    EXPECT_TRUE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto along_x = quasi3d::window_section(kit_stack(), three_crossings(), "V", 5.0, mirrors);
+    auto along_y = quasi3d::window_section(kit_stack(), transposed(three_crossings()), "V", 5.0, mirrors);
+    EXPECT_TRUE(mirrors.centre_line);
+    EXPECT_TRUE(mirrors.middle);
     EXPECT_DOUBLE_EQ(along_y.domain.x0, along_x.domain.x0);
     EXPECT_DOUBLE_EQ(along_y.domain.x1, along_x.domain.x1);
     EXPECT_DOUBLE_EQ(along_y.domain.y0, along_x.domain.y0);
@@ -185,9 +218,10 @@ TEST(Window3d, VictimFirstAndSupplyNetsByName) {
     layout_case.nets = {supply("VGND"), supply("VPWR"), signal("A"), signal("V")};
     layout_case.rects[1].net = "VPWR";
     layout_case.rects.push_back({"met2", 0.0, 1.0, 20.0, 1.14, "A"});
-    bool mirrored = true;
-    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_FALSE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_FALSE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
     ASSERT_EQ(section.conductors.size(), 4u);
     EXPECT_EQ(section.conductors[0].name, "V");
     EXPECT_EQ(section.conductors[1].name, "VGND");
@@ -212,9 +246,8 @@ TEST(Window3d, ReachLimitInPlan) {
                          {"met1", -5.17, -2.0, -5.0, 2.0, "OUT"},
                          {"met2", 0.0, -5.13, 20.0, -4.99, "IN"},
                          {"met2", 0.0, -5.14, 20.0, -5.0, "OUT"}};
-    bool mirrored = true;
-    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_FALSE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors, MirrorUse::never);
     ASSERT_EQ(section.conductors.size(), 2u);
     EXPECT_EQ(section.conductors[1].name, "IN");
     ASSERT_EQ(section.conductors[1].boxes.size(), 4u);
@@ -231,9 +264,10 @@ TEST(Window3d, CloseNeighbourShellsStayOutOfConductors) {
     layout_case.nets.push_back(signal("B"));
     layout_case.rects.push_back({"met2", 2.0, 0.24, 12.0, 0.38, "A"});
     layout_case.rects.push_back({"met2", 12.05, 0.3, 12.19, 4.0, "B"});
-    bool mirrored = true;
-    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
-    EXPECT_FALSE(mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
+    EXPECT_FALSE(mirrors.centre_line);
+    EXPECT_FALSE(mirrors.middle);
     expect_clear_shells(section);
     EXPECT_NO_THROW(field::build_grid3(section, {}));
 
@@ -252,50 +286,50 @@ TEST(Window3d, CloseNeighbourShellsStayOutOfConductors) {
 }
 
 TEST(Window3d, MissingVictimFails) {
-    bool mirrored = false;
-    EXPECT_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "X", 5.0, mirrored), std::invalid_argument);
+    quasi3d::Mirrors mirrors;
+    EXPECT_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "X", 5.0, mirrors), std::invalid_argument);
 
     layout::Case no_rect = three_crossings();
     no_rect.nets.push_back(signal("X"));
-    EXPECT_THROW(quasi3d::window_section(kit_stack(), no_rect, "X", 5.0, mirrored), std::invalid_argument);
+    EXPECT_THROW(quasi3d::window_section(kit_stack(), no_rect, "X", 5.0, mirrors), std::invalid_argument);
 }
 
 TEST(Window3d, VictimWithTwoRectsFails) {
     layout::Case layout_case = three_crossings();
     layout_case.rects.push_back({"met2", 20.0, 0.0, 30.0, 0.14, "V"});
-    bool mirrored = false;
-    EXPECT_THROW(quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored), std::invalid_argument);
+    quasi3d::Mirrors mirrors;
+    EXPECT_THROW(quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors), std::invalid_argument);
 }
 
 TEST(Window3d, ReachMustBePositive) {
-    bool mirrored = false;
+    quasi3d::Mirrors mirrors;
     for (double far : {0.0, -1.0, std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()})
-        EXPECT_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "V", far, mirrored),
+        EXPECT_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "V", far, mirrors),
                      std::invalid_argument)
             << far;
-    EXPECT_NO_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "V", 0.01, mirrored));
+    EXPECT_NO_THROW(quasi3d::window_section(kit_stack(), three_crossings(), "V", 0.01, mirrors));
 }
 
 TEST(Window3d, SymmetryPartnerPrefersSignalNets) {
     layout::Case layout_case = three_crossings();
     layout_case.nets = {supply("VGND"), signal("A"), signal("V")};
     layout_case.rects.push_back({"met2", 0.0, 1.0, 20.0, 1.14, "A"});
-    bool mirrored = false;
-    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
+    quasi3d::Mirrors mirrors;
+    auto section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
     EXPECT_EQ(section.conductors[static_cast<size_t>(quasi3d::symmetry_partner(layout_case, section))].name, "A");
 
     layout_case.nets = {signal("V"), signal("A"), supply("VGND")};
-    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
+    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
     EXPECT_EQ(section.conductors[static_cast<size_t>(quasi3d::symmetry_partner(layout_case, section))].name, "A");
 
     // a signal net outside the window does not count
     layout_case.rects.back().y0 = 30.0;
     layout_case.rects.back().y1 = 30.14;
-    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
+    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
     EXPECT_EQ(section.conductors[static_cast<size_t>(quasi3d::symmetry_partner(layout_case, section))].name, "VGND");
 
     layout_case.rects.resize(1);
-    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrored);
+    section = quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors);
     EXPECT_EQ(quasi3d::symmetry_partner(layout_case, section), -1);
 }
 
@@ -308,24 +342,25 @@ TEST(Window3d, MirroredSolveMatchesTheWholeWindow) {
     layout_case.rects = {{"met2", 0.0, 0.0, 5.0, 0.14, "V"}, {"met3", 2.35, -5.0, 2.65, 5.14, "C"}};
     const double far = 3.0;
 
-    auto half = quasi3d::solve_window(kit_stack(), layout_case, "V", {}, far);
+    auto quarter = quasi3d::solve_window(kit_stack(), layout_case, "V", {}, far);
     auto whole = quasi3d::solve_window(kit_stack(), layout_case, "V", {}, far, MirrorUse::never);
-    EXPECT_TRUE(half.mirrored);
-    EXPECT_FALSE(whole.mirrored);
-    EXPECT_EQ(half.partner, "C");
-    EXPECT_DOUBLE_EQ(half.length, 5.0);
-    ASSERT_EQ(half.coupling.size(), 1u);
+    EXPECT_TRUE(quarter.mirrors.centre_line);
+    EXPECT_TRUE(quarter.mirrors.middle);
+    EXPECT_DOUBLE_EQ(whole.mirrors.factor(), 1.0);
+    EXPECT_EQ(quarter.partner, "C");
+    EXPECT_DOUBLE_EQ(quarter.length, 5.0);
+    ASSERT_EQ(quarter.coupling.size(), 1u);
     ASSERT_EQ(whole.coupling.size(), 1u);
-    EXPECT_NEAR(half.total, half.ground + half.coupling.at("C"), 1e-12);
-    EXPECT_GT(half.ground, 0.0);
-    EXPECT_GT(half.coupling.at("C"), 0.0);
-    EXPECT_LT(half.figures.unknowns, whole.figures.unknowns);
+    EXPECT_NEAR(quarter.total, quarter.ground + quarter.coupling.at("C"), 1e-12);
+    EXPECT_GT(quarter.ground, 0.0);
+    EXPECT_GT(quarter.coupling.at("C"), 0.0);
+    EXPECT_LT(quarter.figures.unknowns, whole.figures.unknowns);
 
-    EXPECT_NEAR(half.total / whole.total, 1.0, 0.01);
-    EXPECT_NEAR(half.ground / whole.ground, 1.0, 0.01);
-    EXPECT_NEAR(half.coupling.at("C") / whole.coupling.at("C"), 1.0, 0.01);
+    EXPECT_NEAR(quarter.total / whole.total, 1.0, 0.01);
+    EXPECT_NEAR(quarter.ground / whole.ground, 1.0, 0.01);
+    EXPECT_NEAR(quarter.coupling.at("C") / whole.coupling.at("C"), 1.0, 0.01);
     std::printf("window_short: total %.5f / %.5f fF, ground %.5f / %.5f fF, coupling %.5f / %.5f fF, unknowns %ld / %ld, "
                 "%.1f / %.1f s\n",
-                half.total, whole.total, half.ground, whole.ground, half.coupling.at("C"), whole.coupling.at("C"),
-                half.figures.unknowns, whole.figures.unknowns, half.figures.seconds, whole.figures.seconds);
+                quarter.total, whole.total, quarter.ground, whole.ground, quarter.coupling.at("C"), whole.coupling.at("C"),
+                quarter.figures.unknowns, whole.figures.unknowns, quarter.figures.seconds, whole.figures.seconds);
 }
