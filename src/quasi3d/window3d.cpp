@@ -147,6 +147,8 @@ field::Section3 window_section(const stack::Stack& stack, const layout::Case& la
     for (const layout::Rect& rect : layout_case.rects) {
         if (stack.index(rect.layer) < 0)
             throw std::invalid_argument(where + ": layer " + rect.layer + " is not in the stack of " + stack.kit);
+        if (!layout_case.find_net(rect.net))
+            throw std::invalid_argument(where + ": a rect on " + rect.layer + " belongs to undeclared net " + rect.net);
         Plan plan = transposed ? Plan{rect.layer, rect.net, rect.y0, rect.y1, rect.x0, rect.x1}
                                : Plan{rect.layer, rect.net, rect.x0, rect.x1, rect.y0, rect.y1};
         plan.along_x = plan.x1 - plan.x0 >= plan.y1 - plan.y0;

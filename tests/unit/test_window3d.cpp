@@ -301,6 +301,24 @@ TEST(Window3d, VictimWithTwoRectsFails) {
     EXPECT_THROW(quasi3d::window_section(kit_stack(), layout_case, "V", 5.0, mirrors), std::invalid_argument);
 }
 
+TEST(Window3d, GarbledRectsFail) {
+    quasi3d::Mirrors mirrors;
+    layout::Case undeclared = three_crossings();
+    undeclared.rects.push_back({"met1", 0.0, 2.0, 20.0, 2.14, "Z"});
+    EXPECT_THROW(quasi3d::window_section(kit_stack(), undeclared, "V", 5.0, mirrors), std::invalid_argument);
+
+    layout::Case unknown_layer = three_crossings();
+    unknown_layer.rects[1].layer = "poly";
+    EXPECT_THROW(quasi3d::window_section(kit_stack(), unknown_layer, "V", 5.0, mirrors), std::invalid_argument);
+
+    // another net touching the victim
+    layout::Case touching = three_crossings();
+    touching.nets.push_back(signal("A"));
+    touching.rects.push_back({"met2", 0.0, 0.14, 20.0, 0.28, "A"});
+    auto section = quasi3d::window_section(kit_stack(), touching, "V", 5.0, mirrors);
+    EXPECT_THROW(field::build_grid3(section, {}), std::invalid_argument);
+}
+
 TEST(Window3d, ReachMustBePositive) {
     quasi3d::Mirrors mirrors;
     for (double far : {0.0, -1.0, std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()})
