@@ -45,7 +45,7 @@ const quasi3d::CrossingTable& committed_table() {
 // crossings over the whole wire, taken as the extraction takes them.
 struct UnequalDensity {
     layout::Case layout_case;
-    field::CrossSection section;  // V alone, its crossings enter as planes
+    field::CrossSection section;  // V alone, with its crossings as planes
     double length = 0.0;          // um
     double eta_below = 0.0;
     double eta_above = 0.0;
