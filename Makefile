@@ -2,6 +2,9 @@ BUILD ?= build/cmake
 JOBS ?= $(shell nproc)
 XTALK = $(BUILD)/xtalk
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
+# paths relative to the tree, so a fault's copy at another path reuses the objects
+export CCACHE_BASEDIR ?= $(CURDIR)
+export CCACHE_NOHASHDIR ?= true
 
 .PHONY: build sheets test full crossing-table
 

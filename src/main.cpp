@@ -18,6 +18,7 @@
 #include "project/pending.h"
 #include "quasi3d/extract.h"
 #include "quasi3d/fringe.h"
+#include "quasi3d/window3d.h"
 #include "stack/calibrate.h"
 #include "stack/calibration_cache.h"
 #include "stack/stack.h"
@@ -251,6 +252,36 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::string text = bench::capacitance_report(rows, summary, families, command, commit,
                                                  stack::calibration_report(setup.calibrations), opensta_lines, seconds);
     text += "\n" + bench::virtual_ground_report(pruned, rows);
+
+    // the unequal-density victim beside a 3D solve of its whole window
+    std::optional<double> unequal_density_3d;
+    if (unequal_density) {
+        std::string path;
+        for (const auto& candidate : case_paths(list))
+            if (fs::path(candidate).stem() == bench::kUnequalDensityCase) path = candidate;
+        layout::Case layout_case = layout::read_case(path);
+        // at the crossings' own grading the window needs 6.4 million unknowns, past the 3D limit
+        field::Limits3 limits;
+        limits.corner_cell = 0.01;
+        limits.grading = 0.3;
+        quasi3d::WindowResult window =
+            quasi3d::solve_window(setup.stack, layout_case, bench::kUnequalDensityVictim, limits, 10.0);
+        const bench::NetComparison* victim = nullptr;
+        for (const auto& row : rows)
+            if (row.case_name == bench::kUnequalDensityCase && row.net == bench::kUnequalDensityVictim) victim = &row;
+        unequal_density_3d = bench::error_pct(victim->ours_total, window.total);
+        char line[600];
+        std::snprintf(line, sizeof line,
+                      "\n## Unequal-density victim\n\nThe victim V of %s against Magic and against our 3D solve of "
+                      "its whole window (10 um around it, grading 0.3 from a 0.01 um corner, %ld unknowns, charge "
+                      "against energy %.2f%%, %.0f s).\n\n| | total (fF) | ours against it |\n|---|---|---|\n"
+                      "| ours | %.4f | |\n| Magic | %.4f | %+.2f%% |\n| 3D | %.4f | %+.2f%% |\n",
+                      bench::kUnequalDensityCase.c_str(), window.figures.unknowns,
+                      100.0 * window.figures.worst_charge_energy, window.figures.seconds, victim->ours_total,
+                      victim->magic_total, bench::error_pct(victim->ours_total, victim->magic_total), window.total,
+                      *unequal_density_3d);
+        text += line;
+    }
     if (!report.empty()) {
         std::ofstream output(report);
         if (!output) throw std::runtime_error(report + ": cannot write the report");
@@ -266,6 +297,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::printf("coupling_median_error_pct = %.4f\n", summary.coupling_median);
     std::printf("worst_error_pct = %.4f\n", summary.worst_total);
     if (unequal_density) std::printf("unequal_density_error_pct = %.4f\n", *unequal_density);
+    if (unequal_density_3d) std::printf("unequal_density_3d_error_pct = %.4f\n", *unequal_density_3d);
     std::printf("opensta_message_lines = %d\n", opensta_lines);
     std::printf("coupling_without_magic_nets = %d\n", summary.coupling_without_magic);
     std::printf("pruned_pairs = %zu\n", pruned.size());
