@@ -101,6 +101,16 @@ is still on ``signoff/pending``.
        in the extraction.
      - ``tech/sky130/crossing-extension.csv``; row ``crossing_table_point``;
        ``reports/filling-factor.md``
+   * - F1
+     - The eta fault hardly moves its row where the two etas sum to 1,
+       because 1 - eta then only swaps the layers.
+     - high
+     - The unequal-density case has eta 0.10 below and 0.50 above, chosen
+       from the table. The fault moves its victim by 37.5% in the blend;
+       etas of 0.3 and 0.7 move it by 5.7%.
+     - ``EtaShift.UnequalDensityVictimMovesPastTwentyPercent``,
+       ``EtaShift.EtasSummingToOneMoveUnderTenPercent``; the fault itself
+       waits on H1
    * - F2
      - An empty adjacent layer hid the next one: a met3 line over met1 lines
        with met2 empty kept the substrate as its plane until met1 reached
@@ -233,6 +243,57 @@ is still on ``signoff/pending``.
      - Equation 3 is printed for the record and used nowhere in the
        extraction, where the neighbours are in the solve itself.
      - ``Fringe.*``; ``reports/stack.md``
+   * - H1
+     - The unequal-density victim is +22.4% against Magic, past the
+       specification's 10%, so row ``capacitance_unequal_density`` fails
+       unfaulted and the eta fault cannot be judged. A 3D solve of the whole
+       window with our fitted stack gives 3.960 fF: ours (4.241) is 7.1%
+       above it and Magic (3.464) 12.5% below. The same 3D solve with the
+       vertical permittivities alone gives 3.438 fF, within 0.8% of Magic.
+       Magic couples one isolated crossing about 8 times less than our 3D
+       table (33.9 against 290.3 aF for met2 over met1).
+     - high
+     - Open. The gap to Magic comes from the band and shell permittivities
+       fitted on same-layer figures, which also fill the space between
+       crossing lines, and from the blend's own error (G1). Either the
+       crossing reference becomes our 3D solve, or the stack takes one of
+       Magic's crossing figures as a further calibration point; both are
+       changes to the specification or the design. The row and the fault
+       stand on branch ``issue-10-unequal``.
+     - ``reports/capacitance.md`` (unequal-density section); the vertical
+       figure from a scratch run of ``quasi3d::solve_window`` on an
+       uncalibrated stack, not committed
+   * - H2
+     - On the crossing family our totals sit above Magic's (median 6.6% over
+       82 nets, 35 nets past 10%, worst +25.3%), for the reasons of H1.
+     - medium
+     - Each case past 10% stands on ``signoff/pending``. Row
+       ``capacitance_median`` holds at 6.07% over all 190 nets.
+     - ``reports/capacitance.md``; the ``miss:capacitance:crs_*`` rows
+   * - H3
+     - A 3D solve of a whole case window at the crossings' grading (0.15
+       from a 0.005 um corner) needs 6.4 million unknowns, past the
+       1,000,000 limit.
+     - low
+     - The window is solved at a grading of 0.3 from a 0.01 um corner (908,000
+       unknowns, charge against energy 0.82%). A scratch run at 0.25 moved
+       the total by 0.21%.
+     - ``Window3d.*``; ``reports/capacitance.md``
+   * - H4
+     - A fault's copy at another path got no ccache hits, so its rebuild took
+       2 min 50 s rather than about a minute.
+     - low
+     - ccache takes paths relative to the tree (``CCACHE_BASEDIR`` and
+       ``CCACHE_NOHASHDIR`` in the Makefile and the fault's build), which
+       brings the rebuild to about 6 s.
+     - the fault entry on branch ``issue-10-unequal``
+   * - H5
+     - An orthogonal wire of another layer that ends short of a wire cannot
+       be held in that wire's cross-section.
+     - low
+     - It is left out of that wire's extraction and counted from its own
+       side, where it crosses; each coupling is the mean of the two views.
+     - ``ExtractCrossings.LineJustBeyondTheEndCountsItsOverlap``
    * - R4
      - Interpolating delay across the alignment cliff gives 165 ps of error.
      - high

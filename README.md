@@ -44,7 +44,9 @@ A line of another layer that crosses a wire takes part of the wire's field, so t
 
 The table is committed with the SHA-256 of the kit files it was made from, and a table made from another kit is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
 
-Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. The crossings do not yet enter the extraction of the cases.
+Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
+
+Against Magic the crossing family sits high (median 6.6%, worst +25.3%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
 
 ## Repository
 
