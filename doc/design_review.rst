@@ -265,7 +265,7 @@ is still on ``signoff/pending``.
        uncalibrated stack, not committed
    * - H2
      - On the crossing family our totals sit above Magic's (median 6.6% over
-       82 nets, 35 nets past 10%, worst +25.3%), for the reasons of H1.
+       82 nets, 22 nets past 10%, worst +25.3%), for the reasons of H1.
      - medium
      - Each case past 10% stands on ``signoff/pending``. Row
        ``capacitance_median`` holds at 6.07% over all 190 nets.
