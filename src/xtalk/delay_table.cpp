@@ -1,0 +1,210 @@
+#include "xtalk/delay_table.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+namespace xtalk::crosstalk {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message) { throw std::invalid_argument(message); }
+
+std::string number(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+void require_increasing(const std::vector<double>& values, const std::string& name) {
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        if (!std::isfinite(values[index])) fail(name + " " + std::to_string(index) + " is not finite");
+        if (index > 0 && !(values[index] > values[index - 1]))
+            fail(name + " do not increase strictly at " + number(values[index]));
+    }
+}
+
+void check_samples(const std::vector<Sample>& samples, const std::string& name) {
+    std::vector<double> alignments;
+    for (const Sample& sample : samples) {
+        if (!std::isfinite(sample.delay)) fail(name + " delay at alignment " + number(sample.alignment) + " is not finite");
+        alignments.push_back(sample.alignment);
+    }
+    require_increasing(alignments, name + " alignments");
+}
+
+bool by_alignment(const Sample& left, const Sample& right) { return left.alignment < right.alignment; }
+
+// grid and refined points of one slew in alignment order
+std::vector<Sample> samples_at(const DelayTable& table, std::size_t slew) {
+    std::vector<Sample> samples;
+    for (std::size_t index = 0; index < table.alignments.size(); ++index)
+        samples.push_back({table.alignments[index], table.delay[slew][index]});
+    if (!table.refined.empty()) samples.insert(samples.end(), table.refined[slew].begin(), table.refined[slew].end());
+    std::sort(samples.begin(), samples.end(), by_alignment);
+    return samples;
+}
+
+const std::vector<double>& breaks_at(const DelayTable& table, std::size_t slew) {
+    static const std::vector<double> none;
+    return table.breaks.empty() ? none : table.breaks[slew];
+}
+
+// Index of the first sample of each side, with samples.size() closing the list.
+std::vector<std::size_t> side_starts(const std::vector<Sample>& samples, const std::vector<double>& breaks) {
+    std::vector<std::size_t> starts{0};
+    for (double position : breaks) {
+        auto first_right = std::upper_bound(samples.begin(), samples.end(), position,
+                                            [](double value, const Sample& sample) { return value < sample.alignment; });
+        starts.push_back(static_cast<std::size_t>(first_right - samples.begin()));
+    }
+    starts.push_back(samples.size());
+    return starts;
+}
+
+double value_on_side(const std::vector<Sample>& samples, std::size_t first, std::size_t end, double alignment) {
+    if (alignment <= samples[first].alignment) return samples[first].delay;
+    if (alignment >= samples[end - 1].alignment) return samples[end - 1].delay;
+    std::size_t right = first + 1;
+    while (samples[right].alignment < alignment) ++right;
+    const Sample& low = samples[right - 1];
+    const Sample& high = samples[right];
+    double fraction = (alignment - low.alignment) / (high.alignment - low.alignment);
+    return low.delay + fraction * (high.delay - low.delay);
+}
+
+double delay_on_side(const DelayTable& table, std::size_t slew, std::size_t side, double alignment) {
+    std::vector<Sample> samples = samples_at(table, slew);
+    std::vector<std::size_t> starts = side_starts(samples, breaks_at(table, slew));
+    return value_on_side(samples, starts[side], starts[side + 1], alignment);
+}
+
+std::size_t side_of(const std::vector<double>& breaks, double alignment) {
+    return static_cast<std::size_t>(std::upper_bound(breaks.begin(), breaks.end(), alignment) - breaks.begin());
+}
+
+}  // namespace
+
+std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int steps,
+                                const std::function<double(double)>& delay_at) {
+    if (samples.size() < 2) fail("break search needs at least two samples");
+    check_samples(samples, "sample");
+    if (!std::isfinite(jump) || jump <= 0.0) fail("break jump " + number(jump) + " is not a positive number");
+    if (steps < 0) fail("break search step count " + std::to_string(steps) + " is negative");
+    if (!delay_at) fail("break search has no delay function");
+
+    std::vector<Sample> evaluated;
+    std::vector<double> breaks;
+    for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
+        Sample left = samples[index];
+        Sample right = samples[index + 1];
+        if (!(std::abs(right.delay - left.delay) > jump)) continue;
+
+        for (int step = 0; step < steps; ++step) {
+            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
+            if (!(middle > left.alignment && middle < right.alignment))
+                fail("alignments " + number(left.alignment) + " and " + number(right.alignment) +
+                     " can no longer be halved at step " + std::to_string(step + 1));
+            Sample point{middle, delay_at(middle)};
+            if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
+            evaluated.push_back(point);
+            if (std::abs(point.delay - left.delay) >= std::abs(right.delay - point.delay))
+                right = point;
+            else
+                left = point;
+        }
+
+        if (std::abs(right.delay - left.delay) > jump)
+            breaks.push_back(left.alignment + 0.5 * (right.alignment - left.alignment));
+    }
+
+    samples.insert(samples.end(), evaluated.begin(), evaluated.end());
+    std::sort(samples.begin(), samples.end(), by_alignment);
+    return breaks;
+}
+
+void check_table(const DelayTable& table) {
+    if (table.slews.empty()) fail("delay table has no slews");
+    if (table.alignments.size() < 2) fail("delay table has fewer than two alignments");
+    require_increasing(table.slews, "delay table slews");
+    require_increasing(table.alignments, "delay table alignments");
+
+    std::size_t count = table.slews.size();
+    if (table.delay.size() != count) fail("delay table has a delay row count unequal to its slew count");
+    if (!table.breaks.empty() && table.breaks.size() != count)
+        fail("delay table has a break list count unequal to its slew count");
+    if (!table.refined.empty() && table.refined.size() != count)
+        fail("delay table has a refined list count unequal to its slew count");
+
+    for (std::size_t slew = 0; slew < count; ++slew) {
+        std::string where = "delay table at slew " + number(table.slews[slew]);
+        if (table.delay[slew].size() != table.alignments.size()) fail(where + " has a delay count unequal to its alignments");
+        for (double delay : table.delay[slew])
+            if (!std::isfinite(delay)) fail(where + " holds a delay that is not finite");
+        if (!table.refined.empty())
+            for (const Sample& sample : table.refined[slew])
+                if (sample.alignment < table.alignments.front() || sample.alignment > table.alignments.back())
+                    fail(where + " has a refined point outside the alignment range");
+
+        std::vector<Sample> samples = samples_at(table, slew);
+        check_samples(samples, where);
+
+        const std::vector<double>& breaks = breaks_at(table, slew);
+        require_increasing(breaks, where + " breaks");
+        for (double position : breaks)
+            for (const Sample& sample : samples)
+                if (sample.alignment == position) fail(where + " has a break on a sample at " + number(position));
+        std::vector<std::size_t> starts = side_starts(samples, breaks);
+        for (std::size_t side = 0; side + 1 < starts.size(); ++side)
+            if (starts[side + 1] <= starts[side]) fail(where + " has a side of a break without samples");
+    }
+}
+
+double interpolate(const DelayTable& table, double slew, double alignment) {
+    check_table(table);
+    if (!std::isfinite(slew) || slew < table.slews.front() || slew > table.slews.back())
+        fail("slew " + number(slew) + " is outside the delay table");
+    if (!std::isfinite(alignment) || alignment < table.alignments.front() || alignment > table.alignments.back())
+        fail("alignment " + number(alignment) + " is outside the delay table");
+
+    std::size_t lower = static_cast<std::size_t>(
+        std::upper_bound(table.slews.begin(), table.slews.end(), slew) - table.slews.begin() - 1);
+    if (table.slews[lower] == slew)
+        return delay_on_side(table, lower, side_of(breaks_at(table, lower), alignment), alignment);
+
+    std::size_t upper = lower + 1;
+    const std::vector<double>& lower_breaks = breaks_at(table, lower);
+    const std::vector<double>& upper_breaks = breaks_at(table, upper);
+    if (lower_breaks.size() != upper_breaks.size())
+        fail("slews " + number(table.slews[lower]) + " and " + number(table.slews[upper]) +
+             " hold different counts of breaks, so no delay lies between them");
+
+    // break positions move with slew, and the point is placed against them at its own slew
+    double fraction = (slew - table.slews[lower]) / (table.slews[upper] - table.slews[lower]);
+    std::vector<double> breaks;
+    for (std::size_t index = 0; index < lower_breaks.size(); ++index)
+        breaks.push_back(lower_breaks[index] + fraction * (upper_breaks[index] - lower_breaks[index]));
+    std::size_t side = side_of(breaks, alignment);
+
+    double low = delay_on_side(table, lower, side, alignment);
+    double high = delay_on_side(table, upper, side, alignment);
+    return low + fraction * (high - low);
+}
+
+Sample worst_sample(const DelayTable& table, double slew, bool greatest) {
+    check_table(table);
+    auto found = std::find(table.slews.begin(), table.slews.end(), slew);
+    if (found == table.slews.end()) fail("slew " + number(slew) + " is not a slew of the delay table");
+
+    std::vector<Sample> samples = samples_at(table, static_cast<std::size_t>(found - table.slews.begin()));
+    Sample best = samples.front();
+    for (const Sample& sample : samples)
+        if (greatest ? sample.delay > best.delay : sample.delay < best.delay) best = sample;
+    return best;
+}
+
+double worst(const DelayTable& table, double slew, bool greatest) { return worst_sample(table, slew, greatest).delay; }
+
+}  // namespace xtalk::crosstalk

@@ -1,0 +1,375 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+#include "xtalk/delay_table.h"
+
+using namespace xtalk::crosstalk;
+
+namespace {
+
+constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
+
+// alignments 0 to 0.2 ns in steps of 0.02 ns
+std::vector<double> grid() {
+    std::vector<double> alignments;
+    for (int index = 0; index <= 10; ++index) alignments.push_back(0.02 * index);
+    return alignments;
+}
+
+std::vector<Sample> sampled(const std::function<double(double)>& delay_at) {
+    std::vector<Sample> samples;
+    for (double alignment : grid()) samples.push_back({alignment, delay_at(alignment)});
+    return samples;
+}
+
+// The last crossing holds near +0.3 ns until the aggressor no longer pulls
+// the victim back, then drops to about zero.
+std::function<double(double)> cliff(double position, double left, double right) {
+    return [=](double alignment) { return alignment < position ? left + 0.1 * alignment : right + 0.05 * alignment; };
+}
+
+bool sorted(const std::vector<Sample>& samples) {
+    for (std::size_t index = 1; index < samples.size(); ++index)
+        if (!(samples[index].alignment > samples[index - 1].alignment)) return false;
+    return true;
+}
+
+// slews 0.05 and 0.15 ns, alignments 0, 0.1 and 0.2 ns, no corner equal to another
+DelayTable plain_table() {
+    DelayTable table;
+    table.slews = {0.05, 0.15};
+    table.alignments = {0.0, 0.1, 0.2};
+    table.delay = {{1.0, 2.0, 4.0}, {3.0, 7.0, 5.0}};
+    return table;
+}
+
+// one slew, break at 0.15 between samples 2 and 10
+DelayTable table_with_break() {
+    DelayTable table;
+    table.slews = {0.1};
+    table.alignments = {0.0, 0.1, 0.2, 0.3};
+    table.delay = {{1.0, 2.0, 10.0, 11.0}};
+    table.breaks = {{0.15}};
+    return table;
+}
+
+// two slews, each with the break that find_breaks locates on its own cliff
+DelayTable swept_table(int& calls) {
+    DelayTable table;
+    table.slews = {0.05, 0.15};
+    table.alignments = grid();
+    std::vector<std::function<double(double)>> cliffs{cliff(0.113, 0.30, -0.015), cliff(0.133, 0.32, -0.010)};
+    for (const auto& delay_at : cliffs) {
+        std::vector<Sample> samples = sampled(delay_at);
+        std::vector<double> row;
+        for (const Sample& sample : samples) row.push_back(sample.delay);
+        table.delay.push_back(row);
+
+        auto counted = [&](double alignment) {
+            ++calls;
+            return delay_at(alignment);
+        };
+        table.breaks.push_back(find_breaks(samples, 0.025, 6, counted));
+
+        std::vector<Sample> refined;
+        for (const Sample& sample : samples)
+            if (std::abs(std::round(sample.alignment / 0.02) * 0.02 - sample.alignment) > 1e-12)
+                refined.push_back(sample);
+        table.refined.push_back(refined);
+    }
+    return table;
+}
+
+}  // namespace
+
+// break search
+TEST(FindBreaks, LocatesAStepWithinTheBisectionResolution) {
+    std::function<double(double)> delay_at = cliff(0.113, 0.30, -0.015);
+    std::vector<Sample> samples = sampled(delay_at);
+    int calls = 0;
+    std::vector<double> breaks = find_breaks(samples, 0.025, 5, [&](double alignment) {
+        ++calls;
+        return delay_at(alignment);
+    });
+
+    ASSERT_EQ(breaks.size(), 1u);
+    double bracket = 0.02 / 32;
+    EXPECT_LE(std::abs(breaks[0] - 0.113), bracket / 2 + 1e-15);
+    EXPECT_EQ(calls, 5);
+    EXPECT_EQ(samples.size(), 11u + 5u);
+    EXPECT_TRUE(sorted(samples));
+
+    // the samples on either side of the break were both evaluated, one bracket apart
+    std::size_t right = 0;
+    while (samples[right].alignment < breaks[0]) ++right;
+    EXPECT_NEAR(samples[right].alignment - samples[right - 1].alignment, bracket, 1e-15);
+    EXPECT_LT(samples[right - 1].alignment, 0.113);
+    EXPECT_GE(samples[right].alignment, 0.113);
+    EXPECT_DOUBLE_EQ(samples[right - 1].delay, delay_at(samples[right - 1].alignment));
+    EXPECT_DOUBLE_EQ(samples[right].delay, delay_at(samples[right].alignment));
+}
+
+TEST(FindBreaks, MoreStepsNarrowTheBreak) {
+    std::function<double(double)> delay_at = cliff(0.113, 0.30, -0.015);
+    for (int steps : {1, 4, 10}) {
+        std::vector<Sample> samples = sampled(delay_at);
+        std::vector<double> breaks = find_breaks(samples, 0.025, steps, delay_at);
+        ASSERT_EQ(breaks.size(), 1u);
+        EXPECT_LE(std::abs(breaks[0] - 0.113), 0.02 / std::pow(2.0, steps) / 2 + 1e-15) << steps << " steps";
+    }
+}
+
+TEST(FindBreaks, RisingStepIsFoundToo) {
+    std::function<double(double)> delay_at = cliff(0.071, -0.015, 0.30);
+    std::vector<Sample> samples = sampled(delay_at);
+    std::vector<double> breaks = find_breaks(samples, 0.025, 8, delay_at);
+    ASSERT_EQ(breaks.size(), 1u);
+    EXPECT_LE(std::abs(breaks[0] - 0.071), 0.02 / 256 / 2 + 1e-15);
+}
+
+TEST(FindBreaks, NoStepsLeavesTheGridInterval) {
+    std::vector<Sample> samples = sampled(cliff(0.113, 0.30, -0.015));
+    std::vector<double> breaks = find_breaks(samples, 0.025, 0, [](double) -> double { throw std::logic_error("called"); });
+    ASSERT_EQ(breaks.size(), 1u);
+    EXPECT_NEAR(breaks[0], 0.11, 1e-15);
+    EXPECT_EQ(samples.size(), 11u);
+}
+
+TEST(FindBreaks, JumpAtOrUnderTheThresholdIsNoBreak) {
+    // without slope the step between neighbours is exactly its height
+    auto step = [](double height) {
+        return [=](double alignment) { return alignment < 0.113 ? height : 0.0; };
+    };
+    int calls = 0;
+    auto counted = [&](double height) {
+        return [&calls, delay_at = step(height)](double alignment) {
+            ++calls;
+            return delay_at(alignment);
+        };
+    };
+
+    std::vector<Sample> under = sampled(step(0.02));
+    EXPECT_TRUE(find_breaks(under, 0.025, 6, counted(0.02)).empty());
+    std::vector<Sample> equal = sampled(step(0.025));
+    EXPECT_TRUE(find_breaks(equal, 0.025, 6, counted(0.025)).empty());
+    EXPECT_EQ(calls, 0);
+    EXPECT_EQ(under.size(), 11u);
+
+    std::vector<Sample> past = sampled(step(0.0251));
+    EXPECT_EQ(find_breaks(past, 0.025, 6, counted(0.0251)).size(), 1u);
+    EXPECT_EQ(calls, 6);
+}
+
+TEST(FindBreaks, SteepButContinuousIsNoBreak) {
+    // 40 ps over 10 ps of alignment: the grid pair differs by 40 ps and each of its halves by 20 ps
+    auto steep = [](double alignment) {
+        if (alignment < 0.105) return 0.2;
+        if (alignment > 0.115) return 0.16;
+        return 0.2 - 4.0 * (alignment - 0.105);
+    };
+    std::vector<Sample> samples = sampled(steep);
+    EXPECT_TRUE(find_breaks(samples, 0.025, 6, steep).empty());
+    EXPECT_EQ(samples.size(), 11u + 6u);
+    EXPECT_TRUE(sorted(samples));
+}
+
+TEST(FindBreaks, TwoBreaks) {
+    auto two_cliffs = [](double alignment) {
+        if (alignment < 0.05) return 0.1;
+        if (alignment < 0.151) return 0.4;
+        return 0.05;
+    };
+    std::vector<Sample> samples = sampled(two_cliffs);
+    std::vector<double> breaks = find_breaks(samples, 0.025, 7, two_cliffs);
+    ASSERT_EQ(breaks.size(), 2u);
+    double half_bracket = 0.02 / 128 / 2 + 1e-15;
+    EXPECT_LE(std::abs(breaks[0] - 0.05), half_bracket);
+    EXPECT_LE(std::abs(breaks[1] - 0.151), half_bracket);
+    EXPECT_EQ(samples.size(), 11u + 14u);
+    EXPECT_TRUE(sorted(samples));
+}
+
+TEST(FindBreaks, GarbledInputFails) {
+    auto flat = [](double) { return 0.1; };
+    std::vector<Sample> one{{0.0, 0.1}};
+    EXPECT_THROW(find_breaks(one, 0.025, 6, flat), std::invalid_argument);
+    std::vector<Sample> unordered{{0.0, 0.1}, {0.04, 0.1}, {0.02, 0.1}};
+    EXPECT_THROW(find_breaks(unordered, 0.025, 6, flat), std::invalid_argument);
+    std::vector<Sample> repeated{{0.0, 0.1}, {0.02, 0.1}, {0.02, 0.1}};
+    EXPECT_THROW(find_breaks(repeated, 0.025, 6, flat), std::invalid_argument);
+    std::vector<Sample> not_a_number{{0.0, 0.1}, {0.02, kNaN}};
+    EXPECT_THROW(find_breaks(not_a_number, 0.025, 6, flat), std::invalid_argument);
+
+    std::vector<Sample> good = sampled(cliff(0.113, 0.30, -0.015));
+    EXPECT_THROW(find_breaks(good, 0.0, 6, flat), std::invalid_argument);
+    EXPECT_THROW(find_breaks(good, -0.025, 6, flat), std::invalid_argument);
+    EXPECT_THROW(find_breaks(good, kNaN, 6, flat), std::invalid_argument);
+    EXPECT_THROW(find_breaks(good, 0.025, -1, flat), std::invalid_argument);
+    EXPECT_THROW(find_breaks(good, 0.025, 6, std::function<double(double)>{}), std::invalid_argument);
+    EXPECT_THROW(find_breaks(good, 0.025, 6, [](double) { return kNaN; }), std::invalid_argument);
+    EXPECT_EQ(good.size(), 11u);
+}
+
+TEST(FindBreaks, StepsPastTheDoubleResolutionFail) {
+    std::vector<Sample> samples = sampled(cliff(0.113, 0.30, -0.015));
+    EXPECT_THROW(find_breaks(samples, 0.025, 80, cliff(0.113, 0.30, -0.015)), std::invalid_argument);
+    EXPECT_EQ(samples.size(), 11u);
+}
+
+// interpolation
+TEST(Interpolate, CornersAreTheSamples) {
+    DelayTable table = plain_table();
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.05, 0.0), 1.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.05, 0.2), 4.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.15, 0.0), 3.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.15, 0.2), 5.0);
+}
+
+TEST(Interpolate, OffTheGridInBothAxes) {
+    // slew 0.1 is halfway: 1.5 at the low slew, 5.0 at the high one
+    EXPECT_NEAR(interpolate(plain_table(), 0.1, 0.05), 3.25, 1e-12);
+}
+
+TEST(Interpolate, LastIntervalInBothAxes) {
+    // alignment 0.15: 3.0 at the low slew, 6.0 at the high one; slew 0.125 is three quarters up
+    EXPECT_NEAR(interpolate(plain_table(), 0.125, 0.15), 5.25, 1e-12);
+}
+
+TEST(Interpolate, OutsideTheTableFails) {
+    DelayTable table = plain_table();
+    EXPECT_THROW(interpolate(table, 0.05 - 1e-9, 0.1), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.15 + 1e-9, 0.1), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.1, -1e-9), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.1, 0.2 + 1e-9), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, kNaN, 0.1), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.1, kNaN), std::invalid_argument);
+}
+
+TEST(Interpolate, NeverAcrossABreak) {
+    DelayTable table = table_with_break();
+    EXPECT_NEAR(interpolate(table, 0.1, 0.05), 1.5, 1e-12);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.1, 0.14), 2.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.1, 0.15 - 1e-9), 2.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.1, 0.15), 10.0);
+    EXPECT_DOUBLE_EQ(interpolate(table, 0.1, 0.16), 10.0);
+    EXPECT_NEAR(interpolate(table, 0.1, 0.25), 10.5, 1e-12);
+}
+
+TEST(Interpolate, SweptBreaksBetweenSlews) {
+    int calls = 0;
+    DelayTable table = swept_table(calls);
+    EXPECT_EQ(calls, 12);
+    ASSERT_EQ(table.breaks[0].size(), 1u);
+    ASSERT_EQ(table.breaks[1].size(), 1u);
+
+    // just left of each break takes the left value, extrapolated flat from the last evaluated point
+    double left_edge = table.breaks[0][0] - 0.02 / 64 / 2;
+    EXPECT_NEAR(interpolate(table, 0.05, table.breaks[0][0] - 1e-9), 0.30 + 0.1 * left_edge, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.05, table.breaks[0][0] + 1e-9), -0.015 + 0.05 * (left_edge + 0.02 / 64), 1e-12);
+
+    // halfway in slew the break sits near 0.123: 0.12 is left at both slews, 0.126 right at both
+    EXPECT_NEAR(interpolate(table, 0.1, 0.12), 0.5 * (0.30 + 0.1 * left_edge) + 0.5 * (0.32 + 0.1 * 0.12), 1e-12);
+    double right_edge = table.breaks[1][0] + 0.02 / 64 / 2;
+    EXPECT_NEAR(interpolate(table, 0.1, 0.126),
+                0.5 * (-0.015 + 0.05 * 0.126) + 0.5 * (-0.010 + 0.05 * right_edge), 1e-12);
+}
+
+TEST(Interpolate, UnequalBreakCountsBetweenSlewsFail) {
+    DelayTable table = plain_table();
+    table.breaks = {{0.15}, {}};
+    EXPECT_NO_THROW(interpolate(table, 0.05, 0.1));
+    EXPECT_NO_THROW(interpolate(table, 0.15, 0.1));
+    EXPECT_THROW(interpolate(table, 0.1, 0.1), std::invalid_argument);
+}
+
+TEST(Interpolate, GarbledTableFails) {
+    DelayTable short_row = plain_table();
+    short_row.delay[1].pop_back();
+    EXPECT_THROW(interpolate(short_row, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable missing_row = plain_table();
+    missing_row.delay.pop_back();
+    EXPECT_THROW(interpolate(missing_row, 0.05, 0.1), std::invalid_argument);
+
+    DelayTable not_a_number = plain_table();
+    not_a_number.delay[0][2] = kNaN;
+    EXPECT_THROW(interpolate(not_a_number, 0.05, 0.0), std::invalid_argument);
+
+    DelayTable slews_reversed = plain_table();
+    slews_reversed.slews = {0.15, 0.05};
+    EXPECT_THROW(interpolate(slews_reversed, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable break_on_sample = table_with_break();
+    break_on_sample.breaks = {{0.2}};
+    EXPECT_THROW(interpolate(break_on_sample, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable break_outside = table_with_break();
+    break_outside.breaks = {{-0.05}};
+    EXPECT_THROW(interpolate(break_outside, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable two_breaks_in_one_gap = table_with_break();
+    two_breaks_in_one_gap.breaks = {{0.12, 0.17}};
+    EXPECT_THROW(interpolate(two_breaks_in_one_gap, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable break_count = table_with_break();
+    break_count.breaks = {{0.15}, {0.15}};
+    EXPECT_THROW(interpolate(break_count, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable refined_outside = table_with_break();
+    refined_outside.refined = {{{0.35, 12.0}}};
+    EXPECT_THROW(interpolate(refined_outside, 0.1, 0.1), std::invalid_argument);
+
+    DelayTable refined_on_grid = table_with_break();
+    refined_on_grid.refined = {{{0.1, 2.0}}};
+    EXPECT_THROW(interpolate(refined_on_grid, 0.1, 0.1), std::invalid_argument);
+
+    EXPECT_THROW(interpolate(DelayTable{}, 0.1, 0.1), std::invalid_argument);
+}
+
+// worst alignment
+TEST(Worst, GreatestAndLeastInBothOrders) {
+    DelayTable table;
+    table.slews = {0.05, 0.15};
+    table.alignments = {0.0, 0.1, 0.2};
+    table.delay = {{0.2, 0.5, 0.3}, {0.4, 0.1, 0.6}};
+    EXPECT_DOUBLE_EQ(worst(table, 0.05, true), 0.5);
+    EXPECT_DOUBLE_EQ(worst(table, 0.05, false), 0.2);
+    EXPECT_DOUBLE_EQ(worst(table, 0.15, true), 0.6);
+    EXPECT_DOUBLE_EQ(worst(table, 0.15, false), 0.1);
+
+    table.delay = {{0.3, 0.5, 0.2}, {0.6, 0.1, 0.4}};
+    EXPECT_DOUBLE_EQ(worst(table, 0.05, true), 0.5);
+    EXPECT_DOUBLE_EQ(worst(table, 0.05, false), 0.2);
+    EXPECT_DOUBLE_EQ(worst(table, 0.15, true), 0.6);
+    EXPECT_DOUBLE_EQ(worst(table, 0.15, false), 0.1);
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.05, false).alignment, 0.2);
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.15, true).alignment, 0.0);
+}
+
+TEST(Worst, RefinedPointsCount) {
+    DelayTable table = table_with_break();
+    table.refined = {{{0.14, 2.4}, {0.16, 0.9}}};
+    EXPECT_DOUBLE_EQ(worst(table, 0.1, true), 11.0);
+    EXPECT_DOUBLE_EQ(worst(table, 0.1, false), 0.9);
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.1, false).alignment, 0.16);
+}
+
+TEST(Worst, TieGoesToTheLowestAlignment) {
+    DelayTable table = plain_table();
+    table.delay = {{4.0, 2.0, 4.0}, {3.0, 3.0, 5.0}};
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.05, true).alignment, 0.0);
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.15, false).alignment, 0.0);
+}
+
+TEST(Worst, SlewOffTheTableFails) {
+    DelayTable table = plain_table();
+    EXPECT_THROW(worst(table, 0.1, true), std::invalid_argument);
+    EXPECT_THROW(worst(table, 0.05 + 1e-12, true), std::invalid_argument);
+    EXPECT_THROW(worst(table, kNaN, false), std::invalid_argument);
+    DelayTable garbled = plain_table();
+    garbled.delay[0][1] = kNaN;
+    EXPECT_THROW(worst(garbled, 0.05, true), std::invalid_argument);
+}
