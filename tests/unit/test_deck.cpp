@@ -524,6 +524,13 @@ TEST(DeckNgspice, QRisesAtTheLaunchEdge) {
     const fs::path folder = fs::temp_directory_path() / ("xtalk-deck-ngspice-" + std::to_string(::getpid()));
     fs::remove_all(folder);
     fs::create_directories(folder);
+    struct Remover {
+        fs::path folder;
+        ~Remover() {
+            std::error_code ignored;
+            fs::remove_all(folder, ignored);
+        }
+    } remover{folder};
     {
         std::ofstream file(folder / "driver.sp");
         for (const auto& line : deck) file << line << "\n";
@@ -577,5 +584,4 @@ TEST(DeckNgspice, QRisesAtTheLaunchEdge) {
     EXPECT_NEAR(measured["aggressor_slew"], deck_inputs.aggressor_edge.slew, 1e-13);
     // ngspice prints 7 digits, and its last point can fall 1e-25 s short of the stop
     EXPECT_NEAR(measured["last_time"], deck_inputs.stop, 1e-13);
-    fs::remove_all(folder);
 }
