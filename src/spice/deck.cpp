@@ -243,6 +243,27 @@ std::string aggressor_points(const AggressorEdge& edge, const stack::LibertyHead
     return points({{0.0, from}, {start, from}, {edge.time + ramp / 2, to}});
 }
 
+std::string data_points(const Schedule& schedule, Edge victim_edge, bool held, double vdd) {
+    // D high for the first edge, then low and high again for a rising launch, or low for a falling one
+    std::vector<std::pair<double, double>> data = {{0.0, vdd}};
+    auto data_ramp = [&](double middle, double from, double to) {
+        data.push_back({middle - kEventRamp / 2, from});
+        data.push_back({middle + kEventRamp / 2, to});
+    };
+    if (victim_edge == Edge::rise) {
+        data_ramp(schedule.data[0], vdd, 0.0);
+        if (!held) data_ramp(schedule.data[1], 0.0, vdd);
+    } else if (!held) {
+        data_ramp(schedule.data[1], vdd, 0.0);
+    }
+    if (data.size() == 1) data.push_back({schedule.launch(), vdd});
+    return points(data);
+}
+
+std::string data_alter(const Schedule& schedule, Edge victim_edge, bool held, double vdd) {
+    return "alter @vdata[pwl] = [ " + data_points(schedule, victim_edge, held, vdd) + " ]";
+}
+
 std::string aggressor_alter(const AggressorEdge& edge, const stack::LibertyHeader& liberty) {
     return "alter @vagg[pwl] = [ " + aggressor_points(edge, liberty) + " ]";
 }
@@ -448,18 +469,6 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
         clock.push_back({schedule.falling[k] + fall / 2, 0.0});
     }
 
-    // D high for the first edge, then low and high again for a rising launch, or low for a falling one
-    std::vector<std::pair<double, double>> data = {{0.0, vdd}};
-    auto data_ramp = [&](double middle, double from, double to) {
-        data.push_back({middle - kEventRamp / 2, from});
-        data.push_back({middle + kEventRamp / 2, to});
-    };
-    if (inputs.victim_edge == Edge::rise) {
-        data_ramp(schedule.data[0], vdd, 0.0);
-        data_ramp(schedule.data[1], 0.0, vdd);
-    } else {
-        data_ramp(schedule.data[1], vdd, 0.0);
-    }
 
     const std::string models = model_library(inputs.kit);
     if (models.find_first_of(" \t") != std::string::npos) fail(models + ": a model path with a space cannot be loaded");
@@ -474,7 +483,7 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
         {"cells", cell_text},
         {"vdd", number(vdd)},
         {"reset_points", points({{0.0, 0.0}, {kResetLow, 0.0}, {reset_points_end, vdd}})},
-        {"data_points", points(data)},
+        {"data_points", data_points(schedule, inputs.victim_edge, false, vdd)},
         {"clock_points", points(clock)},
         {"victim_driver", driver},
         {"receivers", receivers},

@@ -69,6 +69,12 @@ std::string model_library(const stack::KitPaths& kit);
 // PWL points of the aggressor ramp, without the brackets or parentheses
 std::string aggressor_points(const AggressorEdge& edge, const stack::LibertyHeader& liberty);
 
+// PWL points of D. Held, D keeps the value the victim has before the launch
+// (low for a rising deck, high for a falling one), so the launch edge leaves
+// the victim where it is and an aggressor can only disturb it.
+std::string data_points(const Schedule& schedule, Edge victim_edge, bool held, double vdd);
+std::string data_alter(const Schedule& schedule, Edge victim_edge, bool held, double vdd);
+
 // the alter command that moves the aggressor ramp of a loaded driver deck
 std::string aggressor_alter(const AggressorEdge& edge, const stack::LibertyHeader& liberty);
 

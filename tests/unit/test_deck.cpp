@@ -585,3 +585,34 @@ TEST(DeckNgspice, QRisesAtTheLaunchEdge) {
     // ngspice prints 7 digits, and its last point can fall 1e-25 s short of the stop
     EXPECT_NEAR(measured["last_time"], deck_inputs.stop, 1e-13);
 }
+
+// value of a PWL point list at a time, linear between points
+static double pwl_at(const std::string& text, double time) {
+    std::istringstream words(text);
+    std::vector<std::pair<double, double>> list;
+    double at = 0.0, value = 0.0;
+    while (words >> at >> value) list.push_back({at, value});
+    for (std::size_t k = 0; k + 1 < list.size(); ++k)
+        if (time >= list[k].first && time <= list[k + 1].first)
+            return list[k].second + (time - list[k].first) / (list[k + 1].first - list[k].first) *
+                                        (list[k + 1].second - list[k].second);
+    return list.back().second;
+}
+
+TEST(Deck, HeldDataKeepsTheVictimAtItsLaunchValue) {
+    stack::LibertyHeader liberty;
+    liberty.voltage = 1.8;
+    liberty.slew_lower_rise = liberty.slew_lower_fall = 20.0;
+    liberty.slew_upper_rise = liberty.slew_upper_fall = 80.0;
+    spice::Schedule schedule = spice::driver_schedule(0.1e-9, liberty);
+    double launch = schedule.launch();
+    EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::rise, false, 1.8), launch), 1.8, 1e-12);
+    EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::rise, true, 1.8), launch), 0.0, 1e-12);
+    EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::fall, false, 1.8), launch), 0.0, 1e-12);
+    EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::fall, true, 1.8), launch), 1.8, 1e-12);
+    // the first edge still captures a high D in every form
+    for (bool held : {false, true})
+        for (auto edge : {spice::Edge::rise, spice::Edge::fall})
+            EXPECT_NEAR(pwl_at(spice::data_points(schedule, edge, held, 1.8), schedule.rising[0]), 1.8, 1e-12);
+    EXPECT_EQ(spice::data_alter(schedule, spice::Edge::rise, true, 1.8).rfind("alter @vdata[pwl] = [ ", 0), 0u);
+}
