@@ -8,6 +8,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <sstream>
 
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
@@ -22,6 +23,11 @@
 #include "stack/calibrate.h"
 #include "stack/calibration_cache.h"
 #include "stack/stack.h"
+#include "xtalk/sweep.h"
+#include "xtalk/workers.h"
+#include "spice/deck.h"
+#include "spice/run_cache.h"
+#include "spice/session.h"
 #include "views/magic_netlist.h"
 #include "views/opensta.h"
 #include "views/spef.h"
@@ -84,6 +90,10 @@ std::vector<std::string> read_list(const std::string& path) {
         if (hash != std::string::npos) line.erase(hash);
         line.erase(0, line.find_first_not_of(" \t\r"));
         line.erase(line.find_last_not_of(" \t\r") + 1);
+        // crosstalk nets are read by the sweep
+        if (line.rfind("crosstalk ", 0) == 0) continue;
+        if (line.find_first_of(" \t") != std::string::npos)
+            throw std::runtime_error(path + ": '" + line + "' is not a case name");
         if (!line.empty()) names.push_back(line);
     }
     if (names.empty()) throw std::runtime_error(path + ": the case list is empty");
@@ -426,6 +436,340 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     return 0;
 }
 
+// A crosstalk line of a case list: "crosstalk CASE VICTIM AGGRESSOR".
+struct CrosstalkNet {
+    std::string case_name;
+    std::string victim;
+    std::string aggressor;
+};
+
+std::vector<CrosstalkNet> crosstalk_nets(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error(path + ": cannot open the case list");
+    std::vector<CrosstalkNet> nets;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::string keyword;
+        if (!(words >> keyword) || keyword != "crosstalk") continue;
+        CrosstalkNet net;
+        std::string extra;
+        if (!(words >> net.case_name >> net.victim >> net.aggressor) || (words >> extra))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": not 'crosstalk CASE VICTIM AGGRESSOR'");
+        nets.push_back(net);
+    }
+    if (nets.empty()) throw std::runtime_error(path + ": no crosstalk net is listed");
+    return nets;
+}
+
+std::string self_path() {
+    std::error_code error;
+    fs::path self = fs::read_symlink("/proc/self/exe", error);
+    if (error) throw std::runtime_error("cannot find the xtalk binary for the workers");
+    return self.string();
+}
+
+spice::DeckNet deck_net(const layout::Case& layout_case, const std::string& name) {
+    const layout::Net* net = layout_case.find_net(name);
+    if (!net || net->supply) throw std::runtime_error(layout_case.name + ": no signal net " + name);
+    return {net->name, net->driver, net->receiver};
+}
+
+// the deck of a net on our own extraction, the aggressor parked past the stop time
+spice::DeckInputs net_deck_inputs(const Setup& setup, const quasi3d::CrossingTable& crossings,
+                                  const layout::Case& layout_case, const CrosstalkNet& entry,
+                                  const crosstalk::SweepSettings& settings) {
+    quasi3d::SectionCache cache;
+    quasi3d::ExtractOptions options;
+    options.crossings = &crossings;
+    quasi3d::Extraction extraction = quasi3d::extract(layout_case, setup.stack, cache, options);
+
+    spice::DeckInputs inputs;
+    inputs.template_path = "decks/driver.sp";
+    inputs.kit = setup.stack.sources;
+    inputs.spef = quasi3d::assemble_spef(layout_case, setup.stack, extraction);
+    inputs.victim = deck_net(layout_case, entry.victim);
+    inputs.aggressor = deck_net(layout_case, entry.aggressor);
+    for (const auto& net : layout_case.nets)
+        if (!net.supply && net.name != entry.victim && net.name != entry.aggressor)
+            inputs.held.push_back(deck_net(layout_case, net.name));
+    inputs.clock_slew = settings.clock_slew;
+    inputs.max_step = settings.max_step;
+    spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, setup.stack.liberty);
+    inputs.stop = schedule.launch() + settings.tail;
+    inputs.aggressor_edge = {inputs.stop + 1e-9, 0.1e-9, spice::Edge::rise};
+    return inputs;
+}
+
+int run_sweep(const std::string& kit, const std::string& list, const std::string& out, int workers,
+              const std::string& run_folder) {
+    auto started = std::chrono::steady_clock::now();
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
+    crosstalk::SweepSettings settings;
+    fs::path folder = fs::path(list).parent_path();
+
+    int total_runs = 0, total_hits = 0, noise_failures = 0;
+    double load_seconds = 0.0, run_seconds = 0.0, peak = 0.0, worst_glitch = 0.0;
+    int loads = 0;
+    for (const auto& entry : crosstalk_nets(list)) {
+        layout::Case layout_case = layout::read_case((folder / (entry.case_name + ".case")).string());
+        spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
+
+        fs::path net_folder = fs::absolute(fs::path(out) / (entry.case_name + "_" + entry.victim));
+        fs::create_directories(net_folder);
+        std::vector<crosstalk::WorkerJob> jobs;
+        std::vector<std::string> results;
+        for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+            inputs.victim_edge = edge;
+            std::string deck_path = (net_folder / ("deck-" + spice::edge_name(edge) + ".sp")).string();
+            std::ofstream deck(deck_path);
+            for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
+            if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
+            deck.close();
+
+            for (auto direction : {crosstalk::Direction::same, crosstalk::Direction::opposite}) {
+                crosstalk::WorkerTask task;
+                task.deck = deck_path;
+                task.liberty = fs::absolute(setup.stack.sources.liberty).string();
+                task.cache = fs::absolute(spice::kDefaultRunCache).string();
+                task.edge = edge;
+                task.direction = direction;
+                task.glitch = direction == crosstalk::Direction::same;
+                task.clock_slew = settings.clock_slew;
+                task.tail = settings.tail;
+                task.settings = settings;
+                task.victim_driver = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.victim)) + ":" +
+                                                       inputs.victim.driver.pin);
+                task.victim_receiver = spice::spice_node(
+                    layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" + inputs.victim.receiver.pin);
+                task.aggressor_near = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.aggressor)) +
+                                                        ":" + inputs.aggressor.driver.pin);
+                std::string name = spice::edge_name(edge) + "-" + crosstalk::direction_name(direction);
+                std::string task_path = (net_folder / ("task-" + name + ".json")).string();
+                std::string result_path = (net_folder / ("result-" + name + ".json")).string();
+                fs::remove(result_path);
+                std::ofstream(task_path) << crosstalk::task_json(task).dump(2) << "\n";
+                jobs.push_back({{self_path(), "sweep-worker", "--task", task_path, "--result", result_path},
+                                fs::absolute(fs::path(run_folder) / (entry.case_name + "_" + entry.victim + "-" + name))
+                                    .string()});
+                results.push_back(result_path);
+            }
+        }
+        crosstalk::run_workers(jobs, workers);
+
+        std::vector<crosstalk::WorkerResult> outcome;
+        for (const auto& path : results) {
+            std::ifstream input(path);
+            if (!input) throw std::runtime_error(path + ": the worker left no result");
+            outcome.push_back(crosstalk::result_from_json(nlohmann::json::parse(input)));
+        }
+        double glitch = 0.0;
+        bool noisy = crosstalk::noise_failure(outcome, setup.stack.liberty.voltage, &glitch);
+        worst_glitch = std::max(worst_glitch, glitch);
+        noise_failures += noisy ? 1 : 0;
+        std::ofstream(net_folder / "tables.csv") << crosstalk::tables_csv(outcome);
+
+        std::string net = entry.case_name + "/" + entry.victim;
+        for (const auto& result : outcome) {
+            total_runs += result.runs;
+            total_hits += result.cache_hits;
+            load_seconds += result.load_seconds;
+            run_seconds += result.run_seconds;
+            peak = std::max(peak, result.peak_megabytes);
+            ++loads;
+            if (noisy) continue;
+            crosstalk::DelayTable table = crosstalk::table_of(result);
+            std::string name = spice::edge_name(result.edge) + "_" + crosstalk::direction_name(result.direction);
+            std::fprintf(stderr, "%s %s: quiet %.2f ps", net.c_str(), name.c_str(), 1e12 * result.quiet.stage());
+            for (std::size_t k = 0; k < table.slews.size(); ++k) {
+                bool greatest = result.direction == crosstalk::Direction::opposite;
+                std::fprintf(stderr, ", slew %.0f ps worst %.2f ps with %zu breaks", 1e12 * table.slews[k],
+                             1e12 * crosstalk::worst(table, table.slews[k], greatest), table.breaks[k].size());
+            }
+            std::fprintf(stderr, "\n");
+        }
+        if (noisy)
+            std::fprintf(stderr, "%s: noise failure, held-victim glitch %.1f mV\n", net.c_str(), 1e3 * glitch);
+    }
+
+    std::printf("runs = %d\n", total_runs);
+    std::printf("cache_hits = %d\n", total_hits);
+    std::printf("seconds_per_run = %.3f\n", total_runs > 0 ? run_seconds / total_runs : 0.0);
+    std::printf("seconds_per_load = %.3f\n", loads > 0 ? load_seconds / loads : 0.0);
+    std::printf("worker_peak_megabytes = %.1f\n", peak);
+    std::printf("worst_glitch_mv = %.2f\n", 1e3 * worst_glitch);
+    std::printf("noise_failures = %d\n", noise_failures);
+    std::printf("wall_seconds = %.1f\n",
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count());
+    return 0;
+}
+
+// Deck load time, seconds per run and stage delay against the maximum step,
+// and the alter sweep against a reload per point, all in one ngspice session.
+int run_ngspice_cost(const std::string& kit, const std::string& list, const std::string& report,
+                     const std::string& command) {
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
+    CrosstalkNet entry = crosstalk_nets(list).front();
+    layout::Case layout_case = layout::read_case((fs::path(list).parent_path() / (entry.case_name + ".case")).string());
+    crosstalk::SweepSettings settings;
+    spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
+    const stack::LibertyHeader& liberty = setup.stack.liberty;
+    const double vdd = liberty.voltage;
+    const spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, liberty);
+    const double start = schedule.launch() - schedule.clock_ramp;
+    const double stop = inputs.stop;
+    const std::string receiver =
+        "v(" + spice::spice_node(layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" +
+                                 inputs.victim.receiver.pin) + ")";
+
+    spice::Session session;
+    using Clock = std::chrono::steady_clock;
+    auto seconds = [](Clock::time_point from) { return std::chrono::duration<double>(Clock::now() - from).count(); };
+    double run_time = 0.0;
+    int runs = 0;
+    // stage delay of one point: first receiver crossing for same, last otherwise
+    auto delay = [&](spice::Edge edge, const std::vector<std::string>& alters, bool first) {
+        for (const auto& alter : alters) session.command(alter);
+        auto from = Clock::now();
+        session.run(stop);
+        run_time += seconds(from);
+        ++runs;
+        crosstalk::Edge victim = edge == spice::Edge::rise ? crosstalk::Edge::rise : crosstalk::Edge::fall;
+        crosstalk::Levels levels = crosstalk::liberty_levels(liberty, victim);
+        crosstalk::Levels clock_levels = crosstalk::liberty_levels(liberty, crosstalk::Edge::rise);
+        spice::Waveform clock = session.vector("v(clock)");
+        spice::Waveform arrival = session.vector(receiver);
+        auto launch = crosstalk::first_crossing({clock.time, clock.value}, clock_levels.middle, crosstalk::Edge::rise, start);
+        auto at = first ? crosstalk::first_crossing({arrival.time, arrival.value}, levels.middle, victim, start)
+                        : crosstalk::last_crossing({arrival.time, arrival.value}, levels.middle, victim, start);
+        session.destroy_plots();
+        if (!launch || !at) throw std::runtime_error("no crossing in a cost run");
+        return *at - *launch;
+    };
+    spice::AggressorEdge parked{stop + 1e-9, 0.1e-9, spice::Edge::rise};
+    auto alters = [&](spice::Edge edge, const spice::AggressorEdge& aggressor) {
+        return std::vector<std::string>{spice::data_alter(schedule, edge, false, vdd), spice::aggressor_alter(aggressor, liberty)};
+    };
+    // aggressor at the quiet victim's 50% time at the driver, near the worst of the window
+    auto aligned = [&](spice::Edge edge, spice::Edge direction, double quiet) {
+        return spice::AggressorEdge{schedule.launch() + quiet, settings.slews.front(), direction};
+    };
+
+    struct Row {
+        double step;
+        spice::Edge edge;
+        double load;
+        double quiet, same, opposite;
+    };
+    std::vector<Row> rows;
+    const std::vector<double> steps = {0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12};
+    for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+        spice::Edge opposite = edge == spice::Edge::rise ? spice::Edge::fall : spice::Edge::rise;
+        for (double step : steps) {
+            inputs.max_step = step;
+            inputs.victim_edge = edge;
+            auto from = Clock::now();
+            session.load(spice::driver_deck(inputs));
+            Row row{step, edge, seconds(from), 0.0, 0.0, 0.0};
+            row.quiet = delay(edge, alters(edge, parked), false);
+            row.same = delay(edge, alters(edge, aligned(edge, edge, row.quiet)), true);
+            row.opposite = delay(edge, alters(edge, aligned(edge, opposite, row.quiet)), false);
+            rows.push_back(row);
+        }
+    }
+
+    // largest step whose every delay stays within 0.2 ps of the 0.5 ps run
+    double chosen = steps.front();
+    for (double step : steps) {
+        bool close = true;
+        for (const auto& row : rows) {
+            if (row.step != step) continue;
+            for (const auto& reference : rows)
+                if (reference.step == steps.front() && reference.edge == row.edge)
+                    close = close && std::abs(row.quiet - reference.quiet) <= 0.2e-12 &&
+                            std::abs(row.same - reference.same) <= 0.2e-12 &&
+                            std::abs(row.opposite - reference.opposite) <= 0.2e-12;
+        }
+        if (close) chosen = step;
+        else break;
+    }
+
+    // five alignments by alter in one loaded deck, then by a reload each
+    inputs.max_step = chosen;
+    inputs.victim_edge = spice::Edge::rise;
+    const int points = 5;
+    double by_alter = 0.0, by_reload = 0.0, alter_delay = 0.0, reload_delay = 0.0;
+    auto from = Clock::now();
+    session.load(spice::driver_deck(inputs));
+    for (int k = 0; k < points; ++k)
+        alter_delay += delay(spice::Edge::rise,
+                             alters(spice::Edge::rise, {schedule.launch() + 0.2e-9 + 0.05e-9 * k, 0.06e-9, spice::Edge::rise}), true);
+    by_alter = seconds(from);
+    from = Clock::now();
+    for (int k = 0; k < points; ++k) {
+        inputs.aggressor_edge = {schedule.launch() + 0.2e-9 + 0.05e-9 * k, 0.06e-9, spice::Edge::rise};
+        session.load(spice::driver_deck(inputs));
+        reload_delay += delay(spice::Edge::rise, {spice::data_alter(schedule, spice::Edge::rise, false, vdd)}, true);
+    }
+    by_reload = seconds(from);
+    if (std::abs(alter_delay - reload_delay) > points * 0.2e-12)
+        throw std::runtime_error("the alter sweep and the reloaded decks disagree on the stage delay");
+
+    double load_sum = 0.0;
+    for (const auto& row : rows) load_sum += row.load;
+    std::ostringstream text;
+    char line[400];
+    text << "# ngspice cost\n\nGenerated by `" << command << "` at commit " << commit_name() << ", on net "
+         << entry.victim << " of " << entry.case_name << " (dfrtp_4 driver, kit models from libs.tech/combined, tt), "
+         << "one ngspice session with one thread. Stage delays run from the launch clock at 50% to the receiver pin at "
+            "50%, quiet (aggressor parked), and with the aggressor switching at the quiet victim's 50% time at the "
+            "driver (same direction: first crossing; opposite: last crossing).\n\n";
+    text << "| edge | max step (ps) | load (s) | quiet (ps) | same (ps) | opposite (ps) |\n|---|---|---|---|---|---|\n";
+    for (const auto& row : rows) {
+        std::snprintf(line, sizeof line, "| %s | %.1f | %.2f | %.3f | %.3f | %.3f |\n", spice::edge_name(row.edge).c_str(),
+                      1e12 * row.step, row.load, 1e12 * row.quiet, 1e12 * row.same, 1e12 * row.opposite);
+        text << line;
+    }
+    std::snprintf(line, sizeof line,
+                  "\nThe step is the largest at which every delay of both edges stays within 0.2 ps of the 0.5 ps run: "
+                  "%.1f ps. Over all %d runs a run took %.3f s on average and a deck load %.2f s.\n\n"
+                  "Five alignments swept by `alter` in one loaded deck took %.2f s; the same five with a reload each "
+                  "took %.2f s, %.1f times as long, with the same delays within 0.2 ps.\n",
+                  1e12 * chosen, runs, run_time / runs, load_sum / rows.size(), by_alter, by_reload, by_reload / by_alter);
+    text << line;
+    if (!report.empty()) {
+        std::ofstream output(report);
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+        output << text.str();
+    }
+    std::printf("chosen_step_ps = %.2f\n", 1e12 * chosen);
+    std::printf("seconds_per_run = %.3f\n", run_time / runs);
+    std::printf("seconds_per_load = %.3f\n", load_sum / rows.size());
+    std::printf("alter_against_reload = %.2f\n", by_reload / by_alter);
+    return 0;
+}
+
+int run_sweep_worker(const std::string& task_path, const std::string& result_path) {
+    std::ifstream input(task_path);
+    if (!input) throw std::runtime_error(task_path + ": cannot open the task");
+    crosstalk::WorkerTask task = crosstalk::task_from_json(nlohmann::json::parse(input));
+    crosstalk::WorkerResult result = crosstalk::run_worker_task(task);
+    std::string temporary = result_path + ".part";
+    {
+        std::ofstream output(temporary);
+        output << crosstalk::result_json(result).dump(2) << "\n";
+        if (!output) throw std::runtime_error(temporary + ": cannot write the result");
+    }
+    fs::rename(temporary, result_path);
+    return 0;
+}
+
 int run_pending_check(const std::string& config, const std::string& pending) {
     auto rows = project::read_pending(pending);
     auto specs = project::spec_rows(config);
@@ -487,6 +831,25 @@ int main(int argc, char** argv) {
     filling_command->add_option("--report", filling_report, "report file");
     filling_command->add_option("--jobs", jobs, "solves at once, one thread each");
 
+    std::string sweep_out = "build/sweeps";
+    std::string run_folder = "build/runs";
+    int workers = 2;
+    auto* sweep_command = app.add_subcommand("sweep", "sweep the crosstalk nets of a case list in ngspice");
+    sweep_command->add_option("--list", list, "case list whose 'crosstalk CASE VICTIM AGGRESSOR' lines name the nets");
+    sweep_command->add_option("--out", sweep_out, "folder for decks, tasks, results and tables");
+    sweep_command->add_option("--runs", run_folder, "folder of the workers' run folders");
+    sweep_command->add_option("--workers", workers, "worker processes at once, one ngspice each");
+
+    std::string cost_report = "reports/ngspice-cost.md";
+    auto* cost_command = app.add_subcommand("ngspice-cost", "measure deck loads, runs and the maximum step");
+    cost_command->add_option("--list", list, "case list whose first crosstalk net is measured");
+    cost_command->add_option("--report", cost_report, "report file");
+
+    std::string task_path, result_path;
+    auto* worker_command = app.add_subcommand("sweep-worker", "one worker of a sweep (started by sweep)");
+    worker_command->add_option("--task", task_path, "task file")->required();
+    worker_command->add_option("--result", result_path, "result file")->required();
+
     std::string config = "signoff/xtalk.toml";
     std::string pending = "signoff/pending";
     auto* pending_command = app.add_subcommand("pending-check", "fail when an accuracy row stands on the pending list");
@@ -504,6 +867,9 @@ int main(int argc, char** argv) {
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
         if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
         if (*pending_command) return run_pending_check(config, pending);
+        if (*sweep_command) return run_sweep(kit, list, sweep_out, workers, run_folder);
+        if (*worker_command) return run_sweep_worker(task_path, result_path);
+        if (*cost_command) return run_ngspice_cost(kit, list, cost_report, command_line);
         if (*calibrate_command) return run_calibrate_crossings(kit, geometries, table_path, jobs, command_line);
         if (*filling_command)
             return run_filling_factor(kit, table_path, geometries, recompute, filling_report, jobs, command_line);

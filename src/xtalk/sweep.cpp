@@ -1,0 +1,359 @@
+#include "xtalk/sweep.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/run_cache.h"
+#include "spice/session.h"
+#include "stack/stack.h"
+
+namespace xtalk::crosstalk {
+
+namespace {
+
+using Clock = std::chrono::steady_clock;
+
+double seconds_since(Clock::time_point start) {
+    return std::chrono::duration<double>(Clock::now() - start).count();
+}
+
+Edge measure_edge(spice::Edge edge) { return edge == spice::Edge::rise ? Edge::rise : Edge::fall; }
+
+spice::Edge other(spice::Edge edge) { return edge == spice::Edge::rise ? spice::Edge::fall : spice::Edge::rise; }
+
+std::vector<std::string> read_lines(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error(path + ": cannot open the deck");
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(input, line)) lines.push_back(line);
+    if (lines.empty()) throw std::runtime_error(path + ": the deck is empty");
+    return lines;
+}
+
+double peak_megabytes() {
+    std::ifstream status("/proc/self/status");
+    std::string line;
+    while (std::getline(status, line))
+        if (line.rfind("VmHWM:", 0) == 0) return std::stod(line.substr(6)) / 1024.0;
+    return 0.0;
+}
+
+Waveform converted(const spice::Waveform& wave) { return {wave.time, wave.value}; }
+
+double required(const std::optional<double>& value, const std::string& what) {
+    if (!value) throw std::runtime_error("no " + what + " in the run");
+    return *value;
+}
+
+}  // namespace
+
+std::string direction_name(Direction direction) { return direction == Direction::same ? "same" : "opposite"; }
+
+nlohmann::json task_json(const WorkerTask& task) {
+    return {{"deck", task.deck},
+            {"liberty", task.liberty},
+            {"cache", task.cache},
+            {"edge", spice::edge_name(task.edge)},
+            {"direction", direction_name(task.direction)},
+            {"glitch", task.glitch},
+            {"clock_slew", task.clock_slew},
+            {"tail", task.tail},
+            {"slews", task.settings.slews},
+            {"glitch_slews", task.settings.glitch_slews},
+            {"alignments", task.settings.alignments},
+            {"bisection_steps", task.settings.bisection_steps},
+            {"jump", task.settings.jump},
+            {"victim_driver", task.victim_driver},
+            {"victim_receiver", task.victim_receiver},
+            {"aggressor_near", task.aggressor_near}};
+}
+
+WorkerTask task_from_json(const nlohmann::json& json) {
+    WorkerTask task;
+    task.deck = json.at("deck").get<std::string>();
+    task.liberty = json.at("liberty").get<std::string>();
+    task.cache = json.at("cache").get<std::string>();
+    std::string edge = json.at("edge").get<std::string>();
+    if (edge != "rise" && edge != "fall") throw std::runtime_error("task edge " + edge + " is neither rise nor fall");
+    task.edge = edge == "rise" ? spice::Edge::rise : spice::Edge::fall;
+    std::string direction = json.at("direction").get<std::string>();
+    if (direction != "same" && direction != "opposite")
+        throw std::runtime_error("task direction " + direction + " is neither same nor opposite");
+    task.direction = direction == "same" ? Direction::same : Direction::opposite;
+    task.glitch = json.at("glitch").get<bool>();
+    task.clock_slew = json.at("clock_slew").get<double>();
+    task.tail = json.at("tail").get<double>();
+    task.settings.slews = json.at("slews").get<std::vector<double>>();
+    task.settings.glitch_slews = json.at("glitch_slews").get<std::vector<double>>();
+    task.settings.alignments = json.at("alignments").get<int>();
+    task.settings.bisection_steps = json.at("bisection_steps").get<int>();
+    task.settings.jump = json.at("jump").get<double>();
+    task.victim_driver = json.at("victim_driver").get<std::string>();
+    task.victim_receiver = json.at("victim_receiver").get<std::string>();
+    task.aggressor_near = json.at("aggressor_near").get<std::string>();
+    if (task.settings.slews.empty() || task.settings.alignments < 2 || task.settings.bisection_steps < 0 ||
+        !(task.settings.jump > 0.0) || !(task.clock_slew > 0.0) || !(task.tail > 0.0))
+        throw std::runtime_error("task has no slew, fewer than two alignments, or a count or time that is not positive");
+    return task;
+}
+
+nlohmann::json result_json(const WorkerResult& result) {
+    nlohmann::json series = nlohmann::json::array();
+    for (const auto& entry : result.series) {
+        nlohmann::json samples = nlohmann::json::array();
+        for (const auto& sample : entry.samples) samples.push_back({sample.alignment, sample.delay});
+        series.push_back({{"slew", entry.slew}, {"samples", samples}, {"breaks", entry.breaks}, {"grid", entry.grid}});
+    }
+    nlohmann::json glitches = nlohmann::json::array();
+    for (const auto& glitch : result.glitches) glitches.push_back({{"slew", glitch.slew}, {"peak", glitch.peak}});
+    const Quiet& quiet = result.quiet;
+    return {{"edge", spice::edge_name(result.edge)},
+            {"direction", direction_name(result.direction)},
+            {"quiet",
+             {{"clock", quiet.clock},
+              {"driver_low", quiet.driver_low},
+              {"driver_middle", quiet.driver_middle},
+              {"driver_high", quiet.driver_high},
+              {"receiver_first", quiet.receiver_first},
+              {"receiver_last", quiet.receiver_last}}},
+            {"series", series},
+            {"glitches", glitches},
+            {"runs", result.runs},
+            {"cache_hits", result.cache_hits},
+            {"load_seconds", result.load_seconds},
+            {"run_seconds", result.run_seconds},
+            {"peak_megabytes", result.peak_megabytes}};
+}
+
+WorkerResult result_from_json(const nlohmann::json& json) {
+    WorkerResult result;
+    result.edge = json.at("edge").get<std::string>() == "rise" ? spice::Edge::rise : spice::Edge::fall;
+    result.direction = json.at("direction").get<std::string>() == "same" ? Direction::same : Direction::opposite;
+    const auto& quiet = json.at("quiet");
+    result.quiet.clock = quiet.at("clock").get<double>();
+    result.quiet.driver_low = quiet.at("driver_low").get<double>();
+    result.quiet.driver_middle = quiet.at("driver_middle").get<double>();
+    result.quiet.driver_high = quiet.at("driver_high").get<double>();
+    result.quiet.receiver_first = quiet.at("receiver_first").get<double>();
+    result.quiet.receiver_last = quiet.at("receiver_last").get<double>();
+    for (const auto& entry : json.at("series")) {
+        Series series;
+        series.slew = entry.at("slew").get<double>();
+        for (const auto& sample : entry.at("samples"))
+            series.samples.push_back({sample.at(0).get<double>(), sample.at(1).get<double>()});
+        series.breaks = entry.at("breaks").get<std::vector<double>>();
+        series.grid = entry.at("grid").get<std::vector<double>>();
+        result.series.push_back(series);
+    }
+    for (const auto& entry : json.at("glitches"))
+        result.glitches.push_back({entry.at("slew").get<double>(), entry.at("peak").get<double>()});
+    result.runs = json.at("runs").get<int>();
+    result.cache_hits = json.at("cache_hits").get<int>();
+    result.load_seconds = json.at("load_seconds").get<double>();
+    result.run_seconds = json.at("run_seconds").get<double>();
+    result.peak_megabytes = json.at("peak_megabytes").get<double>();
+    return result;
+}
+
+std::vector<double> alignment_grid(const Quiet& quiet, double slew, int count) {
+    if (count < 2) throw std::invalid_argument("an alignment grid needs at least two points");
+    Window window = alignment_window(quiet.driver_low - quiet.driver_middle, quiet.driver_high - quiet.driver_middle, slew);
+    std::vector<double> grid;
+    for (int k = 0; k < count; ++k) grid.push_back(window.first + (window.last - window.first) * k / (count - 1));
+    return grid;
+}
+
+WorkerResult run_worker_task(const WorkerTask& task) {
+    const stack::LibertyHeader liberty = stack::read_liberty_header(task.liberty);
+    const double vdd = liberty.voltage;
+    const Edge victim = measure_edge(task.edge);
+    const Levels clock_levels = liberty_levels(liberty, Edge::rise);
+    const Levels levels = liberty_levels(liberty, victim);
+    const spice::Schedule schedule = spice::driver_schedule(task.clock_slew, liberty);
+    const double start = schedule.launch() - schedule.clock_ramp;
+    const double stop = schedule.launch() + task.tail;
+
+    WorkerResult result;
+    result.edge = task.edge;
+    result.direction = task.direction;
+
+    const std::vector<std::string> deck = read_lines(task.deck);
+    const std::string digest = spice::deck_digest(deck);
+    const std::string version = spice::Session::version();
+    spice::Session session;
+    auto loaded = Clock::now();
+    session.load(deck);
+    result.load_seconds = seconds_since(loaded);
+
+    std::string clock_name = "v(clock)";
+    std::string driver_name = "v(" + task.victim_driver + ")";
+    std::string receiver_name = "v(" + task.victim_receiver + ")";
+    std::string aggressor_name = "v(" + task.aggressor_near + ")";
+
+    // every point sets both sources, so its alters alone fix the circuit it runs
+    auto point = [&](const std::vector<std::string>& alters,
+                     const std::function<std::map<std::string, double>()>& measure) {
+        std::string key = spice::run_key(digest, alters, version);
+        spice::RunLookup lookup = spice::load_run(task.cache, key);
+        if (lookup.outcome == stack::CacheOutcome::hit) {
+            ++result.cache_hits;
+            return lookup.values;
+        }
+        for (const auto& alter : alters) session.command(alter);
+        auto ran = Clock::now();
+        session.run(stop);
+        result.run_seconds += seconds_since(ran);
+        ++result.runs;
+        std::map<std::string, double> values = measure();
+        session.destroy_plots();
+        spice::store_run(task.cache, key, {true, "", values});
+        return values;
+    };
+
+    auto launch_time = [&]() {
+        return required(first_crossing(converted(session.vector(clock_name)), clock_levels.middle, Edge::rise, start),
+                        "launch clock crossing");
+    };
+
+    // quiet victim, the aggressor parked past the stop time at its low rail
+    spice::AggressorEdge parked{stop + 1e-9, 0.1e-9, spice::Edge::rise};
+    std::vector<std::string> quiet_alters = {spice::data_alter(schedule, task.edge, false, vdd),
+                                             spice::aggressor_alter(parked, liberty)};
+    auto quiet = point(quiet_alters, [&]() {
+        Waveform driver = converted(session.vector(driver_name));
+        Waveform receiver = converted(session.vector(receiver_name));
+        double first_level = victim == Edge::rise ? levels.low : levels.high;
+        double second_level = victim == Edge::rise ? levels.high : levels.low;
+        return std::map<std::string, double>{
+            {"clock", launch_time()},
+            {"driver_low", required(first_crossing(driver, first_level, victim, start), "driver first threshold")},
+            {"driver_middle", required(first_crossing(driver, levels.middle, victim, start), "driver middle")},
+            {"driver_high", required(first_crossing(driver, second_level, victim, start), "driver second threshold")},
+            {"receiver_first", required(first_crossing(receiver, levels.middle, victim, start), "receiver crossing")},
+            {"receiver_last", required(last_crossing(receiver, levels.middle, victim, start), "receiver crossing")}};
+    });
+    result.quiet = {quiet.at("clock"),          quiet.at("driver_low"),     quiet.at("driver_middle"),
+                    quiet.at("driver_high"),    quiet.at("receiver_first"), quiet.at("receiver_last")};
+
+    // delay against alignment; min takes the first receiver crossing, max the last
+    spice::Edge aggressor_edge = task.direction == Direction::same ? task.edge : other(task.edge);
+    for (double slew : task.settings.slews) {
+        Series series;
+        series.slew = slew;
+        auto delay_at = [&](double alignment) {
+            spice::AggressorEdge edge{result.quiet.driver_middle + alignment, slew, aggressor_edge};
+            std::vector<std::string> alters = {spice::data_alter(schedule, task.edge, false, vdd),
+                                               spice::aggressor_alter(edge, liberty)};
+            auto values = point(alters, [&]() {
+                Waveform receiver = converted(session.vector(receiver_name));
+                auto arrival = task.direction == Direction::same
+                                   ? first_crossing(receiver, levels.middle, victim, start)
+                                   : last_crossing(receiver, levels.middle, victim, start);
+                return std::map<std::string, double>{{"delay", required(arrival, "receiver crossing") - launch_time()}};
+            });
+            return values.at("delay");
+        };
+        // one grid for every slew, wide enough for the slowest, so the table shares its alignments
+        double widest = *std::max_element(task.settings.slews.begin(), task.settings.slews.end());
+        series.grid = alignment_grid(result.quiet, widest, task.settings.alignments);
+        for (double alignment : series.grid) series.samples.push_back({alignment, delay_at(alignment)});
+        series.breaks = find_breaks(series.samples, task.settings.jump, task.settings.bisection_steps, delay_at);
+        result.series.push_back(series);
+    }
+
+    // held victim: the launch edge leaves it at its rail, and the aggressor swings towards the other
+    if (task.glitch) {
+        double rail = task.edge == spice::Edge::rise ? 0.0 : vdd;
+        spice::Edge toward = task.edge == spice::Edge::rise ? spice::Edge::rise : spice::Edge::fall;
+        for (double slew : task.settings.glitch_slews) {
+            spice::AggressorEdge edge{result.quiet.driver_middle, slew, toward};
+            std::vector<std::string> alters = {spice::data_alter(schedule, task.edge, true, vdd),
+                                               spice::aggressor_alter(edge, liberty)};
+            auto values = point(alters, [&]() {
+                Waveform receiver = converted(session.vector(receiver_name));
+                return std::map<std::string, double>{{"peak", peak_excursion(receiver, rail, start)}};
+            });
+            result.glitches.push_back({slew, values.at("peak")});
+        }
+    }
+    result.peak_megabytes = peak_megabytes();
+    return result;
+}
+
+bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst) {
+    double largest = 0.0;
+    bool any = false;
+    for (const auto& result : results)
+        for (const auto& glitch : result.glitches) {
+            largest = std::max(largest, glitch.peak);
+            any = true;
+        }
+    if (!any) throw std::runtime_error("no held-victim glitch was measured, so noise cannot be judged");
+    if (worst) *worst = largest;
+    return largest >= 0.5 * vdd;
+}
+
+DelayTable table_of(const WorkerResult& result) {
+    DelayTable table;
+    if (result.series.empty()) throw std::runtime_error("a worker result holds no series");
+    table.alignments = result.series.front().grid;
+    for (const auto& series : result.series) {
+        if (series.grid != table.alignments)
+            throw std::runtime_error("the slews of one edge and direction were swept on different grids");
+        table.slews.push_back(series.slew);
+        std::vector<double> row;
+        std::vector<Sample> refined;
+        for (const auto& sample : series.samples) {
+            bool on_grid = std::find(series.grid.begin(), series.grid.end(), sample.alignment) != series.grid.end();
+            if (on_grid)
+                row.push_back(sample.delay);
+            else
+                refined.push_back(sample);
+        }
+        table.delay.push_back(row);
+        table.breaks.push_back(series.breaks);
+        table.refined.push_back(refined);
+    }
+    check_table(table);
+    return table;
+}
+
+std::string tables_csv(const std::vector<WorkerResult>& results) {
+    std::ostringstream text;
+    text << "edge,direction,kind,slew_ps,alignment_ps,value\n";
+    char line[200];
+    for (const auto& result : results) {
+        std::string head = spice::edge_name(result.edge) + "," + direction_name(result.direction);
+        std::snprintf(line, sizeof line, "%s,quiet_stage_ps,,,%.4f\n", head.c_str(), 1e12 * result.quiet.stage());
+        text << line;
+        std::snprintf(line, sizeof line, "%s,quiet_driver_ps,,,%.4f\n", head.c_str(), 1e12 * result.quiet.driver());
+        text << line;
+        for (const auto& series : result.series) {
+            for (const auto& sample : series.samples) {
+                bool on_grid = std::find(series.grid.begin(), series.grid.end(), sample.alignment) != series.grid.end();
+                std::snprintf(line, sizeof line, "%s,%s,%.3f,%.4f,%.4f\n", head.c_str(), on_grid ? "delay_ps" : "refined_ps",
+                              1e12 * series.slew, 1e12 * sample.alignment, 1e12 * sample.delay);
+                text << line;
+            }
+            for (double position : series.breaks) {
+                std::snprintf(line, sizeof line, "%s,break,%.3f,%.4f,\n", head.c_str(), 1e12 * series.slew,
+                              1e12 * position);
+                text << line;
+            }
+        }
+        for (const auto& glitch : result.glitches) {
+            std::snprintf(line, sizeof line, "%s,glitch_mv,%.3f,,%.4f\n", head.c_str(), 1e12 * glitch.slew,
+                          1e3 * glitch.peak);
+            text << line;
+        }
+    }
+    return text.str();
+}
+
+}  // namespace xtalk::crosstalk

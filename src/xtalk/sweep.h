@@ -1,0 +1,109 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "spice/deck.h"
+#include "xtalk/delay_table.h"
+#include "xtalk/measure.h"
+
+namespace xtalk::crosstalk {
+
+enum class Direction { same, opposite };
+std::string direction_name(Direction direction);
+
+// Counts and slews of one net's sweep, in seconds. The alignment grid spans
+// the window of alignment_window, and each jump of more than jump between
+// neighbours is bisected steps times.
+struct SweepSettings {
+    std::vector<double> slews = {0.06e-9, 0.3e-9};
+    std::vector<double> glitch_slews = {0.06e-9, 0.3e-9, 1.0e-9};
+    int alignments = 7;
+    int bisection_steps = 5;
+    double jump = 25e-12;
+    double clock_slew = 0.1e-9;
+    double max_step = 5e-12;
+    double tail = 1.5e-9;  // stop time past the launch
+};
+
+// One worker's share of a net: one victim edge and one aggressor direction
+// over every slew, with the quiet run that sets the window, and the glitch
+// runs of the held victim when glitch is set.
+struct WorkerTask {
+    std::string deck;      // file of the loaded deck
+    std::string liberty;   // Liberty file whose header gives thresholds and vdd
+    std::string cache;     // run cache folder
+    spice::Edge edge = spice::Edge::rise;
+    Direction direction = Direction::same;
+    bool glitch = false;
+    double clock_slew = 0.0;
+    double tail = 0.0;
+    SweepSettings settings;
+    std::string victim_driver;    // SPICE nodes as saved by the deck
+    std::string victim_receiver;
+    std::string aggressor_near;
+};
+
+nlohmann::json task_json(const WorkerTask& task);
+WorkerTask task_from_json(const nlohmann::json& json);
+
+// Quiet run of one victim edge, times in seconds from time 0.
+struct Quiet {
+    double clock = 0.0;          // launch clock at 50%
+    double driver_low = 0.0;     // driver pin at the edge's first threshold (20% for a rise)
+    double driver_middle = 0.0;
+    double driver_high = 0.0;
+    double receiver_first = 0.0;  // receiver pin at 50%, first crossing
+    double receiver_last = 0.0;
+    double stage() const { return receiver_last - clock; }
+    double driver() const { return driver_middle - clock; }
+};
+
+struct Series {
+    double slew = 0.0;
+    std::vector<Sample> samples;  // alignment and stage delay, s
+    std::vector<double> breaks;
+    std::vector<double> grid;
+};
+
+struct Glitch {
+    double slew = 0.0;
+    double peak = 0.0;  // V from the held rail at the receiver pin
+};
+
+struct WorkerResult {
+    spice::Edge edge = spice::Edge::rise;
+    Direction direction = Direction::same;
+    Quiet quiet;
+    std::vector<Series> series;
+    std::vector<Glitch> glitches;
+    int runs = 0;
+    int cache_hits = 0;
+    double load_seconds = 0.0;
+    double run_seconds = 0.0;
+    double peak_megabytes = 0.0;
+};
+
+nlohmann::json result_json(const WorkerResult& result);
+WorkerResult result_from_json(const nlohmann::json& json);
+
+// Body of `xtalk sweep-worker`: one ngspice session, the deck loaded once, every
+// point an alter and a run, each measured point cached and its plot destroyed.
+WorkerResult run_worker_task(const WorkerTask& task);
+
+// Alignment grid over the window of the quiet edge, evenly spaced.
+std::vector<double> alignment_grid(const Quiet& quiet, double slew, int count);
+
+// A net whose held-victim glitch reaches half the supply is a noise failure.
+bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst = nullptr);
+
+// Tables of one edge and direction in the form of delay_table.h, delays in s.
+DelayTable table_of(const WorkerResult& result);
+
+// CSV of every sample, break and glitch point of a net, times in ps.
+std::string tables_csv(const std::vector<WorkerResult>& results);
+
+}  // namespace xtalk::crosstalk
