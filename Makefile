@@ -17,6 +17,7 @@ sheets: build
 
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
+	$(XTALK) sweep --list tests/cases/ci.list --out build/sweeps --workers $(JOBS)
 	signoff run signoff/xtalk.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
