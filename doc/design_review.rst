@@ -299,7 +299,10 @@ is still on ``signoff/pending``.
      - high
      - Last crossing, breaks found by bisection, no interpolation across a
        break.
-     - not built yet
+     - ``FindBreaks.*``, ``Interpolate.NeverAcrossABreak``,
+       ``Sweep.TableKeepsGridAndRefinedPointsApart``; the CI sweep, which
+       finds the rising victim of par_met1_s2_l400_a1 pulled back at +112.5
+       ps (544.9 ps to 390.3 ps) against a falling aggressor of 60 ps
    * - R5
      - The 10% capacitance median cannot carry a 5% delay bound against
        Magic's RC.
@@ -323,7 +326,8 @@ is still on ``signoff/pending``.
      - high
      - One ngspice thread per run, the step set by measurement, counts
        re-planned.
-     - not built yet; CI wall time in each closing note
+     - ``Session`` issues ``set num_threads=1`` before every deck;
+       ``reports/ngspice-cost.md``; CI wall time in each closing note
    * - R9
      - The SDF min/max swap is invisible to a row that reads only tables.
      - high
@@ -333,7 +337,7 @@ is still on ``signoff/pending``.
      - An aggressor driven through a flop cannot be swept in slew.
      - medium
      - A PWL ramp drives the aggressor's near end.
-     - not built yet
+     - ``Session.AlterSetsRampSlew``, ``DeckNgspice.QRisesAtTheLaunchEdge``
    * - R11
      - Icarus picks specify delays at compile time and clamps negatives.
      - medium
@@ -345,7 +349,8 @@ is still on ``signoff/pending``.
      - medium
      - Error, timestep and abort lines, and a short last time point, fail a
        run.
-     - not built yet
+     - ``Session.TimestepTooSmallFails``, ``Session.PlotShortOfStopFails``,
+       ``Session.FailureLines``, ``RunCache.FailedRunIsNeverStored``
    * - R13
      - Field refinement blows up past three halvings.
      - medium
@@ -357,7 +362,51 @@ is still on ``signoff/pending``.
      - Worker memory grows 11 MB a run.
      - medium
      - Each plot is destroyed once measured.
-     - not built yet
+     - ``Session.MemoryFlatWithDestroy`` (60 runs: 16.0 to 16.0 MB, and +18.5
+       MB without); the sweep prints each worker's peak memory
+   * - J1
+     - A deck with the kit's models takes 6.4 to 11 s to load, past the 1 to
+       7 s planned, while a 2.5 ns run takes 0.2 to 0.9 s at a 5 ps step.
+     - medium
+     - Each worker loads its deck once and reaches every point by alter. A
+       net takes four workers, one per victim edge and aggressor direction.
+     - ``reports/ngspice-cost.md``; the sweep's seconds per load and per run
+   * - J2
+     - A receiver clocked by the victim starts from the operating point
+       (an edfxtp_1 CLK sat at 0.61 V), so it could flip at the launch.
+     - medium
+     - The third clock edge launches the measured edge, and the victim
+       pulses once before it, so every receiver has captured its tied data.
+     - ``Deck.ClockAndDataOfBothEdges``
+   * - J3
+     - With three bisection steps on a 178 ps grid, a steep but continuous
+       slope (about 1.3 ps/ps) still differed by more than 25 ps at the end
+       and was taken for a break.
+     - medium
+     - Five steps (5.6 ps), and a break stands only where the final pair
+       still differs by more than 25 ps.
+     - ``FindBreaks.SteepButContinuousIsNoBreak``; the CI sweep's tables
+   * - J4
+     - libngspice reads a ``.spiceinit`` from the working folder or HOME, so
+       a stray file would change a run silently. (The kit's start-up file
+       here sets ``ngbehavior=hsa``, not two threads.)
+     - low
+     - None yet. Workers run in their own folders under ``build/runs``, and
+       CI has an empty HOME.
+     - none
+   * - J5
+     - A deck with no DC solution sat in the transient operating point for
+       over 300 s with no error line.
+     - medium
+     - None yet; the session has no bound by count on the operating point.
+     - none
+   * - J6
+     - A break seen at one aggressor slew and not at the other (the rising
+       victim above at 60 and 300 ps) leaves two rows that cannot be
+       interpolated between, since the break's position is carried in slew.
+     - medium
+     - None yet; the unseen-slew comparison needs a rule for it.
+     - ``Interpolate.UnequalBreakCountsBetweenSlewsFail``
    * - S1
      - The cross-section cache was keyed by layer, widths and spacings only,
        so a run over a dense met1 plane could get the matrices of a run over

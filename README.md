@@ -7,13 +7,13 @@
 | Command | What it does |
 |---|---|
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
-| `make test` | builds, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
+| `make test` | builds, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, and every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
 
-The build needs make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
+The build needs libngspice (with its `sharedspice.h`, from the machine), make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
 
 The stack calibration takes about half a minute and is cached under `build/cache/` (`--cache` moves it). An entry is keyed by the SHA-256 of the kit files, the calibration settings and a digest of the solver and stack sources, so a changed kit or solver calibrates afresh.
 
@@ -48,6 +48,14 @@ Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flu
 
 Against Magic the crossing family sits high (median 6.6%, worst +25.3%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
 
+## Crosstalk delay in ngspice
+
+`xtalk sweep` measures the crosstalk delay of each net named on a `crosstalk CASE VICTIM AGGRESSOR` line of a case list. CI sweeps V of par_met1_s2_l400_a1 (400 um of met1, a dfrtp_4 driver, one aggressor at twice the minimum spacing) and writes its tables to `build/sweeps/`. The deck (`decks/driver.sp`) holds the kit's transistor netlists of the driver and every receiver, both nets' RC and coupling from our SPEF, and a PWL source at the aggressor's near end, so the aggressor's 20-80% time is exactly the swept slew. The third clock edge launches the measured edge, after the victim has pulsed once so that every receiver starts from a captured state.
+
+ngspice runs through libngspice, one instance per worker process and one thread per run, each worker in its own folder under `build/runs/`. A worker loads its deck once (6 to 11 s, almost all of it the kit's models) and reaches every point by `alter` on the aggressor and data sources (0.2 to 0.9 s a run). A run that prints an error, "Timestep too small" or an aborted analysis, or whose plot stops short of its stop time, fails the worker and the sweep, and is never measured or cached. Measured points are cached under `build/cache/ngspice`, keyed by the SHA-256 of the deck, every file it includes, the point's alters and the ngspice version.
+
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail; a net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+
 ## Repository
 
 | Path | Contents |
@@ -59,6 +67,9 @@ Against Magic the crossing family sits high (median 6.6%, worst +25.3%). Magic c
 | `src/views/` | SPEF writer, Magic netlist reader, OpenSTA check |
 | `src/bench/` | the capacitance bench and the crossings bench |
 | `tech/sky130/` | the generated crossing extension table |
+| `src/spice/` | libngspice session, kit netlist reader, deck writer, run cache |
+| `src/xtalk/` | measurements, delay tables with breaks, sweeps and their workers |
+| `decks/` | SPICE deck templates |
 | `sta/`, `scripts/` | OpenSTA and Magic scripts, the histogram script |
 | `cmake/` | the source digest for the calibration cache |
 | `tests/unit/`, `tests/cases/`, `tests/fixtures/` | GoogleTest, our generated layouts and case lists, files from elsewhere (Magic's netlists) |
