@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "field/cross_section.h"
+#include "field/grading.h"
 
 namespace xtalk::field {
 namespace {
@@ -71,89 +72,6 @@ double feature_size(const CrossSection& section) {
     return feature;
 }
 
-struct Spacing {
-    double corner = kInfinity;
-    double far = kInfinity;
-};
-
-struct Source {
-    double position;
-    double size;
-};
-
-// Lines between sorted keys, each interval split by equidistributing the
-// target size min(far, size + kGrading * distance) over every source. Corner
-// lines are sources with the corner size, and each key is a source with the
-// length of its shorter neighbouring interval, so a thin band does not leave
-// one small cell beside large ones.
-std::vector<double> graded_lines(std::vector<double> keys, const std::vector<double>& corners,
-                                 const Spacing& spacing) {
-    std::sort(keys.begin(), keys.end());
-    std::vector<double> merged;
-    for (double key : keys)
-        if (merged.empty() || key - merged.back() > kTolerance) merged.push_back(key);
-
-    std::vector<Source> sources;
-    for (double corner : corners) sources.push_back({corner, spacing.corner});
-    for (size_t k = 0; k < merged.size(); ++k) {
-        double below = k > 0 ? merged[k] - merged[k - 1] : kInfinity;
-        double above = k + 1 < merged.size() ? merged[k + 1] - merged[k] : kInfinity;
-        sources.push_back({merged[k], std::min(below, above)});
-    }
-    auto size = [&](double position) {
-        double target = spacing.far;
-        for (const Source& source : sources)
-            target = std::min(target, source.size + kGrading * std::abs(position - source.position));
-        return target;
-    };
-
-    // Rounding the cell count of each interval can leave a jump in cell size
-    // across a key, so a second pass makes each key as fine as the smaller of
-    // its two neighbouring cells.
-    std::vector<double> lines;
-    for (int pass = 0; pass < 2; ++pass) {
-        lines.assign(1, merged.front());
-        for (size_t k = 0; k + 1 < merged.size(); ++k) {
-            double low = merged[k];
-            double high = merged[k + 1];
-
-            // cumulative cell count along the interval
-            std::vector<double> position{low};
-            std::vector<double> count{0.0};
-            while (position.back() < high) {
-                double here = position.back();
-                double step = std::min(size(here) / 16.0, high - here);
-                double next = here + step;
-                if (high - next < 1e-3 * step) next = high;
-                count.push_back(count.back() + (next - here) / size(0.5 * (here + next)));
-                position.push_back(next);
-            }
-
-            double total = count.back();
-            long cells = std::max(1L, static_cast<long>(std::floor(total)));
-            if (total * total > static_cast<double>(cells * (cells + 1))) ++cells;
-            size_t sample = 0;
-            for (long cell = 1; cell < cells; ++cell) {
-                double target = total * static_cast<double>(cell) / static_cast<double>(cells);
-                while (count[sample + 1] < target) ++sample;
-                double fraction = (target - count[sample]) / (count[sample + 1] - count[sample]);
-                lines.push_back(position[sample] + fraction * (position[sample + 1] - position[sample]));
-            }
-            lines.push_back(high);
-        }
-
-        size_t line = 0;
-        for (size_t k = 0; k < merged.size(); ++k) {
-            while (lines[line] < merged[k]) ++line;
-            double below = line > 0 ? lines[line] - lines[line - 1] : kInfinity;
-            double above = line + 1 < lines.size() ? lines[line + 1] - lines[line] : kInfinity;
-            Source& source = sources[corners.size() + k];
-            source.size = std::min({source.size, below, above});
-        }
-    }
-    return lines;
-}
-
 std::vector<double> halve(const std::vector<double>& lines, int halvings) {
     long parts = 1L << halvings;
     std::vector<double> result;
@@ -165,13 +83,6 @@ std::vector<double> halve(const std::vector<double>& lines, int halvings) {
     return result;
 }
 
-size_t nearest(const std::vector<double>& lines, double position) {
-    auto above = std::lower_bound(lines.begin(), lines.end(), position);
-    if (above == lines.end()) return lines.size() - 1;
-    size_t index = static_cast<size_t>(above - lines.begin());
-    if (index > 0 && position - lines[index - 1] < *above - position) --index;
-    return index;
-}
 
 }  // namespace
 
@@ -295,10 +206,11 @@ Grid build_grid(const CrossSection& section, const Limits& limits, int halvings)
     Spacing spacing;
     spacing.corner = feature_size(section) / kCornerDivisions;
     spacing.far = highest / kFarDivisions;
+    spacing.grading = kGrading;
 
     Grid grid;
-    grid.x = halve(graded_lines(x_keys, x_corners, spacing), halvings);
-    grid.y = halve(graded_lines(y_keys, y_corners, spacing), halvings);
+    grid.x = halve(graded_lines(x_keys, x_corners, spacing, kTolerance), halvings);
+    grid.y = halve(graded_lines(y_keys, y_corners, spacing, kTolerance), halvings);
     size_t columns = grid.x.size();
     size_t rows = grid.y.size();
 
