@@ -609,79 +609,145 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
     return 0;
 }
 
+// One cost worker: a fresh process loads one deck and runs the named points,
+// each an aggressor 50% time (s, 0 for the aggressor parked), a direction and
+// the crossing taken (first or last), timing the load and every run.
+int run_cost_worker(const std::string& task_path, const std::string& result_path) {
+    std::ifstream input(task_path);
+    if (!input) throw std::runtime_error(task_path + ": cannot open the task");
+    nlohmann::json task = nlohmann::json::parse(input);
+    std::vector<std::string> deck;
+    {
+        std::ifstream file(task.at("deck").get<std::string>());
+        std::string line;
+        while (std::getline(file, line)) deck.push_back(line);
+        if (deck.empty()) throw std::runtime_error("cost task names an empty deck");
+    }
+    stack::LibertyHeader liberty = stack::read_liberty_header(task.at("liberty").get<std::string>());
+    spice::Edge edge = task.at("edge").get<std::string>() == "rise" ? spice::Edge::rise : spice::Edge::fall;
+    crosstalk::Edge victim = edge == spice::Edge::rise ? crosstalk::Edge::rise : crosstalk::Edge::fall;
+    crosstalk::Levels levels = crosstalk::liberty_levels(liberty, victim);
+    crosstalk::Levels clock_levels = crosstalk::liberty_levels(liberty, crosstalk::Edge::rise);
+    spice::Schedule schedule = spice::driver_schedule(task.at("clock_slew").get<double>(), liberty);
+    const double start = schedule.launch() - schedule.clock_ramp;
+    const double stop = task.at("stop").get<double>();
+    const std::string receiver = task.at("receiver").get<std::string>();
+
+    using Clock = std::chrono::steady_clock;
+    auto seconds = [](Clock::time_point from) { return std::chrono::duration<double>(Clock::now() - from).count(); };
+    spice::Session session;
+    auto from = Clock::now();
+    session.load(deck);
+    nlohmann::json result = {{"load_seconds", seconds(from)}, {"points", nlohmann::json::array()}};
+    for (const auto& point : task.at("points")) {
+        double time = point.at("time").get<double>();
+        spice::AggressorEdge aggressor{time > 0.0 ? time : stop + 1e-9, task.at("slew").get<double>(),
+                                       point.at("direction").get<std::string>() == "rise" ? spice::Edge::rise
+                                                                                          : spice::Edge::fall};
+        session.command(spice::data_alter(schedule, edge, false, liberty.voltage));
+        session.command(spice::aggressor_alter(aggressor, liberty));
+        from = Clock::now();
+        session.run(stop);
+        double run = seconds(from);
+        spice::Waveform clock = session.vector("v(clock)");
+        spice::Waveform arrival = session.vector("v(" + receiver + ")");
+        auto launch = crosstalk::first_crossing({clock.time, clock.value}, clock_levels.middle, crosstalk::Edge::rise, start);
+        bool first = point.at("first").get<bool>();
+        auto at = first ? crosstalk::first_crossing({arrival.time, arrival.value}, levels.middle, victim, start)
+                        : crosstalk::last_crossing({arrival.time, arrival.value}, levels.middle, victim, start);
+        auto receiver_first = crosstalk::first_crossing({arrival.time, arrival.value}, levels.middle, victim, start);
+        session.destroy_plots();
+        if (!launch || !at || !receiver_first) throw std::runtime_error("no crossing in a cost run");
+        result["points"].push_back({{"delay", *at - *launch}, {"run_seconds", run}, {"arrival", *receiver_first}});
+    }
+    std::ofstream(result_path) << result.dump(2) << "\n";
+    return 0;
+}
+
 // Deck load time, seconds per run and stage delay against the maximum step,
-// and the alter sweep against a reload per point, all in one ngspice session.
+// and an alter sweep against a reload per point. Every load is a fresh
+// process, as in a sweep, because a second load in one libngspice instance
+// runs far slower than the first.
 int run_ngspice_cost(const std::string& kit, const std::string& list, const std::string& report,
-                     const std::string& command) {
+                     const std::string& command, int workers, const std::string& run_folder) {
     Setup setup = load_stack(kit);
     quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
     CrosstalkNet entry = crosstalk_nets(list).front();
     layout::Case layout_case = layout::read_case((fs::path(list).parent_path() / (entry.case_name + ".case")).string());
     crosstalk::SweepSettings settings;
     spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
-    const stack::LibertyHeader& liberty = setup.stack.liberty;
-    const double vdd = liberty.voltage;
-    const spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, liberty);
-    const double start = schedule.launch() - schedule.clock_ramp;
-    const double stop = inputs.stop;
-    const std::string receiver =
-        "v(" + spice::spice_node(layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" +
-                                 inputs.victim.receiver.pin) + ")";
+    const spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, setup.stack.liberty);
+    const std::string receiver = spice::spice_node(layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" +
+                                                   inputs.victim.receiver.pin);
+    fs::path folder = fs::absolute(fs::path("build/cost"));
+    fs::create_directories(folder);
 
-    spice::Session session;
-    using Clock = std::chrono::steady_clock;
-    auto seconds = [](Clock::time_point from) { return std::chrono::duration<double>(Clock::now() - from).count(); };
-    double run_time = 0.0;
-    int runs = 0;
-    // stage delay of one point: first receiver crossing for same, last otherwise
-    auto delay = [&](spice::Edge edge, const std::vector<std::string>& alters, bool first) {
-        for (const auto& alter : alters) session.command(alter);
-        auto from = Clock::now();
-        session.run(stop);
-        run_time += seconds(from);
-        ++runs;
-        crosstalk::Edge victim = edge == spice::Edge::rise ? crosstalk::Edge::rise : crosstalk::Edge::fall;
-        crosstalk::Levels levels = crosstalk::liberty_levels(liberty, victim);
-        crosstalk::Levels clock_levels = crosstalk::liberty_levels(liberty, crosstalk::Edge::rise);
-        spice::Waveform clock = session.vector("v(clock)");
-        spice::Waveform arrival = session.vector(receiver);
-        auto launch = crosstalk::first_crossing({clock.time, clock.value}, clock_levels.middle, crosstalk::Edge::rise, start);
-        auto at = first ? crosstalk::first_crossing({arrival.time, arrival.value}, levels.middle, victim, start)
-                        : crosstalk::last_crossing({arrival.time, arrival.value}, levels.middle, victim, start);
-        session.destroy_plots();
-        if (!launch || !at) throw std::runtime_error("no crossing in a cost run");
-        return *at - *launch;
+    auto task = [&](const std::string& name, spice::Edge edge, double step, const nlohmann::json& points) {
+        inputs.victim_edge = edge;
+        inputs.max_step = step;
+        std::string deck_path = (folder / (name + ".sp")).string();
+        std::ofstream deck(deck_path);
+        for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
+        deck.close();
+        nlohmann::json json = {{"deck", deck_path},
+                               {"liberty", fs::absolute(setup.stack.sources.liberty).string()},
+                               {"edge", spice::edge_name(edge)},
+                               {"clock_slew", settings.clock_slew},
+                               {"stop", inputs.stop},
+                               {"slew", settings.slews.front()},
+                               {"receiver", receiver},
+                               {"points", points}};
+        std::string task_path = (folder / (name + ".json")).string();
+        std::ofstream(task_path) << json.dump(2) << "\n";
+        std::string result_path = (folder / (name + ".result.json")).string();
+        fs::remove(result_path);
+        return std::pair<crosstalk::WorkerJob, std::string>{
+            {{self_path(), "cost-worker", "--task", task_path, "--result", result_path},
+             fs::absolute(fs::path(run_folder) / ("cost-" + name)).string()},
+            result_path};
     };
-    spice::AggressorEdge parked{stop + 1e-9, 0.1e-9, spice::Edge::rise};
-    auto alters = [&](spice::Edge edge, const spice::AggressorEdge& aggressor) {
-        return std::vector<std::string>{spice::data_alter(schedule, edge, false, vdd), spice::aggressor_alter(aggressor, liberty)};
+    auto read = [](const std::string& path) {
+        std::ifstream input(path);
+        if (!input) throw std::runtime_error(path + ": the cost worker left no result");
+        return nlohmann::json::parse(input);
     };
-    // aggressor at the quiet victim's 50% time at the driver, near the worst of the window
-    auto aligned = [&](spice::Edge edge, spice::Edge direction, double quiet) {
-        return spice::AggressorEdge{schedule.launch() + quiet, settings.slews.front(), direction};
-    };
+
+    // aggressor near the quiet receiver crossing of the CI sweep (390 ps rising, 430 ps falling)
+    const std::vector<double> steps = {0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12};
+    std::vector<crosstalk::WorkerJob> jobs;
+    std::vector<std::string> results;
+    std::vector<std::pair<spice::Edge, double>> keys;
+    for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+        std::string same = spice::edge_name(edge);
+        std::string opposite = edge == spice::Edge::rise ? "fall" : "rise";
+        double near = schedule.launch() + (edge == spice::Edge::rise ? 0.38e-9 : 0.42e-9);
+        nlohmann::json points = nlohmann::json::array({{{"time", 0.0}, {"direction", "rise"}, {"first", false}},
+                                                       {{"time", near}, {"direction", same}, {"first", true}},
+                                                       {{"time", near}, {"direction", opposite}, {"first", false}}});
+        for (double step : steps) {
+            char name[64];
+            std::snprintf(name, sizeof name, "%s-%.1fps", spice::edge_name(edge).c_str(), 1e12 * step);
+            auto [job, path] = task(name, edge, step, points);
+            jobs.push_back(job);
+            results.push_back(path);
+            keys.push_back({edge, step});
+        }
+    }
+    crosstalk::run_workers(jobs, workers);
 
     struct Row {
-        double step;
         spice::Edge edge;
-        double load;
-        double quiet, same, opposite;
+        double step, load, quiet, same, opposite, run;
     };
     std::vector<Row> rows;
-    const std::vector<double> steps = {0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12};
-    for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
-        spice::Edge opposite = edge == spice::Edge::rise ? spice::Edge::fall : spice::Edge::rise;
-        for (double step : steps) {
-            inputs.max_step = step;
-            inputs.victim_edge = edge;
-            auto from = Clock::now();
-            session.load(spice::driver_deck(inputs));
-            Row row{step, edge, seconds(from), 0.0, 0.0, 0.0};
-            row.quiet = delay(edge, alters(edge, parked), false);
-            row.same = delay(edge, alters(edge, aligned(edge, edge, row.quiet)), true);
-            row.opposite = delay(edge, alters(edge, aligned(edge, opposite, row.quiet)), false);
-            rows.push_back(row);
-        }
+    for (std::size_t k = 0; k < results.size(); ++k) {
+        nlohmann::json json = read(results[k]);
+        const auto& points = json.at("points");
+        double run = 0.0;
+        for (const auto& point : points) run += point.at("run_seconds").get<double>();
+        rows.push_back({keys[k].first, keys[k].second, json.at("load_seconds").get<double>(),
+                        points.at(0).at("delay").get<double>(), points.at(1).at("delay").get<double>(),
+                        points.at(2).at("delay").get<double>(), run / points.size()});
     }
 
     // largest step whose every delay stays within 0.2 ps of the 0.5 ps run
@@ -696,52 +762,65 @@ int run_ngspice_cost(const std::string& kit, const std::string& list, const std:
                             std::abs(row.same - reference.same) <= 0.2e-12 &&
                             std::abs(row.opposite - reference.opposite) <= 0.2e-12;
         }
-        if (close) chosen = step;
-        else break;
+        if (!close) break;
+        chosen = step;
     }
 
-    // five alignments by alter in one loaded deck, then by a reload each
-    inputs.max_step = chosen;
-    inputs.victim_edge = spice::Edge::rise;
-    const int points = 5;
-    double by_alter = 0.0, by_reload = 0.0, alter_delay = 0.0, reload_delay = 0.0;
-    auto from = Clock::now();
-    session.load(spice::driver_deck(inputs));
-    for (int k = 0; k < points; ++k)
-        alter_delay += delay(spice::Edge::rise,
-                             alters(spice::Edge::rise, {schedule.launch() + 0.2e-9 + 0.05e-9 * k, 0.06e-9, spice::Edge::rise}), true);
-    by_alter = seconds(from);
-    from = Clock::now();
-    for (int k = 0; k < points; ++k) {
-        inputs.aggressor_edge = {schedule.launch() + 0.2e-9 + 0.05e-9 * k, 0.06e-9, spice::Edge::rise};
-        session.load(spice::driver_deck(inputs));
-        reload_delay += delay(spice::Edge::rise, {spice::data_alter(schedule, spice::Edge::rise, false, vdd)}, true);
+    // five alignments by alter in one loaded deck, then one fresh process per point
+    const int count = 5;
+    nlohmann::json sweep = nlohmann::json::array();
+    for (int k = 0; k < count; ++k)
+        sweep.push_back({{"time", schedule.launch() + 0.2e-9 + 0.05e-9 * k}, {"direction", "rise"}, {"first", true}});
+    auto [alter_job, alter_path] = task("alter", spice::Edge::rise, chosen, sweep);
+    auto started = std::chrono::steady_clock::now();
+    crosstalk::run_workers({alter_job}, 1);
+    double by_alter = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::vector<crosstalk::WorkerJob> reloads;
+    std::vector<std::string> reload_paths;
+    for (int k = 0; k < count; ++k) {
+        auto [job, path] = task("reload-" + std::to_string(k), spice::Edge::rise, chosen, nlohmann::json::array({sweep[k]}));
+        reloads.push_back(job);
+        reload_paths.push_back(path);
     }
-    by_reload = seconds(from);
-    if (std::abs(alter_delay - reload_delay) > points * 0.2e-12)
-        throw std::runtime_error("the alter sweep and the reloaded decks disagree on the stage delay");
+    started = std::chrono::steady_clock::now();
+    crosstalk::run_workers(reloads, 1);
+    double by_reload = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    nlohmann::json altered = read(alter_path);
+    for (int k = 0; k < count; ++k) {
+        double reloaded = read(reload_paths[k]).at("points").at(0).at("delay").get<double>();
+        double swept = altered.at("points").at(k).at("delay").get<double>();
+        if (std::abs(reloaded - swept) > 0.2e-12)
+            throw std::runtime_error("the alter sweep and a reloaded deck disagree on the stage delay");
+    }
 
-    double load_sum = 0.0;
-    for (const auto& row : rows) load_sum += row.load;
-    std::ostringstream text;
-    char line[400];
-    text << "# ngspice cost\n\nGenerated by `" << command << "` at commit " << commit_name() << ", on net "
-         << entry.victim << " of " << entry.case_name << " (dfrtp_4 driver, kit models from libs.tech/combined, tt), "
-         << "one ngspice session with one thread. Stage delays run from the launch clock at 50% to the receiver pin at "
-            "50%, quiet (aggressor parked), and with the aggressor switching at the quiet victim's 50% time at the "
-            "driver (same direction: first crossing; opposite: last crossing).\n\n";
-    text << "| edge | max step (ps) | load (s) | quiet (ps) | same (ps) | opposite (ps) |\n|---|---|---|---|---|---|\n";
+    double load_sum = 0.0, run_sum = 0.0;
     for (const auto& row : rows) {
-        std::snprintf(line, sizeof line, "| %s | %.1f | %.2f | %.3f | %.3f | %.3f |\n", spice::edge_name(row.edge).c_str(),
-                      1e12 * row.step, row.load, 1e12 * row.quiet, 1e12 * row.same, 1e12 * row.opposite);
+        load_sum += row.load;
+        if (row.step == chosen) run_sum += row.run;
+    }
+    std::ostringstream text;
+    char line[500];
+    text << "# ngspice cost\n\nGenerated by `" << command << "` at commit " << commit_name() << ", on net "
+         << entry.victim << " of " << entry.case_name << " (dfrtp_4 driver, kit models from libs.tech/combined, tt). "
+         << "Each deck is loaded by a fresh process with one ngspice thread, as a sweep's worker does. Stage delays run "
+            "from the launch clock at 50% to the receiver pin at 50%: quiet (aggressor parked, last crossing), and with "
+            "a " << std::lround(1e12 * settings.slews.front()) << " ps aggressor edge near the victim's own edge at the "
+            "receiver, switching the same way (first crossing) or the opposite way (last crossing).\n\n";
+    text << "| edge | max step (ps) | load (s) | run (s) | quiet (ps) | same (ps) | opposite (ps) |\n"
+            "|---|---|---|---|---|---|---|\n";
+    for (const auto& row : rows) {
+        std::snprintf(line, sizeof line, "| %s | %.1f | %.2f | %.3f | %.3f | %.3f | %.3f |\n",
+                      spice::edge_name(row.edge).c_str(), 1e12 * row.step, row.load, row.run, 1e12 * row.quiet,
+                      1e12 * row.same, 1e12 * row.opposite);
         text << line;
     }
     std::snprintf(line, sizeof line,
                   "\nThe step is the largest at which every delay of both edges stays within 0.2 ps of the 0.5 ps run: "
-                  "%.1f ps. Over all %d runs a run took %.3f s on average and a deck load %.2f s.\n\n"
-                  "Five alignments swept by `alter` in one loaded deck took %.2f s; the same five with a reload each "
-                  "took %.2f s, %.1f times as long, with the same delays within 0.2 ps.\n",
-                  1e12 * chosen, runs, run_time / runs, load_sum / rows.size(), by_alter, by_reload, by_reload / by_alter);
+                  "%.1f ps. At that step a run took %.3f s on average, and a deck load took %.2f s over all %zu loads.\n\n"
+                  "Five alignments swept by `alter` in one loaded deck took %.1f s of wall time; the same five as one fresh "
+                  "process each took %.1f s, %.1f times as long, with the same delays within 0.2 ps.\n",
+                  1e12 * chosen, run_sum / 2.0, load_sum / rows.size(), rows.size(), by_alter, by_reload,
+                  by_reload / by_alter);
     text << line;
     if (!report.empty()) {
         std::ofstream output(report);
@@ -749,7 +828,7 @@ int run_ngspice_cost(const std::string& kit, const std::string& list, const std:
         output << text.str();
     }
     std::printf("chosen_step_ps = %.2f\n", 1e12 * chosen);
-    std::printf("seconds_per_run = %.3f\n", run_time / runs);
+    std::printf("seconds_per_run = %.3f\n", run_sum / 2.0);
     std::printf("seconds_per_load = %.3f\n", load_sum / rows.size());
     std::printf("alter_against_reload = %.2f\n", by_reload / by_alter);
     return 0;
@@ -844,6 +923,12 @@ int main(int argc, char** argv) {
     auto* cost_command = app.add_subcommand("ngspice-cost", "measure deck loads, runs and the maximum step");
     cost_command->add_option("--list", list, "case list whose first crosstalk net is measured");
     cost_command->add_option("--report", cost_report, "report file");
+    cost_command->add_option("--workers", workers, "cost workers at once, one ngspice each");
+
+    std::string cost_task, cost_result;
+    auto* cost_worker_command = app.add_subcommand("cost-worker", "one deck of the cost measurement (started by ngspice-cost)");
+    cost_worker_command->add_option("--task", cost_task, "task file")->required();
+    cost_worker_command->add_option("--result", cost_result, "result file")->required();
 
     std::string task_path, result_path;
     auto* worker_command = app.add_subcommand("sweep-worker", "one worker of a sweep (started by sweep)");
@@ -869,7 +954,8 @@ int main(int argc, char** argv) {
         if (*pending_command) return run_pending_check(config, pending);
         if (*sweep_command) return run_sweep(kit, list, sweep_out, workers, run_folder);
         if (*worker_command) return run_sweep_worker(task_path, result_path);
-        if (*cost_command) return run_ngspice_cost(kit, list, cost_report, command_line);
+        if (*cost_command) return run_ngspice_cost(kit, list, cost_report, command_line, workers, run_folder);
+        if (*cost_worker_command) return run_cost_worker(cost_task, cost_result);
         if (*calibrate_command) return run_calibrate_crossings(kit, geometries, table_path, jobs, command_line);
         if (*filling_command)
             return run_filling_factor(kit, table_path, geometries, recompute, filling_report, jobs, command_line);
