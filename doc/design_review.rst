@@ -386,6 +386,15 @@ is still on ``signoff/pending``.
      - Five steps (5.6 ps), and a break stands only where the final pair
        still differs by more than 25 ps.
      - ``FindBreaks.SteepButContinuousIsNoBreak``; the CI sweep's tables
+   * - J7
+     - A second deck load in one libngspice instance runs far slower than
+       the first: a cost measurement that loaded ten decks in one session
+       was still parsing models after 19 minutes of CPU, where a fresh
+       process loads in 6 to 10 s.
+     - medium
+     - Every load is a fresh process: one deck per sweep worker, and one
+       worker per deck in the cost measurement.
+     - ``reports/ngspice-cost.md``
    * - J4
      - libngspice reads a ``.spiceinit`` from the working folder or HOME, so
        a stray file would change a run silently. (The kit's start-up file
