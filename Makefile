@@ -26,6 +26,7 @@ test: build
 full: build
 	$(XTALK) capacitance --list tests/cases/all.list --report reports/capacitance-full.md --work build/full
 	$(XTALK) filling-factor --report reports/filling-factor-full.md --jobs $(JOBS)
+	$(XTALK) sweep --list tests/cases/crosstalk.list --out build/sweeps --workers $(JOBS) --report reports/crosstalk.md
 
 crossing-table: build
 	$(XTALK) calibrate-crossings --out tech/sky130/crossing-extension.csv --jobs $(JOBS)

@@ -8,7 +8,7 @@
 |---|---|
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
 | `make test` | builds, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
-| `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, and every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md` |
+| `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
