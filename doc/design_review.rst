@@ -395,6 +395,15 @@ is still on ``signoff/pending``.
      - Every load is a fresh process: one deck per sweep worker, and one
        worker per deck in the cost measurement.
      - ``reports/ngspice-cost.md``
+   * - J8
+     - The worst alignment was the worst sample of a 178 ps grid, so the true
+       extremum could lie between samples: on the CI net the greatest delay
+       of the falling victim at a 60 ps slew read 500.0 ps on the grid and
+       506.1 ps after refinement.
+     - medium
+     - The worst sample is refined between its neighbours by four halvings
+       of the bracket (11 ps), never across a break.
+     - ``RefineWorst.*``; the CI sweep
    * - J4
      - libngspice reads a ``.spiceinit`` from the working folder or HOME, so
        a stray file would change a run silently. (The kit's start-up file

@@ -193,6 +193,68 @@ double interpolate(const DelayTable& table, double slew, double alignment) {
     return low + fraction * (high - low);
 }
 
+Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,
+                    const std::function<double(double)>& delay_at) {
+    if (samples.empty()) fail("worst-alignment search needs at least one sample");
+    check_samples(samples, "sample");
+    if (steps < 0) fail("worst-alignment step count " + std::to_string(steps) + " is negative");
+    auto better = [&](double a, double b) { return greatest ? a > b : a < b; };
+    auto across = [&](double a, double b) {
+        for (double position : breaks)
+            if (position > std::min(a, b) && position <= std::max(a, b)) return true;
+        return false;
+    };
+
+    std::size_t index = 0;
+    for (std::size_t k = 1; k < samples.size(); ++k)
+        if (better(samples[k].delay, samples[index].delay)) index = k;
+    Sample best = samples[index];
+    double left = index > 0 && !across(samples[index - 1].alignment, best.alignment) ? samples[index - 1].alignment
+                                                                                     : best.alignment;
+    double right = index + 1 < samples.size() && !across(best.alignment, samples[index + 1].alignment)
+                       ? samples[index + 1].alignment
+                       : best.alignment;
+
+    std::vector<Sample> added;
+    // a point already sampled, by the break search for one, is not run again
+    auto evaluate = [&](double at) -> Sample {
+        for (const auto* list : {&samples, &added})
+            for (const Sample& sample : *list)
+                if (std::abs(sample.alignment - at) <= 1e-6 * std::max(std::abs(at), 1e-12)) return sample;
+        Sample fresh{at, delay_at(at)};
+        added.push_back(fresh);
+        return fresh;
+    };
+    for (int step = 0; step < steps; ++step) {
+        double reach_left = best.alignment - left, reach_right = right - best.alignment;
+        if (reach_left <= 0.0 && reach_right <= 0.0) break;
+        Sample candidates[2];
+        int count = 0;
+        if (reach_left > 0.0) candidates[count++] = evaluate(best.alignment - 0.5 * reach_left);
+        if (reach_right > 0.0) candidates[count++] = evaluate(best.alignment + 0.5 * reach_right);
+        Sample previous = best;
+        for (int k = 0; k < count; ++k) {
+            if (!std::isfinite(candidates[k].delay)) fail("worst-alignment search got a delay that is not finite");
+            if (better(candidates[k].delay, best.delay)) best = candidates[k];
+        }
+        // the bracket closes round the best of the three
+        if (best.alignment < previous.alignment) {
+            right = previous.alignment;
+            left = best.alignment - 0.5 * reach_left;
+        } else if (best.alignment > previous.alignment) {
+            left = previous.alignment;
+            right = best.alignment + 0.5 * reach_right;
+        } else {
+            left = best.alignment - 0.5 * reach_left;
+            right = best.alignment + 0.5 * reach_right;
+        }
+    }
+
+    samples.insert(samples.end(), added.begin(), added.end());
+    std::sort(samples.begin(), samples.end(), [](const Sample& a, const Sample& b) { return a.alignment < b.alignment; });
+    return best;
+}
+
 Sample worst_sample(const DelayTable& table, double slew, bool greatest) {
     check_table(table);
     auto found = std::find(table.slews.begin(), table.slews.end(), slew);

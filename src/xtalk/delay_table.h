@@ -20,6 +20,15 @@ struct Sample {
 std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int steps,
                                 const std::function<double(double)>& delay_at);
 
+// The greatest (or least) sample is refined between its two neighbours by a
+// fixed count of steps, each evaluating the midpoints on either side of the
+// best point so far and keeping the best of the three, so the bracket halves
+// every step. A neighbour across a break is not used, so the search never
+// spans a break. Every point evaluated is added to the samples in alignment
+// order, and the refined worst sample is returned.
+Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,
+                    const std::function<double(double)>& delay_at);
+
 // `refined` holds, per slew, the points that the break search evaluated off the
 // grid. It may be left empty when there are none.
 struct DelayTable {

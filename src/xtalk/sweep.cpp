@@ -68,6 +68,7 @@ nlohmann::json task_json(const WorkerTask& task) {
             {"glitch_slews", task.settings.glitch_slews},
             {"alignments", task.settings.alignments},
             {"bisection_steps", task.settings.bisection_steps},
+            {"worst_steps", task.settings.worst_steps},
             {"jump", task.settings.jump},
             {"victim_driver", task.victim_driver},
             {"victim_receiver", task.victim_receiver},
@@ -93,11 +94,13 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     task.settings.glitch_slews = json.at("glitch_slews").get<std::vector<double>>();
     task.settings.alignments = json.at("alignments").get<int>();
     task.settings.bisection_steps = json.at("bisection_steps").get<int>();
+    task.settings.worst_steps = json.at("worst_steps").get<int>();
     task.settings.jump = json.at("jump").get<double>();
     task.victim_driver = json.at("victim_driver").get<std::string>();
     task.victim_receiver = json.at("victim_receiver").get<std::string>();
     task.aggressor_near = json.at("aggressor_near").get<std::string>();
     if (task.settings.slews.empty() || task.settings.alignments < 2 || task.settings.bisection_steps < 0 ||
+        task.settings.worst_steps < 0 ||
         !(task.settings.jump > 0.0) || !(task.clock_slew > 0.0) || !(task.tail > 0.0))
         throw std::runtime_error("task has no slew, fewer than two alignments, or a count or time that is not positive");
     return task;
@@ -264,6 +267,8 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         series.grid = alignment_grid(result.quiet, widest, task.settings.alignments);
         for (double alignment : series.grid) series.samples.push_back({alignment, delay_at(alignment)});
         series.breaks = find_breaks(series.samples, task.settings.jump, task.settings.bisection_steps, delay_at);
+        refine_worst(series.samples, series.breaks, task.direction == Direction::opposite, task.settings.worst_steps,
+                     delay_at);
         result.series.push_back(series);
     }
 

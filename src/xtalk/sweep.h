@@ -16,13 +16,15 @@ enum class Direction { same, opposite };
 std::string direction_name(Direction direction);
 
 // Counts and slews of one net's sweep, in seconds. The alignment grid spans
-// the window of alignment_window, and each jump of more than jump between
-// neighbours is bisected steps times.
+// the window of alignment_window, each jump of more than jump between
+// neighbours is bisected steps times, and the worst sample is refined between
+// its neighbours.
 struct SweepSettings {
     std::vector<double> slews = {0.06e-9, 0.3e-9};
     std::vector<double> glitch_slews = {0.06e-9, 0.3e-9, 1.0e-9};
     int alignments = 7;
     int bisection_steps = 5;
+    int worst_steps = 4;  // halvings of the bracket round the worst sample
     double jump = 25e-12;
     double clock_slew = 0.1e-9;
     double max_step = 5e-12;

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -372,4 +373,58 @@ TEST(Worst, SlewOffTheTableFails) {
     DelayTable garbled = plain_table();
     garbled.delay[0][1] = kNaN;
     EXPECT_THROW(worst(garbled, 0.05, true), std::invalid_argument);
+}
+
+TEST(RefineWorst, FindsASmoothMinimumBetweenSamples) {
+    auto parabola = [](double x) { return (x - 130.0) * (x - 130.0) / 100.0 + 50.0; };
+    std::vector<Sample> samples;
+    for (double x : {0.0, 100.0, 200.0, 300.0}) samples.push_back({x, parabola(x)});
+    int calls = 0;
+    Sample best = refine_worst(samples, {}, false, 4, [&](double x) {
+        ++calls;
+        return parabola(x);
+    });
+    EXPECT_NEAR(best.alignment, 131.25, 1e-9);
+    EXPECT_NEAR(best.delay, parabola(131.25), 1e-12);
+    EXPECT_LE(calls, 8);
+    EXPECT_EQ(samples.size(), 4u + static_cast<std::size_t>(calls));
+    for (std::size_t k = 1; k < samples.size(); ++k) EXPECT_LT(samples[k - 1].alignment, samples[k].alignment);
+}
+
+TEST(RefineWorst, GreatestAndLeastInBothOrders) {
+    auto tent = [](double x) { return 100.0 - std::abs(x - 60.0); };
+    for (bool reversed : {false, true}) {
+        std::vector<Sample> samples = {{0.0, tent(0.0)}, {50.0, tent(50.0)}, {100.0, tent(100.0)}};
+        if (reversed) std::reverse(samples.begin(), samples.end());
+        std::sort(samples.begin(), samples.end(), [](const Sample& a, const Sample& b) { return a.alignment < b.alignment; });
+        Sample high = refine_worst(samples, {}, true, 3, tent);
+        EXPECT_NEAR(high.alignment, 62.5, 1e-9);
+        std::vector<Sample> low_samples = {{0.0, tent(0.0)}, {50.0, tent(50.0)}, {100.0, tent(100.0)}};
+        Sample low = refine_worst(low_samples, {}, false, 3, tent);
+        EXPECT_DOUBLE_EQ(low.alignment, 0.0);
+    }
+}
+
+TEST(RefineWorst, NeverCrossesABreak) {
+    // rising to a cliff at 112.5, then flat and low
+    auto cliff = [](double x) { return x < 112.5 ? 400.0 + x : 390.0; };
+    std::vector<Sample> samples;
+    for (double x : {-100.0, 0.0, 100.0, 110.0, 115.0, 200.0}) samples.push_back({x, cliff(x)});
+    std::vector<double> seen;
+    Sample best = refine_worst(samples, {112.5}, true, 4, [&](double x) {
+        seen.push_back(x);
+        return cliff(x);
+    });
+    EXPECT_DOUBLE_EQ(best.alignment, 110.0);
+    for (double x : seen) EXPECT_LT(x, 112.5);
+}
+
+TEST(RefineWorst, NoStepsKeepsTheSampleAndGarbledInputFails) {
+    std::vector<Sample> samples = {{0.0, 3.0}, {1.0, 5.0}, {2.0, 4.0}};
+    Sample best = refine_worst(samples, {}, true, 0, [](double) -> double { throw std::logic_error("no run expected"); });
+    EXPECT_DOUBLE_EQ(best.alignment, 1.0);
+    EXPECT_THROW(refine_worst(samples, {}, true, -1, [](double) { return 0.0; }), std::invalid_argument);
+    std::vector<Sample> none;
+    EXPECT_THROW(refine_worst(none, {}, true, 2, [](double) { return 0.0; }), std::invalid_argument);
+    EXPECT_THROW(refine_worst(samples, {}, true, 2, [](double) { return std::nan(""); }), std::invalid_argument);
 }

@@ -56,7 +56,7 @@ ngspice runs through libngspice, one instance per worker process and one thread 
 
 The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.4 times faster than a fresh load per point.
 
-Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail; a net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. The worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail; a net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
 
 ## Repository
 
