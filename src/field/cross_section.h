@@ -1,6 +1,7 @@
 #pragma once
 
 #include <Eigen/Dense>
+#include <functional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -87,6 +88,12 @@ Solution solve(const CrossSection& section, const Limits& limits = {});
 
 // Throws std::invalid_argument naming the band or conductor at fault.
 void validate(const CrossSection& section);
+
+// Bands must tile the height from the substrate (axis = 0) upwards with
+// positive thickness and permittivity. fail, which must throw, is called with
+// the first fault.
+void validate_bands(const std::vector<Band>& bands, const std::string& axis,
+                    const std::function<void(const std::string&)>& fail);
 
 // Grid lines in um, every base cell split into 2^halvings along x and y.
 // Node (i, j) is x[i], y[j] with index j * x.size() + i, and owner holds the

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <sstream>
 
@@ -86,11 +87,8 @@ std::vector<double> halve(const std::vector<double>& lines, int halvings) {
 
 }  // namespace
 
-void validate(const CrossSection& section) {
-    auto fail = [](const std::string& message) { throw std::invalid_argument("cross-section: " + message); };
-
-    // bands
-    const auto& bands = section.bands;
+void validate_bands(const std::vector<Band>& bands, const std::string& axis,
+                    const std::function<void(const std::string&)>& fail) {
     if (bands.empty()) fail("no dielectric bands");
     for (size_t k = 0; k < bands.size(); ++k) {
         const Band& band = bands[k];
@@ -101,14 +99,22 @@ void validate(const CrossSection& section) {
         if (band.eps_r <= 0.0) fail(name + " has a permittivity that is not positive");
         double expected = k == 0 ? 0.0 : bands[k - 1].top;
         if (band.bottom > expected + kTolerance)
-            fail(k == 0 ? "band 0 does not start at the substrate (y = 0)"
+            fail(k == 0 ? "band 0 does not start at the substrate (" + axis + " = 0)"
                         : "gap below " + name + " (" + std::to_string(expected) + " to " +
                               std::to_string(band.bottom) + " um)");
         if (band.bottom < expected - kTolerance)
-            fail(k == 0 ? "band 0 starts below the substrate (y = 0)"
+            fail(k == 0 ? "band 0 starts below the substrate (" + axis + " = 0)"
                         : name + " overlaps the band below it (" + std::to_string(band.bottom) + " to " +
                               std::to_string(expected) + " um)");
     }
+}
+
+void validate(const CrossSection& section) {
+    auto fail = [](const std::string& message) { throw std::invalid_argument("cross-section: " + message); };
+
+    // bands
+    validate_bands(section.bands, "y", fail);
+    const auto& bands = section.bands;
     double band_top = bands.back().top;
 
     // conductors

@@ -70,25 +70,8 @@ void validate(const Section3& section) {
              std::to_string(domain.y0) + " to " + std::to_string(domain.y1) + " um)");
 
     // bands
+    validate_bands(section.bands, "z", fail);
     const auto& bands = section.bands;
-    if (bands.empty()) fail("no dielectric bands");
-    for (size_t k = 0; k < bands.size(); ++k) {
-        const Band& band = bands[k];
-        std::string name = "band " + std::to_string(k);
-        if (!std::isfinite(band.bottom) || !std::isfinite(band.top) || !std::isfinite(band.eps_r))
-            fail(name + " has a value that is not finite");
-        if (band.top - band.bottom <= kTolerance) fail(name + " has zero or negative thickness");
-        if (band.eps_r <= 0.0) fail(name + " has a permittivity that is not positive");
-        double expected = k == 0 ? 0.0 : bands[k - 1].top;
-        if (band.bottom > expected + kTolerance)
-            fail(k == 0 ? "band 0 does not start at the substrate (z = 0)"
-                        : "gap below " + name + " (" + std::to_string(expected) + " to " +
-                              std::to_string(band.bottom) + " um)");
-        if (band.bottom < expected - kTolerance)
-            fail(k == 0 ? "band 0 starts below the substrate (z = 0)"
-                        : name + " overlaps the band below it (" + std::to_string(band.bottom) + " to " +
-                              std::to_string(expected) + " um)");
-    }
     double band_top = bands.back().top;
 
     // conductors

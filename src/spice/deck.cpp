@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "stack/text.h"
 #include "spice/kit_netlist.h"
 
 namespace xtalk::spice {
@@ -62,12 +63,7 @@ const std::map<std::pair<std::string, std::string>, std::map<std::string, bool>>
 const char* kRail = "vpwr";
 const char* kGround = "0";
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char letter) { return static_cast<char>(std::tolower(letter)); });
-    return text;
-}
-
+using stack::text::lower;
 std::string number(double value) {
     char text[40];
     std::snprintf(text, sizeof text, "%.15g", value);

@@ -7,24 +7,14 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "stack/text.h"
+
 namespace xtalk::spice {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char letter) { return static_cast<char>(std::tolower(letter)); });
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    std::string word;
-    while (stream >> word) result.push_back(word);
-    return result;
-}
-
+using stack::text::lower;
+using stack::text::words;
 [[noreturn]] void fail(const std::string& path, int line, const std::string& message) {
     throw std::runtime_error(path + (line > 0 ? ":" + std::to_string(line) : "") + ": " + message);
 }

@@ -1,9 +1,7 @@
 #include "spice/run_cache.h"
 
-#include <unistd.h>
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <cmath>
 #include <filesystem>
@@ -14,6 +12,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "stack/text.h"
+
 namespace xtalk::spice {
 
 namespace {
@@ -21,20 +21,8 @@ namespace {
 namespace fs = std::filesystem;
 using nlohmann::json;
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char letter) { return static_cast<char>(std::tolower(letter)); });
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> result;
-    std::string word;
-    while (stream >> word) result.push_back(word);
-    return result;
-}
-
+using stack::text::lower;
+using stack::text::words;
 std::string unquoted(std::string word) {
     if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
         word = word.substr(1, word.size() - 2);
@@ -226,26 +214,7 @@ void store_run(const std::string& folder, const std::string& key, const RunResul
     fs::create_directories(folder, error);
     if (error) throw std::runtime_error(folder + ": cannot make the run cache folder: " + error.message());
 
-    // the name must differ between processes and between threads of one process
-    static std::atomic<unsigned> serial{0};
-    const std::string temporary =
-        path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(serial.fetch_add(1));
-    {
-        std::ofstream output(temporary, std::ios::binary | std::ios::trunc);
-        if (!output) throw std::runtime_error(temporary + ": cannot write the run cache entry");
-        output << entry.dump(2) << "\n";
-        output.close();
-        if (!output) {
-            fs::remove(temporary, error);
-            throw std::runtime_error(temporary + ": cannot write the run cache entry");
-        }
-    }
-    fs::rename(temporary, path, error);
-    if (error) {
-        std::error_code ignored;
-        fs::remove(temporary, ignored);
-        throw std::runtime_error(path + ": cannot replace the run cache entry: " + error.message());
-    }
+    stack::write_atomically(path, entry.dump(2) + "\n", "run cache entry");
 }
 
 }  // namespace xtalk::spice

@@ -166,6 +166,30 @@ void make_folder(const std::string& folder) {
 
 }  // namespace
 
+void write_atomically(const std::string& path, const std::string& text, const std::string& what) {
+    // the name must differ between processes and between threads of one process
+    static std::atomic<unsigned> serial{0};
+    const std::string temporary =
+        path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(serial.fetch_add(1));
+    std::error_code error;
+    {
+        std::ofstream output(temporary, std::ios::binary | std::ios::trunc);
+        if (!output) throw std::runtime_error(temporary + ": cannot write the " + what);
+        output << text;
+        output.close();
+        if (!output) {
+            fs::remove(temporary, error);
+            throw std::runtime_error(temporary + ": cannot write the " + what);
+        }
+    }
+    fs::rename(temporary, path, error);
+    if (error) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        throw std::runtime_error(path + ": cannot replace the " + what + ": " + error.message());
+    }
+}
+
 std::string sha256_hex(const std::string& bytes) {
     Digest digest;
     digest.add(bytes.data(), bytes.size());
@@ -252,27 +276,7 @@ void store_calibration(const std::string& folder, const std::string& key, const 
 
     make_folder(folder);
 
-    // the name must differ between processes and between threads of one process
-    static std::atomic<unsigned> serial{0};
-    const std::string temporary =
-        path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(serial.fetch_add(1));
-    std::error_code error;
-    {
-        std::ofstream output(temporary, std::ios::binary | std::ios::trunc);
-        if (!output) throw std::runtime_error(temporary + ": cannot write the calibration cache entry");
-        output << entry.dump(2) << "\n";
-        output.close();
-        if (!output) {
-            fs::remove(temporary, error);
-            throw std::runtime_error(temporary + ": cannot write the calibration cache entry");
-        }
-    }
-    fs::rename(temporary, path, error);
-    if (error) {
-        std::error_code ignored;
-        fs::remove(temporary, ignored);
-        throw std::runtime_error(path + ": cannot replace the calibration cache entry: " + error.message());
-    }
+    write_atomically(path, entry.dump(2) + "\n", "calibration cache entry");
 }
 
 CachedCalibration calibrate_cached(Stack& stack, const std::string& folder, std::ostream& log,

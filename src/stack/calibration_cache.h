@@ -17,6 +17,11 @@ constexpr int kCalibrationCacheFormat = 1;
 
 std::string sha256_hex(const std::string& bytes);
 
+// Writes text to a temporary file beside path, named by process and call so
+// that no two writers share it, then renames it over path, so a reader never
+// sees half an entry. Throws naming what and the path on any failure.
+void write_atomically(const std::string& path, const std::string& text, const std::string& what);
+
 // Throws naming the path when the file cannot be read.
 std::string file_sha256(const std::string& path);
 

@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cctype>
 #include <cstdlib>
 #include <sstream>
 #include <stdexcept>
@@ -14,6 +15,11 @@ std::vector<std::string> words(const std::string& line) {
     std::string word;
     while (stream >> word) result.push_back(word);
     return result;
+}
+
+std::string lower(std::string text) {
+    for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return text;
 }
 
 double number(const std::string& token, const std::string& path, const std::string& key) {
