@@ -10,8 +10,11 @@
 #include <iostream>
 #include <sstream>
 
+#include <sys/resource.h>
+
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
+#include "bench/unequal_density.h"
 #include "layout/case.h"
 #include "layout/cell_pins.h"
 #include "layout/generator.h"
@@ -263,35 +266,6 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
                                                  stack::calibration_report(setup.calibrations), opensta_lines, seconds);
     text += "\n" + bench::virtual_ground_report(pruned, rows);
 
-    // the unequal-density victim beside a 3D solve of its whole window
-    std::optional<double> unequal_density_3d;
-    if (unequal_density) {
-        std::string path;
-        for (const auto& candidate : case_paths(list))
-            if (fs::path(candidate).stem() == bench::kUnequalDensityCase) path = candidate;
-        layout::Case layout_case = layout::read_case(path);
-        // at the crossings' own grading the window needs 6.4 million unknowns, past the 3D limit
-        field::Limits3 limits;
-        limits.corner_cell = 0.01;
-        limits.grading = 0.3;
-        quasi3d::WindowResult window =
-            quasi3d::solve_window(setup.stack, layout_case, bench::kUnequalDensityVictim, limits, 10.0);
-        const bench::NetComparison* victim = nullptr;
-        for (const auto& row : rows)
-            if (row.case_name == bench::kUnequalDensityCase && row.net == bench::kUnequalDensityVictim) victim = &row;
-        unequal_density_3d = bench::error_pct(victim->ours_total, window.total);
-        char line[600];
-        std::snprintf(line, sizeof line,
-                      "\n## Unequal-density victim\n\nThe victim V of %s against Magic and against our 3D solve of "
-                      "its whole window (10 um around it, grading 0.3 from a 0.01 um corner, %ld unknowns, charge "
-                      "against energy %.2f%%, %.0f s).\n\n| | total (fF) | ours against it |\n|---|---|---|\n"
-                      "| ours | %.4f | |\n| Magic | %.4f | %+.2f%% |\n| 3D | %.4f | %+.2f%% |\n",
-                      bench::kUnequalDensityCase.c_str(), window.figures.unknowns,
-                      100.0 * window.figures.worst_charge_energy, window.figures.seconds, victim->ours_total,
-                      victim->magic_total, bench::error_pct(victim->ours_total, victim->magic_total), window.total,
-                      *unequal_density_3d);
-        text += line;
-    }
     if (!report.empty()) {
         std::ofstream output(report);
         if (!output) throw std::runtime_error(report + ": cannot write the report");
@@ -307,11 +281,74 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::printf("coupling_median_error_pct = %.4f\n", summary.coupling_median);
     std::printf("worst_error_pct = %.4f\n", summary.worst_total);
     if (unequal_density) std::printf("unequal_density_error_pct = %.4f\n", *unequal_density);
-    if (unequal_density_3d) std::printf("unequal_density_3d_error_pct = %.4f\n", *unequal_density_3d);
     std::printf("opensta_message_lines = %d\n", opensta_lines);
     std::printf("coupling_without_magic_nets = %d\n", summary.coupling_without_magic);
     std::printf("pruned_pairs = %zu\n", pruned.size());
     std::printf("field_solves = %ld\n", cache.solves());
+    return 0;
+}
+
+int run_unequal_density(const std::string& kit, const std::string& case_path, const std::string& victim,
+                        const std::string& report, const std::string& work, const std::string& command) {
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
+    quasi3d::SectionCache cache;
+    layout::Case layout_case = layout::read_case(case_path);
+
+    bench::UnequalDensity result;
+    result.case_name = layout_case.name;
+    result.victim = victim;
+    quasi3d::ExtractOptions options;
+    options.crossings = &crossings;
+    quasi3d::Extraction extraction = quasi3d::extract(layout_case, setup.stack, cache, options);
+    auto ours = extraction.nets.find(victim);
+    if (ours == extraction.nets.end()) throw std::runtime_error(case_path + ": no signal net " + victim);
+    result.ours_total = ours->second.total();
+    result.ours_ground = ours->second.ground;
+    result.ours_coupling = ours->second.coupling_sum();
+
+    std::string netlist = xtalk::views::run_magic(layout_case, (fs::path(work) / "magic" / layout_case.name).string(),
+                                                  "scripts/magic_extract.tcl");
+    for (const auto& net : layout_case.nets)
+        if (net.supply) result.supplies.insert(net.name);
+    auto magic = xtalk::views::magic_net_totals(xtalk::views::read_ext2spice(netlist), result.supplies);
+    auto found = magic.find(victim);
+    if (found == magic.end()) throw std::runtime_error(layout_case.name + ": Magic has no net " + victim);
+    result.magic_total = found->second.total;
+
+    // At the crossings' own grading (0.15 from a 0.005 um corner) the window needs 6.4 million unknowns, past the
+    // 3D limit, so the window takes a coarser grading that still meets the 1% charge check.
+    field::Limits3 limits;
+    limits.corner_cell = 0.01;
+    limits.grading = 0.3;
+    result.far = 10.0;
+    result.corner_cell = limits.corner_cell;
+    result.grading = limits.grading;
+    std::cerr << "3D solve of the window of " << victim << " in " << layout_case.name << " (one solve, "
+              << "two right-hand sides)\n";
+    result.window = quasi3d::solve_window(setup.stack, layout_case, victim, limits, result.far);
+    struct rusage usage {};
+    getrusage(RUSAGE_SELF, &usage);
+    result.peak_megabytes = usage.ru_maxrss / 1024.0;
+
+    double error_3d = bench::window_error_pct(result);
+    double error_magic = bench::magic_error_pct(result);
+    std::string text = bench::unequal_density_report(result, command, commit_name());
+    if (!report.empty()) {
+        std::ofstream output(report);
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+        output << text;
+    }
+    std::printf("ours_total_ff = %.6f\n", result.ours_total);
+    std::printf("window_total_ff = %.6f\n", result.window.total);
+    std::printf("magic_total_ff = %.6f\n", result.magic_total);
+    std::printf("window_error_pct = %.4f\n", std::abs(error_3d));
+    std::printf("window_signed_error_pct = %.4f\n", error_3d);
+    std::printf("magic_signed_error_pct = %.4f\n", error_magic);
+    std::printf("window_unknowns = %ld\n", result.window.figures.unknowns);
+    std::printf("window_charge_energy_pct = %.4f\n", 100.0 * result.window.figures.worst_charge_energy);
+    std::printf("window_seconds = %.1f\n", result.window.figures.seconds);
+    std::printf("peak_memory_mb = %.0f\n", result.peak_megabytes);
     return 0;
 }
 
@@ -938,6 +975,17 @@ int main(int argc, char** argv) {
     filling_command->add_option("--report", filling_report, "report file");
     filling_command->add_option("--jobs", jobs, "solves at once, one thread each");
 
+    std::string unequal_case = "tests/cases/" + bench::kUnequalDensityCase + ".case";
+    std::string unequal_victim = bench::kUnequalDensityVictim;
+    std::string unequal_report = "reports/unequal-density.md";
+    std::string unequal_work = "build/unequal-density";
+    auto* unequal_command = app.add_subcommand(
+        "unequal-density", "compare the unequal-density victim with a 3D solve of its window and with Magic");
+    unequal_command->add_option("--case", unequal_case, "case file");
+    unequal_command->add_option("--victim", unequal_victim, "victim net");
+    unequal_command->add_option("--report", unequal_report, "report file");
+    unequal_command->add_option("--work", unequal_work, "work folder for Magic");
+
     std::string sweep_out = "build/sweeps";
     std::string run_folder = "build/runs";
     int workers = 2;
@@ -982,6 +1030,8 @@ int main(int argc, char** argv) {
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
         if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
         if (*pending_command) return run_pending_check(config, pending);
+        if (*unequal_command)
+            return run_unequal_density(kit, unequal_case, unequal_victim, unequal_report, unequal_work, command_line);
         if (*sweep_command) return run_sweep(kit, list, sweep_out, workers, run_folder, sweep_report, command_line);
         if (*worker_command) return run_sweep_worker(task_path, result_path);
         if (*cost_command) return run_ngspice_cost(kit, list, cost_report, command_line, workers, run_folder);
