@@ -31,6 +31,7 @@
 #include "views/magic_netlist.h"
 #include "views/opensta.h"
 #include "views/spef.h"
+#include "views/spef_coupling.h"
 
 namespace fs = std::filesystem;
 using namespace xtalk;
@@ -192,6 +193,24 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
     }
     std::cout << "field solves " << cache.solves() << ", cache hits " << cache.hits() << "\n";
     return 0;
+}
+
+// every SPEF of a list as written by sheets, each coupling cap in both nets
+int run_spef_check(const std::string& list, const std::string& folder) {
+    int files = 0, pairs = 0, unreciprocal = 0, totals = 0;
+    for (const auto& name : read_list(list)) {
+        auto check = xtalk::views::check_spef((fs::path(folder) / name / (name + ".spef")).string());
+        for (const auto& line : xtalk::views::describe(check)) std::cout << name << ": " << line << "\n";
+        ++files;
+        pairs += check.coupling_pairs;
+        unreciprocal += check.unreciprocal();
+        totals += static_cast<int>(check.totals.size());
+    }
+    std::printf("spef_files = %d\n", files);
+    std::printf("spef_coupling_pairs = %d\n", pairs);
+    std::printf("spef_unreciprocal_caps = %d\n", unreciprocal);
+    std::printf("spef_total_mismatches = %d\n", totals);
+    return unreciprocal == 0 && totals == 0 ? 0 : 1;
 }
 
 int run_capacitance(const std::string& kit, const std::string& list, const std::string& report,
@@ -912,6 +931,12 @@ int main(int argc, char** argv) {
     sheets_command->add_option("--list", list, "case list");
     sheets_command->add_option("--out", sheets_out, "output folder");
 
+    std::string check_folder = "build/sheets";
+    auto* spef_check_command =
+        app.add_subcommand("spef-check", "check every coupling cap in both nets, and every total, of written SPEFs");
+    spef_check_command->add_option("--list", list, "case list");
+    spef_check_command->add_option("--folder", check_folder, "folder written by sheets");
+
     std::string work = "build/capacitance";
     std::string capacitance_report = "reports/capacitance.md";
     auto* capacitance_command = app.add_subcommand("capacitance", "compare every listed case with Magic");
@@ -980,6 +1005,7 @@ int main(int argc, char** argv) {
         if (*stack_command) return run_stack(kit, report);
         if (*generate_command) return run_generate(kit, out);
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
+        if (*spef_check_command) return run_spef_check(list, check_folder);
         if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
         if (*pending_command) return run_pending_check(config, pending);
         if (*sweep_command) return run_sweep(kit, list, sweep_out, workers, run_folder, sweep_report, command_line);

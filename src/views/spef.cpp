@@ -223,12 +223,13 @@ bool parse_index(const std::string& text) {
 
 }  // namespace
 
-std::vector<SpefTotal> read_spef_totals(const std::string& path) {
+SpefFile read_spef(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("SPEF: cannot read " + path);
 
     std::map<std::string, std::string> name_map;
-    std::vector<SpefTotal> totals;
+    SpefFile file;
+    auto& nets = file.nets;
     enum class Section { other, name_map, conn, cap, res } section = Section::other;
     bool in_net = false;
     std::string line;
@@ -236,6 +237,13 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
 
     auto fail = [&](const std::string& why) {
         throw std::runtime_error(path + ":" + std::to_string(number) + ": " + why + " in '" + line + "'");
+    };
+    auto resolve = [&](const std::string& node) {
+        if (node.empty() || node[0] != '*') return node;
+        auto colon = node.find(':');
+        auto entry = name_map.find(node.substr(0, colon));
+        if (entry == name_map.end()) fail(node.substr(0, colon) + " is not in *NAME_MAP");
+        return colon == std::string::npos ? entry->second : entry->second + node.substr(colon);
     };
 
     while (std::getline(in, line)) {
@@ -246,6 +254,7 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
 
         // net sections
         if (in_net) {
+            SpefNet& net = nets.back().net;
             if (key == "*END") {
                 if (words.size() != 1) fail("extra words after *END");
                 in_net = false;
@@ -257,7 +266,8 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
             } else if (key == "*RES") {
                 section = Section::res;
             } else if (section == Section::conn && (key == "*I" || key == "*P")) {
-                if (words.size() < 3) fail("cannot read the connection");
+                if (words.size() < 3 || words[2].size() != 1) fail("cannot read the connection");
+                net.connections.push_back({resolve(words[1]), words[2][0]});
             } else if (section == Section::conn && key == "*N") {
                 if (words.size() < 2) fail("cannot read the internal node");
             } else if (key[0] == '*') {
@@ -267,7 +277,7 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
                 if ((words.size() != 3 && words.size() != 4) || !parse_index(key) ||
                     !parse_number(words.back(), value))
                     fail("cannot read the cap entry");
-                totals.back().cap_sum += value;
+                net.caps.push_back({resolve(words[1]), words.size() == 4 ? resolve(words[2]) : "", value});
             } else if (section == Section::res) {
                 double value = 0.0;
                 if (words.size() != 4 || !parse_index(key) || !parse_number(words.back(), value))
@@ -281,6 +291,16 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
         // header, name map and net starts
         if (key == "*NAME_MAP") {
             section = Section::name_map;
+        } else if (key == "*DESIGN") {
+            auto open = line.find('"');
+            auto close = line.rfind('"');
+            if (open == std::string::npos || close == open) fail("cannot read the *DESIGN line");
+            file.design = line.substr(open + 1, close - open - 1);
+            section = Section::other;
+        } else if (key == "*C_UNIT") {
+            if (words.size() != 3) fail("cannot read the *C_UNIT line");
+            file.cap_unit = words[1] + " " + words[2];
+            section = Section::other;
         } else if (key == "*D_NET") {
             double total = 0.0;
             if (words.size() != 3 || !parse_number(words[2], total)) fail("cannot read the *D_NET line");
@@ -290,7 +310,10 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
                 if (entry == name_map.end()) fail("net " + name + " is not in *NAME_MAP");
                 name = entry->second;
             }
-            totals.push_back({name, total, 0.0});
+            SpefNetRead net;
+            net.net.name = name;
+            net.written_total = total;
+            nets.push_back(net);
             in_net = true;
             section = Section::other;
         } else if (section == Section::name_map && key[0] == '*' && key.size() > 1 &&
@@ -305,8 +328,18 @@ std::vector<SpefTotal> read_spef_totals(const std::string& path) {
     }
 
     if (in_net)
-        throw std::runtime_error(path + ":" + std::to_string(number) + ": file ends inside net " + totals.back().net +
-                                 " with no *END");
+        throw std::runtime_error(path + ":" + std::to_string(number) + ": file ends inside net " +
+                                 nets.back().net.name + " with no *END");
+    return file;
+}
+
+std::vector<SpefTotal> read_spef_totals(const std::string& path) {
+    std::vector<SpefTotal> totals;
+    for (const auto& read : read_spef(path).nets) {
+        SpefTotal total{read.net.name, read.written_total, 0.0};
+        for (const auto& cap : read.net.caps) total.cap_sum += cap.value;
+        totals.push_back(total);
+    }
     return totals;
 }
 

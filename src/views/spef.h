@@ -43,6 +43,19 @@ struct SpefDesign {
 
 void write_spef(const SpefDesign& design, const std::string& path);
 
+// A SPEF file read back, with mapped names resolved. Resistors are checked
+// for form and not kept.
+struct SpefNetRead {
+    SpefNet net;
+    double written_total = 0.0;  // from the *D_NET line
+};
+struct SpefFile {
+    std::string design;
+    std::string cap_unit;  // empty when the file has no *C_UNIT
+    std::vector<SpefNetRead> nets;
+};
+SpefFile read_spef(const std::string& path);
+
 // Net name to the *D_NET total as written, and to the sum of the net's *CAP
 // entries, read back from a SPEF file.
 struct SpefTotal {
