@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -132,6 +133,7 @@ struct CaseViews {
     quasi3d::Extraction extraction;
     std::string spef;
     std::string verilog;
+    std::vector<xtalk::views::GroundShift> ground_shifts;
 };
 
 CaseViews write_views(const std::string& case_path, const Setup& setup, const quasi3d::CrossingTable& crossings,
@@ -146,7 +148,9 @@ CaseViews write_views(const std::string& case_path, const Setup& setup, const qu
     fs::create_directories(folder);
     views.spef = (folder / (views.layout_case.name + ".spef")).string();
     views.verilog = (folder / (views.layout_case.name + ".v")).string();
-    xtalk::views::write_spef(quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction), views.spef);
+    xtalk::views::write_spef(
+        quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction, 10.0, &views.ground_shifts),
+        views.spef);
     layout::write_verilog(views.layout_case, pins, views.verilog);
     return views;
 }
@@ -187,10 +191,24 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
     quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
     quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
+    // largest ground moves of reciprocal coupling, in fF and as a share
+    std::string by_value = "none", by_share = "none";
+    double largest_value = 0.0, largest_share = 0.0;
+    double femtofarads = setup.stack.liberty.cap_unit_pf * 1e3;
     for (const auto& path : case_paths(list)) {
         CaseViews views = write_views(path, setup, crossings, cache, pins, out);
         std::cout << views.layout_case.name << ": " << views.spef << "\n";
+        for (const auto& shift : views.ground_shifts) {
+            double share = shift.ground > 0.0 ? std::abs(shift.difference) / shift.ground : 0.0;
+            char text[200];
+            std::snprintf(text, sizeof text, "%s net %s, %+.4f fF of %.4f fF (%.3f%%)", views.layout_case.name.c_str(),
+                          shift.net.c_str(), -shift.difference * femtofarads, shift.ground * femtofarads, 100.0 * share);
+            if (std::abs(shift.difference) > largest_value) largest_value = std::abs(shift.difference), by_value = text;
+            if (share > largest_share) largest_share = share, by_share = text;
+        }
     }
+    std::cout << "largest ground move in fF: " << by_value << "\n";
+    std::cout << "largest ground move as a share: " << by_share << "\n";
     std::cout << "field solves " << cache.solves() << ", cache hits " << cache.hits() << "\n";
     return 0;
 }

@@ -278,32 +278,31 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
         }
     }
 
-    // coupling seen from each side, made equal
-    std::map<std::pair<std::string, std::string>, double> seen;
-    for (const auto& run : extraction.runs) {
-        for (const auto& [other, value] : run.coupling) seen[{run.net, other}] += value;
-        for (const auto& crossing : run.crossings) seen[{run.net, crossing.net}] += crossing.value;
-    }
-    auto balance = [&](const std::string& net, const std::string& other, double& value) {
-        double forward = seen[{net, other}];
-        double backward = seen.count({other, net}) ? seen[{other, net}] : 0.0;
-        if (forward > 0.0) value *= 0.5 * (forward + backward) / forward;
-    };
-    for (auto& run : extraction.runs) {
-        for (auto& [other, value] : run.coupling) balance(run.net, other, value);
-        for (auto& crossing : run.crossings) balance(run.net, crossing.net, crossing.value);
-    }
-
+    // Each pair gets the mean of the coupling seen from its two sides, and each
+    // net's ground takes the difference, so no total moves. assemble_spef does
+    // the same node by node.
     for (const auto& net : layout_case.nets) {
         if (net.supply) continue;
         NetCapacitance& total = extraction.nets[net.name];
         total.net = net.name;
     }
+    std::map<std::pair<std::string, std::string>, double> seen;
     for (const auto& run : extraction.runs) {
-        NetCapacitance& total = extraction.nets[run.net];
-        total.ground += run.ground;
-        for (const auto& [other, value] : run.coupling) total.coupling[other] += value;
-        for (const auto& crossing : run.crossings) total.coupling[crossing.net] += crossing.value;
+        extraction.nets[run.net].ground += run.ground;
+        for (const auto& [other, value] : run.coupling) seen[{run.net, other}] += value;
+        for (const auto& crossing : run.crossings) seen[{run.net, crossing.net}] += crossing.value;
+    }
+    for (const auto& [pair, own] : seen) {
+        auto backward = seen.find({pair.second, pair.first});
+        double mean = 0.5 * (own + (backward == seen.end() ? 0.0 : backward->second));
+        NetCapacitance& total = extraction.nets[pair.first];
+        total.coupling[pair.second] = mean;
+        total.ground -= mean - own;
+        if (backward == seen.end()) {
+            NetCapacitance& other = extraction.nets[pair.second];
+            other.coupling[pair.first] = mean;
+            other.ground -= mean;
+        }
     }
     return extraction;
 }
@@ -360,7 +359,8 @@ std::string cap_unit_text(double picofarads) {
 }  // namespace
 
 views::SpefDesign assemble_spef(const layout::Case& layout_case, const stack::Stack& stack,
-                                const Extraction& extraction, double max_segment) {
+                                const Extraction& extraction, double max_segment,
+                                std::vector<views::GroundShift>* shifts) {
     if (!(max_segment > 0.0)) throw std::invalid_argument("segment length must be positive");
     double cap_scale = 1e-3 / stack.liberty.cap_unit_pf;
 
@@ -438,6 +438,10 @@ views::SpefDesign assemble_spef(const layout::Case& layout_case, const stack::St
         for (const auto& [pair, value] : coupling) net.caps.push_back({pair.first, pair.second, value * cap_scale});
         design.nets.push_back(net);
     }
+
+    // each net's coupling comes from its own view, so the two sides are made one
+    std::vector<views::GroundShift> moved = views::make_reciprocal(design);
+    if (shifts) *shifts = moved;
     return design;
 }
 

@@ -10,6 +10,7 @@
 #include "quasi3d/virtual_ground.h"
 #include "stack/stack.h"
 #include "views/spef.h"
+#include "views/spef_coupling.h"
 
 namespace xtalk::quasi3d {
 
@@ -47,6 +48,8 @@ struct NetCapacitance {
     double total() const { return ground + coupling_sum(); }
 };
 
+// Runs hold each net's own view. A net's coupling to another is the mean of
+// the two nets' views, and its ground takes the difference.
 struct Extraction {
     std::vector<Run> runs;
     std::map<std::string, NetCapacitance> nets;  // signal nets only
@@ -73,8 +76,11 @@ Extraction extract(const layout::Case& layout_case, const stack::Stack& stack, S
                    const ExtractOptions& options = {});
 
 // Pi-sections of at most max_segment um per wire, with ground C halved to
-// each end and coupling C between the facing nodes of the two nets.
+// each end and coupling C between the facing nodes of the two nets, made
+// reciprocal by views::make_reciprocal. shifts, when given, gets each net's
+// ground before and the difference it took.
 views::SpefDesign assemble_spef(const layout::Case& layout_case, const stack::Stack& stack,
-                                const Extraction& extraction, double max_segment = 10.0);
+                                const Extraction& extraction, double max_segment = 10.0,
+                                std::vector<views::GroundShift>* shifts = nullptr);
 
 }  // namespace xtalk::quasi3d
