@@ -7,6 +7,7 @@
 #include "quasi3d/filling.h"
 #include "quasi3d/planes.h"
 #include "views/spef.h"
+#include "views/spef_coupling.h"
 
 using namespace xtalk;
 
@@ -96,14 +97,13 @@ TEST(ExtractCrossings, VictimIsTheBlendOfItsRun) {
                                                  {{stack.index("met3"), eta}});
     quasi3d::Row row = quasi3d::blended_row(alone, "V", stack, roles, cache).row;
 
-    // the charge of the victim's own view; its total moves when each coupling
-    // is made the mean of the two nets' views
+    // the charge of the victim's own view, which the mean coupling leaves alone
     double charge = 0.0;
     for (const auto& run : extraction.runs)
         if (run.net == "V") charge += run.charge;
     EXPECT_NEAR(charge, row.at("V") * 40.0 * 1e-3, 1e-9 * charge);
     const quasi3d::NetCapacitance& victim = extraction.nets.at("V");
-    EXPECT_NEAR(victim.total(), charge, 0.05 * charge);
+    EXPECT_NEAR(victim.total(), charge, 1e-12 * charge);
     EXPECT_NEAR(victim.coupling_sum(), -row.at("plane:met3") * 40.0 * 1e-3, 0.15 * victim.coupling_sum());
     for (int k = 1; k <= 5; ++k) EXPECT_GT(victim.coupling.at("X" + std::to_string(k)), 0.0) << k;
 }
@@ -173,4 +173,54 @@ TEST(ExtractCrossings, LineJustBeyondTheEndCountsItsOverlap) {
     double beyond = extraction.nets.at("V").coupling.at("B");
     EXPECT_GT(beyond, 0.0);
     EXPECT_LT(beyond, 0.5 * extraction.nets.at("V").coupling.at("X3"));
+}
+
+// The same line is written in both nets at half of V's view, and B's ground
+// gives up that half, so each SPEF total is the net's own charge.
+TEST(ExtractCrossings, OneSidedCrossingIsWrittenInBothNetsAtHalf) {
+    const stack::Stack& stack = kit_stack();
+    quasi3d::SectionCache cache;
+    layout::Case crossing = met2_under_met3();
+    crossing.nets.push_back({"B", false, {"dlxtp_1", "Q"}, {"sdfxbp_1", "D"}});
+    crossing.rects.push_back({"met3", -10.0, 40.5, 10.14, 40.8, "B"});
+    quasi3d::Extraction extraction = quasi3d::extract(crossing, stack, cache, with_table());
+
+    double seen_by_victim = 0.0;
+    std::map<std::string, double> charge;
+    for (const auto& run : extraction.runs) {
+        charge[run.net] += run.charge;
+        for (const auto& line : run.crossings) {
+            EXPECT_FALSE(run.net == "B" && line.net == "V") << "B sees V";
+            if (run.net == "V" && line.net == "B") seen_by_victim += line.value;
+        }
+    }
+    ASSERT_GT(seen_by_victim, 0.0);
+    EXPECT_NEAR(extraction.nets.at("B").coupling.at("V"), 0.5 * seen_by_victim, 1e-12);
+
+    // B also couples to the met3 lines beside it, whose views differ too
+    std::vector<views::GroundShift> shifts;
+    views::SpefDesign design = quasi3d::assemble_spef(crossing, stack, extraction, 10.0, &shifts);
+    double femtofarads = stack.liberty.cap_unit_pf * 1e3;
+    ASSERT_EQ(shifts.size(), design.nets.size());
+    for (std::size_t n = 0; n < shifts.size(); ++n) {
+        const std::string& name = shifts[n].net;
+        double ground = 0.0, to_victim = 0.0;
+        for (const auto& cap : design.nets[n].caps) {
+            if (cap.other.empty()) ground += cap.value * femtofarads;
+            if (cap.other.rfind("V:", 0) == 0 || cap.other.rfind("drv_V:", 0) == 0 || cap.other.rfind("rcv_V:", 0) == 0)
+                to_victim += cap.value * femtofarads;
+        }
+        EXPECT_NEAR(ground, extraction.nets.at(name).ground, 1e-9 * ground) << name;
+        EXPECT_NEAR((shifts[n].ground - shifts[n].difference) * femtofarads, ground, 1e-9 * ground) << name;
+        if (name == "B") EXPECT_NEAR(to_victim, 0.5 * seen_by_victim, 1e-9 * seen_by_victim);
+    }
+
+    auto path = std::filesystem::temp_directory_path() / "xtalk_one_sided_crossing.spef";
+    views::write_spef(design, path.string());
+    views::SpefCheck check = views::check_spef(path.string());
+    EXPECT_TRUE(check.passed()) << (describe(check).empty() ? "" : describe(check).front());
+    EXPECT_GE(check.coupling_pairs, 6);
+    for (const auto& total : views::read_spef_totals(path.string()))
+        EXPECT_NEAR(total.cap_sum * femtofarads, charge.at(total.net), 1e-9 * charge.at(total.net)) << total.net;
+    std::filesystem::remove(path);
 }
