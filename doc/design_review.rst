@@ -293,7 +293,8 @@ is still on ``signoff/pending``.
      - low
      - It is left out of that wire's extraction and counted from its own
        side, where it crosses; each coupling is the mean of the two views.
-     - ``ExtractCrossings.LineJustBeyondTheEndCountsItsOverlap``
+     - ``ExtractCrossings.LineJustBeyondTheEndCountsItsOverlap``,
+       ``ExtractCrossings.OneSidedCrossingIsWrittenInBothNetsAtHalf``
    * - R4
      - Interpolating delay across the alignment cliff gives 165 ps of error.
      - high
@@ -461,6 +462,19 @@ is still on ``signoff/pending``.
        that misses is left out and listed.
      - not built yet; the rule stands in the pending row for the Magic
        reference
+   * - T7
+     - Coupling in SPEF was one-sided. Five crossing cases of the CI sample
+       carried a cap under one net only (0.036 to 0.061 fF), because each
+       net's blend sees the other differently, and the mean was taken
+       without moving ground, so crossing totals moved by up to 6.8%.
+     - medium
+     - Each node pair is written once, the same in both nets, as the mean
+       of the two sides, and each net's ground caps take the difference in
+       proportion, so no total moves. A ground that would turn negative
+       stops the case with its figures.
+     - ``SpefReciprocal.*``, ``SpefCheck.*``, and
+       ``SpefReciprocal.CiSample``, which runs ``xtalk sheets`` and
+       ``xtalk spef-check`` on every case of ``tests/cases/ci.list``
 
 Minor, with no change: Magic reports each piece's lumped resistance in whole
 ohms, which is negligible on these routes and will be stated in the reference

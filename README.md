@@ -11,7 +11,7 @@
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
 
-`xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
+`xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, `xtalk capacitance` is the capacitance bench, and `xtalk spef-check` reads back the SPEFs that `sheets` wrote and lists every coupling cap that is not in both nets with the same value and every `*D_NET` total that is not the sum of its caps. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
 
 The build needs libngspice (with its `sharedspice.h`, from the machine), make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
 
@@ -44,9 +44,11 @@ A line of another layer that crosses a wire takes part of the wire's field, so t
 
 The table is committed with the SHA-256 of the kit files it was made from, and a table made from another kit is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
 
-Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
+Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets.
 
-Against Magic the crossing family sits high (median 6.6%, worst +25.3%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
+Each net's blend sees its coupling to another net in its own way. A line just past a wire's end is counted from the wire's side and not from its own, and a crossing flush with a wire's end is seen more strongly from the crossing line than from the wire. So each node pair is written once, the same in both nets, as the mean of the two sides (a side that saw none counts 0), and each net's ground caps take the difference in proportion to their values, so that no total moves. A net whose ground would turn negative stops the case with the figures. Over the CI sample the largest ground move is -0.204 fF (-9.2%) on V of crs_met3_over_met2_n8_l40 and the largest share +10.7% on A1 of the same case. `xtalk spef-check` compares the two sides of every coupling cap to 1e-9 of its value (the writer prints 12 significant digits, so two equal values read back equal), and a test runs `sheets` and `spef-check` on every case of `tests/cases/ci.list`. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
+
+Against Magic the crossing family sits high (median 6.8%, worst +23.2%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
 
 ## Crosstalk delay in ngspice
 
