@@ -132,10 +132,13 @@ std::vector<GroundShift> make_reciprocal(SpefDesign& design) {
             double own = side_value(pair);
             shift.difference += 0.5 * (own + side_value(reversed(pair))) - own;
         }
-        if (shift.ground - shift.difference < 0.0 || (!(shift.ground > 0.0) && shift.difference != 0.0))
+        if (shift.ground - shift.difference < 0.0)
             throw std::runtime_error(where + ": net " + shift.net + ": ground " + figure(shift.ground * scale_ff) +
                                      " fF cannot take a coupling difference of " +
                                      figure(shift.difference * scale_ff) + " fF without turning negative");
+        if (!(shift.ground > 0.0) && shift.difference != 0.0)
+            throw std::runtime_error(where + ": net " + shift.net + " has no ground cap to take a coupling difference of " +
+                                     figure(shift.difference * scale_ff) + " fF");
         shifts.push_back(shift);
     }
 
@@ -163,7 +166,7 @@ SpefCheck check_spef(const SpefFile& file, const std::string& where) {
 
     SpefCheck check;
     check.cap_unit = file.cap_unit;
-    femtofarads(check.cap_unit);
+    femtofarads(check.cap_unit);  // an unknown unit fails here, not in describe
     check.nets = static_cast<int>(file.nets.size());
 
     // each node pair once, from the side listed first

@@ -217,6 +217,26 @@ TEST(SpefReciprocal, GroundThatWouldGoNegativeFailsWithTheFigures) {
     EXPECT_EQ(failing.nets[0].caps.size(), untouched.nets[0].caps.size());
 }
 
+// a net with no ground cap cannot take the difference, whichever its sign
+TEST(SpefReciprocal, NetWithoutGroundFails) {
+    for (double cap : {0.2e-3, -0.2e-3}) {
+        SpefDesign design = two_nets();
+        net_of(design, "A").caps.clear();
+        if (cap > 0.0)
+            net_of(design, "V").caps.push_back({"V:1", "A:1", cap});
+        else
+            net_of(design, "A").caps.push_back({"A:1", "V:1", -cap});
+        expect_failure_naming([&] { make_reciprocal(design); }, {"net A", "0.1 fF"});
+    }
+}
+
+TEST(SpefCheck, UnknownCapUnitFails) {
+    auto path = temporary_path("unit.spef");
+    write_text(path, "*SPEF \"IEEE 1481-1998\"\n*C_UNIT 1 NF\n*NAME_MAP\n*1 V\n"
+                     "*D_NET *1 0.3\n*CONN\n*CAP\n1 *1:1 0.3\n*RES\n*END\n");
+    expect_failure_naming([&] { check_spef(path); }, {"*C_UNIT"});
+}
+
 TEST(SpefReciprocal, CapToNoNetFails) {
     SpefDesign design = two_nets();
     net_of(design, "V").caps.push_back({"V:1", "B:1", 0.1e-3});
