@@ -203,8 +203,14 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
             char text[200];
             std::snprintf(text, sizeof text, "%s net %s, %+.4f fF of %.4f fF (%.3f%%)", views.layout_case.name.c_str(),
                           shift.net.c_str(), -shift.difference * femtofarads, shift.ground * femtofarads, 100.0 * share);
-            if (std::abs(shift.difference) > largest_value) largest_value = std::abs(shift.difference), by_value = text;
-            if (share > largest_share) largest_share = share, by_share = text;
+            if (std::abs(shift.difference) > largest_value) {
+                largest_value = std::abs(shift.difference);
+                by_value = text;
+            }
+            if (share > largest_share) {
+                largest_share = share;
+                by_share = text;
+            }
         }
     }
     std::cout << "largest ground move in fF: " << by_value << "\n";
