@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -34,6 +35,7 @@
 #include "views/magic_netlist.h"
 #include "views/opensta.h"
 #include "views/spef.h"
+#include "views/spef_coupling.h"
 
 namespace fs = std::filesystem;
 using namespace xtalk;
@@ -134,6 +136,7 @@ struct CaseViews {
     quasi3d::Extraction extraction;
     std::string spef;
     std::string verilog;
+    std::vector<xtalk::views::GroundShift> ground_shifts;
 };
 
 CaseViews write_views(const std::string& case_path, const Setup& setup, const quasi3d::CrossingTable& crossings,
@@ -148,7 +151,9 @@ CaseViews write_views(const std::string& case_path, const Setup& setup, const qu
     fs::create_directories(folder);
     views.spef = (folder / (views.layout_case.name + ".spef")).string();
     views.verilog = (folder / (views.layout_case.name + ".v")).string();
-    xtalk::views::write_spef(quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction), views.spef);
+    xtalk::views::write_spef(
+        quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction, 10.0, &views.ground_shifts),
+        views.spef);
     layout::write_verilog(views.layout_case, pins, views.verilog);
     return views;
 }
@@ -189,12 +194,50 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
     quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
     quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
+    // largest ground moves of reciprocal coupling, in fF and as a share
+    std::string by_value = "none", by_share = "none";
+    double largest_value = 0.0, largest_share = 0.0;
+    double femtofarads = setup.stack.liberty.cap_unit_pf * 1e3;
     for (const auto& path : case_paths(list)) {
         CaseViews views = write_views(path, setup, crossings, cache, pins, out);
         std::cout << views.layout_case.name << ": " << views.spef << "\n";
+        for (const auto& shift : views.ground_shifts) {
+            double share = shift.ground > 0.0 ? std::abs(shift.difference) / shift.ground : 0.0;
+            char text[200];
+            std::snprintf(text, sizeof text, "%s net %s, %+.4f fF of %.4f fF (%.3f%%)", views.layout_case.name.c_str(),
+                          shift.net.c_str(), -shift.difference * femtofarads, shift.ground * femtofarads, 100.0 * share);
+            if (std::abs(shift.difference) > largest_value) {
+                largest_value = std::abs(shift.difference);
+                by_value = text;
+            }
+            if (share > largest_share) {
+                largest_share = share;
+                by_share = text;
+            }
+        }
     }
+    std::cout << "largest ground move in fF: " << by_value << "\n";
+    std::cout << "largest ground move as a share: " << by_share << "\n";
     std::cout << "field solves " << cache.solves() << ", cache hits " << cache.hits() << "\n";
     return 0;
+}
+
+// every SPEF of a list as written by sheets, each coupling cap in both nets
+int run_spef_check(const std::string& list, const std::string& folder) {
+    int files = 0, pairs = 0, unreciprocal = 0, totals = 0;
+    for (const auto& name : read_list(list)) {
+        auto check = xtalk::views::check_spef((fs::path(folder) / name / (name + ".spef")).string());
+        for (const auto& line : xtalk::views::describe(check)) std::cout << name << ": " << line << "\n";
+        ++files;
+        pairs += check.coupling_pairs;
+        unreciprocal += check.unreciprocal();
+        totals += static_cast<int>(check.totals.size());
+    }
+    std::printf("spef_files = %d\n", files);
+    std::printf("spef_coupling_pairs = %d\n", pairs);
+    std::printf("spef_unreciprocal_caps = %d\n", unreciprocal);
+    std::printf("spef_total_mismatches = %d\n", totals);
+    return unreciprocal == 0 && totals == 0 ? 0 : 1;
 }
 
 int run_capacitance(const std::string& kit, const std::string& list, const std::string& report,
@@ -949,6 +992,12 @@ int main(int argc, char** argv) {
     sheets_command->add_option("--list", list, "case list");
     sheets_command->add_option("--out", sheets_out, "output folder");
 
+    std::string check_folder = "build/sheets";
+    auto* spef_check_command =
+        app.add_subcommand("spef-check", "check every coupling cap in both nets, and every total, of written SPEFs");
+    spef_check_command->add_option("--list", list, "case list");
+    spef_check_command->add_option("--folder", check_folder, "folder written by sheets");
+
     std::string work = "build/capacitance";
     std::string capacitance_report = "reports/capacitance.md";
     auto* capacitance_command = app.add_subcommand("capacitance", "compare every listed case with Magic");
@@ -1028,6 +1077,7 @@ int main(int argc, char** argv) {
         if (*stack_command) return run_stack(kit, report);
         if (*generate_command) return run_generate(kit, out);
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
+        if (*spef_check_command) return run_spef_check(list, check_folder);
         if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
         if (*pending_command) return run_pending_check(config, pending);
         if (*unequal_command)
