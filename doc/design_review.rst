@@ -109,8 +109,8 @@ is still on ``signoff/pending``.
        from the table. The fault moves its victim by 37.5% in the blend;
        etas of 0.3 and 0.7 move it by 5.7%.
      - ``EtaShift.UnequalDensityVictimMovesPastTwentyPercent``,
-       ``EtaShift.EtasSummingToOneMoveUnderTenPercent``; the fault itself
-       waits on H1
+       ``EtaShift.EtasSummingToOneMoveUnderTenPercent``; fault
+       ``eta_swapped`` on row ``capacitance_unequal_density``
    * - F2
      - An empty adjacent layer hid the next one: a met3 line over met1 lines
        with met2 empty kept the substrate as its plane until met1 reached
@@ -253,16 +253,15 @@ is still on ``signoff/pending``.
        Magic couples one isolated crossing about 8 times less than our 3D
        table (33.9 against 290.3 aF for met2 over met1).
      - high
-     - Open. The gap to Magic comes from the band and shell permittivities
-       fitted on same-layer figures, which also fill the space between
-       crossing lines, and from the blend's own error (G1). Either the
-       crossing reference becomes our 3D solve, or the stack takes one of
-       Magic's crossing figures as a further calibration point; both are
-       changes to the specification or the design. The row and the fault
-       stand on branch ``issue-10-unequal``.
-     - ``reports/capacitance.md`` (unequal-density section); the vertical
-       figure from a scratch run of ``quasi3d::solve_window`` on an
-       uncalibrated stack, not committed
+     - Decided: the row judges the victim against our 3D solve of its whole
+       window, not against Magic, because Magic cannot judge how a
+       multi-layer route splits its charge (T5). Magic's figure stands beside
+       it in the report, and the victim stays on ``signoff/pending`` as a
+       miss against Magic. The stack is not fitted to a crossing figure of
+       Magic's, which would move every same-layer figure.
+     - row ``capacitance_unequal_density`` (bench ``unequal_density``,
+       ``reports/unequal-density.md``); fault ``eta_swapped``;
+       ``UnequalDensity.*``
    * - H2
      - On the crossing family our totals sit above Magic's (median 6.8% over
        82 nets, 26 nets past 10%, worst +23.2%), for the reasons of H1.
@@ -278,7 +277,7 @@ is still on ``signoff/pending``.
      - The window is solved at a grading of 0.3 from a 0.01 um corner (908,000
        unknowns, charge against energy 0.82%). A scratch run at 0.25 moved
        the total by 0.21%.
-     - ``Window3d.*``; ``reports/capacitance.md``
+     - ``Window3d.*``; ``reports/unequal-density.md``
    * - H4
      - A fault's copy at another path got no ccache hits, so its rebuild took
        2 min 50 s rather than about a minute.
@@ -286,7 +285,7 @@ is still on ``signoff/pending``.
      - ccache takes paths relative to the tree (``CCACHE_BASEDIR`` and
        ``CCACHE_NOHASHDIR`` in the Makefile and the fault's build), which
        brings the rebuild to about 6 s.
-     - the fault entry on branch ``issue-10-unequal``
+     - the build of fault ``eta_swapped``
    * - H5
      - An orthogonal wire of another layer that ends short of a wire cannot
        be held in that wire's cross-section.

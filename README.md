@@ -48,7 +48,7 @@ Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flu
 
 Each net's blend sees its coupling to another net in its own way. A line just past a wire's end is counted from the wire's side and not from its own, and a crossing flush with a wire's end is seen more strongly from the crossing line than from the wire. So each node pair is written once, the same in both nets, as the mean of the two sides (a side that saw none counts 0), and each net's ground caps take the difference in proportion to their values, so that no total moves. A net whose ground would turn negative stops the case with the figures. Over the CI sample the largest ground move is -0.204 fF (-9.2%) on V of crs_met3_over_met2_n8_l40 and the largest share +10.7% on A1 of the same case. `xtalk spef-check` compares the two sides of every coupling cap to 1e-9 of its value (the writer prints 12 significant digits, so two equal values read back equal), and a test runs `sheets` and `spef-check` on every case of `tests/cases/ci.list`. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
 
-Against Magic the crossing family sits high (median 6.8%, worst +23.2%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
+Against Magic the crossing family sits high (median 6.8%, worst +23.2%). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.1% above the window and 22.4% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 36 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.2% above the window, so the row fails under it.
 
 ## Crosstalk delay in ngspice
 
