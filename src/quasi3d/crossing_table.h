@@ -37,6 +37,7 @@ struct CrossingPoint {
 struct CrossingTable {
     std::string command;                        // that generated it
     std::map<std::string, std::string> kit_sha256;  // role (magic_tech, tech_lef, liberty) to digest
+    std::string rows_sha256;  // of the data rows, as read; the writer computes its own
     std::vector<std::pair<CrossingGeometry, std::vector<CrossingPoint>>> geometries;
 
     // Throws when no geometry or more than one has these layers.
@@ -46,9 +47,13 @@ struct CrossingTable {
     const std::vector<CrossingPoint>& points(const CrossingGeometry& geometry) const;
 };
 
-// CSV with '#' header lines that say it is generated, by which command, and
-// the SHA-256 of each kit file. Every unparsed line, missing column, repeated
-// point, non-finite value or geometry without an isolated point fails.
+// CSV with '#' header lines that say it is generated, by which command, the
+// SHA-256 of each kit file and the SHA-256 of the table's own data rows
+// ('# sha256 data_rows HEX'). That digest is taken over the column line and
+// every data line, each without its line ending and followed by one LF, so a
+// hand edit that keeps the columns consistent is still refused. Every
+// unparsed line, missing column, repeated point, non-finite value, geometry
+// without an isolated point or missing digest fails.
 // Gaps must equal pitch minus crossing width, and delta_w must equal
 // (coupling / plane coupling - crossing width) / 2, each within 1e-6 um.
 // Every row of one geometry carries the same plane coupling. The writer

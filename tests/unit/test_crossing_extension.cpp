@@ -2,17 +2,21 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 
 #include "quasi3d/crossing_table.h"
+#include "stack/calibration_cache.h"
 #include "stack/stack.h"
 
 using namespace xtalk;
 
 namespace {
 
+const std::string kCommitted = std::string(XTALK_SOURCE_DIR) + "/tech/sky130/crossing-extension.csv";
+
 const quasi3d::CrossingTable& committed() {
-    static quasi3d::CrossingTable table =
-        quasi3d::read_crossing_table(std::string(XTALK_SOURCE_DIR) + "/tech/sky130/crossing-extension.csv");
+    static quasi3d::CrossingTable table = quasi3d::read_crossing_table(kCommitted);
     return table;
 }
 
@@ -28,6 +32,17 @@ TEST(CrossingExtension, CommittedTableMatchesTheKit) {
     const char* root = std::getenv("PDK_ROOT");
     ASSERT_NE(root, nullptr);
     EXPECT_NO_THROW(quasi3d::require_kit(committed(), stack::kit_paths(root, "sky130A")));
+}
+
+// The header's digest is that of the file's bytes from the column line on.
+TEST(CrossingExtension, CommittedTableMatchesItsRowsDigest) {
+    std::ifstream input(kCommitted, std::ios::binary);
+    std::stringstream buffer;
+    buffer << input.rdbuf();
+    std::string text = buffer.str();
+    std::size_t columns = text.find("\ngeometry,");
+    ASSERT_NE(columns, std::string::npos);
+    EXPECT_EQ(committed().rows_sha256, stack::sha256_hex(text.substr(columns + 1)));
 }
 
 // One isolated met2 line across one isolated met3 line is the same solve
