@@ -396,6 +396,10 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
             auto geometry = chosen_geometries(setup.stack, {point.first}).front();
             recomputed = bench::table_point(setup.stack, geometry, point.second == 0.0, point.second, limits);
         });
+    auto studied = chosen_geometries(setup.stack, names);
+    std::vector<bench::ReachStudy> reaches(studied.size());
+    for (std::size_t k = 0; k < studied.size(); ++k)
+        tasks.insert(tasks.begin(), [&, k] { reaches[k] = bench::isolated_reach(setup.stack, studied[k], limits); });
     bench::run_tasks(tasks, jobs);
 
     if (recompute_point) {
@@ -410,7 +414,7 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
 
     auto printed = bench::printed_rows(setup.stack, table);
     std::string text = bench::filling_factor_report(table, printed, compared, recompute_point ? &recomputed : nullptr,
-                                                    recomputed_error, command, commit_name());
+                                                    recomputed_error, reaches, command, commit_name());
     if (!report.empty()) {
         std::ofstream output(report);
         if (!output) throw std::runtime_error(report + ": cannot write the report");
@@ -431,6 +435,12 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     std::printf("cell_misses = %d\n", misses);
     std::printf("total_median_error_pct = %.4f\n", bench::median_total_error(compared));
     if (recompute_point) std::printf("table_point_error_pct = %.4f\n", recomputed_error);
+    double isolated_error = 0.0;
+    for (const auto& study : reaches) {
+        isolated_error = std::max(isolated_error, bench::isolated_error(table, study));
+        std::printf("%s_isolated_reach_um = %g\n", study.geometry.name().c_str(), study.used().reach);
+    }
+    if (!reaches.empty()) std::printf("isolated_point_error_pct = %.4f\n", isolated_error);
     std::printf("largest_unknowns = %ld\n", largest);
     std::printf("largest_megabytes = %.1f\n", megabytes);
     return 0;

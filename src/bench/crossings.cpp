@@ -98,29 +98,105 @@ field::Limits3 crossing_limits() {
     return limits;
 }
 
+const ReachStep& ReachStudy::used() const {
+    if (steps.empty()) throw std::logic_error("reach study of " + cell + " has no step");
+    return steps.back();
+}
+
+ReachStudy find_reach(const std::string& cell, const std::function<long(double)>& count,
+                      const std::function<ReachStep(double)>& solve, long max_unknowns, double first, double limit) {
+    if (!std::isfinite(first) || !(first > 0.0)) throw std::invalid_argument("first reach is not positive");
+    if (!std::isfinite(limit) || !(limit > 0.0)) throw std::invalid_argument("reach move limit is not positive");
+
+    ReachStudy study;
+    study.cell = cell;
+    auto so_far = [&] {
+        std::string text;
+        for (const auto& step : study.steps)
+            text += (text.empty() ? "" : ", ") + format("%g um ", step.reach) + format("%.2f aF", step.mutual);
+        return text.empty() ? std::string("no step solved") : "mutual " + text;
+    };
+
+    double reach = first;
+    for (int step = 0; step < kMaxReachSteps; ++step, reach *= 2.0) {
+        long unknowns = count(reach);
+        if (unknowns > max_unknowns)
+            throw std::runtime_error(cell + ": reach " + format("%g", reach) + " um needs " + std::to_string(unknowns) +
+                                     " unknowns, past the limit of " + std::to_string(max_unknowns) +
+                                     ", before the mutual moved by less than " + format("%g%%", 100.0 * limit) +
+                                     " (" + so_far() + ")");
+
+        ReachStep solved;
+        try {
+            solved = solve(reach);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(cell + " at reach " + format("%g", reach) + " um: " + error.what());
+        }
+        solved.reach = reach;
+        if (!std::isfinite(solved.mutual) || !(solved.mutual > 0.0))
+            throw std::runtime_error(cell + ": mutual " + format("%g", solved.mutual) + " aF at reach " +
+                                     format("%g", reach) + " um is not a positive number");
+        solved.move = study.steps.empty()
+                          ? 0.0
+                          : std::abs(solved.mutual - study.steps.back().mutual) / study.steps.back().mutual;
+        study.steps.push_back(solved);
+        if (study.steps.size() > 1 && solved.move < limit) return study;
+    }
+    throw std::runtime_error(cell + ": the mutual still moves by " + format("%g%%", 100.0 * study.used().move) +
+                             " after " + std::to_string(kMaxReachSteps) + " reaches (" + so_far() + ")");
+}
+
+ReachStudy isolated_reach(const stack::Stack& stack, const quasi3d::CrossingGeometry& geometry,
+                          const field::Limits3& limits) {
+    quasi3d::CrossingCell cell;
+    cell.geometry = geometry;
+    cell.kind = quasi3d::CellKind::isolated;
+    auto count = [&](double reach) { return field::build_grid3(quasi3d::cell_section(stack, cell, reach), limits).unknowns; };
+    auto solve = [&](double reach) {
+        quasi3d::CellResult result = quasi3d::solve_cell(stack, cell, limits, reach);
+        ReachStep step;
+        step.mutual = result.per_crossing;
+        step.figures = result.figures;
+        return step;
+    };
+    ReachStudy study = find_reach(cell.name(), count, solve, limits.max_unknowns);
+    study.geometry = geometry;
+    return study;
+}
+
 quasi3d::CrossingPoint table_point(const stack::Stack& stack, const quasi3d::CrossingGeometry& geometry,
                                    bool isolated, double pitch, const field::Limits3& limits) {
     quasi3d::CrossingCell cell;
     cell.geometry = geometry;
     cell.kind = isolated ? quasi3d::CellKind::isolated : quasi3d::CellKind::periodic;
     cell.pitch = isolated ? 0.0 : pitch;
-    quasi3d::CellResult result = quasi3d::solve_cell(stack, cell, limits);
+    double coupling = 0.0;
+    field::Figures3 figures;
+    if (isolated) {
+        const ReachStep& used = isolated_reach(stack, geometry, limits).used();
+        coupling = used.mutual;
+        figures = used.figures;
+    } else {
+        quasi3d::CellResult result = quasi3d::solve_cell(stack, cell, limits);
+        coupling = result.per_crossing;
+        figures = result.figures;
+    }
     quasi3d::SectionCache cache;
     double plane = quasi3d::plane_coupling(stack, geometry, cache);
-    if (!(plane > 0.0) || !(result.per_crossing > 0.0))
+    if (!(plane > 0.0) || !(coupling > 0.0))
         throw std::runtime_error(cell.name() + ": coupling to the crossing or to its plane is not positive");
 
     quasi3d::CrossingPoint point;
     point.isolated = isolated;
     point.pitch = cell.pitch;
     point.gap = isolated ? 0.0 : pitch - geometry.crossing_width;
-    point.coupling = result.per_crossing;
+    point.coupling = coupling;
     point.plane_coupling = plane;
-    point.delta_w = 0.5 * (result.per_crossing / plane - geometry.crossing_width);
-    point.unknowns = result.figures.unknowns;
+    point.delta_w = 0.5 * (coupling / plane - geometry.crossing_width);
+    point.unknowns = figures.unknowns;
     point.iterations = 0;
-    for (int count : result.figures.iterations) point.iterations = std::max(point.iterations, count);
-    point.seconds = result.figures.seconds;
+    for (int count : figures.iterations) point.iterations = std::max(point.iterations, count);
+    point.seconds = figures.seconds;
     return point;
 }
 
@@ -133,11 +209,12 @@ quasi3d::CrossingTable calibrate_crossings(const stack::Stack& stack,
         bool isolated;
         double pitch;
     };
+    // The reach studies of the isolated points take several solves each, so
+    // they start first. Rows are written periodic first, isolated last.
     std::vector<Job> work;
-    for (std::size_t g = 0; g < geometries.size(); ++g) {
+    for (std::size_t g = 0; g < geometries.size(); ++g) work.push_back({g, true, 0.0});
+    for (std::size_t g = 0; g < geometries.size(); ++g)
         for (double pitch : kTablePitches) work.push_back({g, false, pitch});
-        work.push_back({g, true, 0.0});
-    }
 
     std::vector<quasi3d::CrossingPoint> points(work.size());
     field::Limits3 limits = crossing_limits();
@@ -153,8 +230,9 @@ quasi3d::CrossingTable calibrate_crossings(const stack::Stack& stack,
     table.kit_sha256["liberty"] = stack::file_sha256(stack.sources.liberty);
     for (std::size_t g = 0; g < geometries.size(); ++g) {
         std::vector<quasi3d::CrossingPoint> own;
-        for (std::size_t index = 0; index < work.size(); ++index)
-            if (work[index].geometry == g) own.push_back(points[index]);
+        for (bool isolated : {false, true})
+            for (std::size_t index = 0; index < work.size(); ++index)
+                if (work[index].geometry == g && work[index].isolated == isolated) own.push_back(points[index]);
         table.geometries.push_back({geometries[g], own});
     }
     return table;
@@ -253,6 +331,12 @@ double point_error(const quasi3d::CrossingPoint& table, const quasi3d::CrossingP
     return std::abs(percent(recomputed.delta_w, table.delta_w));
 }
 
+double isolated_error(const quasi3d::CrossingTable& table, const ReachStudy& study) {
+    for (const auto& point : table.points(study.geometry))
+        if (point.isolated) return std::abs(percent(point.coupling, study.used().mutual));
+    throw std::runtime_error("the table has no isolated point of " + study.geometry.name());
+}
+
 std::vector<PrintedRow> printed_rows(const stack::Stack& stack, const quasi3d::CrossingTable& table) {
     std::vector<PrintedRow> rows;
     for (const auto& [geometry, points] : table.geometries) {
@@ -292,7 +376,8 @@ std::vector<PrintedRow> printed_rows(const stack::Stack& stack, const quasi3d::C
 
 std::string filling_factor_report(const quasi3d::CrossingTable& table, const std::vector<PrintedRow>& printed,
                                   const std::vector<CellComparison>& cells, const quasi3d::CrossingPoint* recomputed,
-                                  double recomputed_error, const std::string& command, const std::string& commit) {
+                                  double recomputed_error, const std::vector<ReachStudy>& reaches,
+                                  const std::string& command, const std::string& commit) {
     std::ostringstream text;
     text << "# Filling factor against 3D solves\n\n";
     text << "Generated by `" << command << "` at commit " << commit << ". The delta_w tables come from `"
@@ -337,6 +422,42 @@ std::string filling_factor_report(const quasi3d::CrossingTable& table, const std
              << format("%.1f", recomputed->pitch) << " um, " << format("%.3f", recomputed_error)
              << "% from the committed table (limit 1%), " << recomputed->unknowns << " unknowns, "
              << format("%.1f", recomputed->seconds) << " s.\n\n";
+    }
+
+    if (!reaches.empty()) {
+        text << "## Isolated-cell reach\n\n";
+        text << "The isolated cell's mirror walls stand a reach past the crossing line along the objective and past "
+             << "the objective along the crossing, so the cell is really a row of crossings at twice the reach. The "
+             << "reach starts at " << format("%g", kFirstReach) << " um and is doubled until the mutual C_x moves by "
+             << "less than " << format("%g", 100.0 * kReachMove) << "% of its previous value, within the solver's "
+             << "limit of " << crossing_limits().max_unknowns << " unknowns. The table's isolated point is the solve "
+             << "at the last reach, made by the same study in `calibrate-crossings`. The studies below were solved "
+             << "afresh by the command above, and the table's isolated C_x is compared with the last reach.\n\n";
+        text << "| cell | reach (um) | C_x (aF) | move | unknowns | iterations | seconds | |\n";
+        text << "|---|---|---|---|---|---|---|---|\n";
+        for (const auto& study : reaches)
+            for (std::size_t k = 0; k < study.steps.size(); ++k) {
+                const ReachStep& step = study.steps[k];
+                int iterations = 0;
+                for (int count : step.figures.iterations) iterations = std::max(iterations, count);
+                text << "| " << study.cell << " | " << format("%g", step.reach) << " | "
+                     << format("%.2f", step.mutual) << " | "
+                     << (k == 0 ? std::string("") : format("%+.2f%%", percent(step.mutual, study.steps[k - 1].mutual)))
+                     << " | " << step.figures.unknowns << " | " << iterations << " | "
+                     << format("%.1f", step.figures.seconds) << " | " << (k + 1 == study.steps.size() ? "used" : "")
+                     << " |\n";
+            }
+        text << "\n| cell | reach used (um) | C_x (aF) | table C_x (aF) | difference |\n";
+        text << "|---|---|---|---|---|\n";
+        for (const auto& study : reaches) {
+            double table_coupling = 0.0;
+            for (const auto& point : table.points(study.geometry))
+                if (point.isolated) table_coupling = point.coupling;
+            text << "| " << study.cell << " | " << format("%g", study.used().reach) << " | "
+                 << format("%.2f", study.used().mutual) << " | " << format("%.2f", table_coupling) << " | "
+                 << format("%.3f%%", isolated_error(table, study)) << " |\n";
+        }
+        text << "\n";
     }
 
     text << "## Predicted cells\n\n";

@@ -25,11 +25,46 @@ constexpr double kCellCouplingLimit = 20.0;  // percent
 
 field::Limits3 crossing_limits();
 
+// isolated-cell reach: the first reach in um, doubled until the mutual moves
+// by less than this fraction between two successive reaches
+constexpr double kFirstReach = 10.0;
+constexpr double kReachMove = 0.01;
+constexpr int kMaxReachSteps = 8;  // 10 um to 1.28 mm, past any grid the unknown limit allows
+
+struct ReachStep {
+    double reach = 0.0;   // um
+    double mutual = 0.0;  // aF, C_x to the one crossing line
+    double move = 0.0;    // abs(mutual - previous mutual) / previous mutual, 0 on the first step
+    field::Figures3 figures;
+};
+
+struct ReachStudy {
+    std::string cell;
+    quasi3d::CrossingGeometry geometry;  // set by isolated_reach
+    std::vector<ReachStep> steps;        // the last one is used
+    const ReachStep& used() const;
+};
+
+// Solves at the first reach and at twice the reach after each step until the
+// move is below limit, strictly. Fails, naming every step so far, when the
+// next reach needs more than max_unknowns (count gives the unknowns of a
+// reach before anything is solved), after kMaxReachSteps, or when a mutual
+// is not a positive number.
+ReachStudy find_reach(const std::string& cell, const std::function<long(double)>& count,
+                      const std::function<ReachStep(double)>& solve, long max_unknowns,
+                      double first = kFirstReach, double limit = kReachMove);
+
+// find_reach on the isolated cell of a geometry, with the unknown limit of limits
+ReachStudy isolated_reach(const stack::Stack& stack, const quasi3d::CrossingGeometry& geometry,
+                          const field::Limits3& limits);
+
 // Runs the tasks on at most jobs threads. The first failure is rethrown once
 // every task has stopped, so a partial result is never used.
 void run_tasks(const std::vector<std::function<void()>>& tasks, int jobs);
 
-// One table point from a 3D solve and the 2D plane coupling.
+// One table point from a 3D solve and the 2D plane coupling. An isolated
+// point runs isolated_reach and takes its last step; a periodic one is solved
+// at the default reach of cell_section.
 quasi3d::CrossingPoint table_point(const stack::Stack& stack, const quasi3d::CrossingGeometry& geometry,
                                    bool isolated, double pitch, const field::Limits3& limits);
 
@@ -82,8 +117,13 @@ struct PrintedRow {
 
 std::vector<PrintedRow> printed_rows(const stack::Stack& stack, const quasi3d::CrossingTable& table);
 
+// Relative difference of the table's isolated coupling of the study's
+// geometry from the mutual at the study's used reach, percent.
+double isolated_error(const quasi3d::CrossingTable& table, const ReachStudy& study);
+
 std::string filling_factor_report(const quasi3d::CrossingTable& table, const std::vector<PrintedRow>& printed,
                                   const std::vector<CellComparison>& cells, const quasi3d::CrossingPoint* recomputed,
-                                  double recomputed_error, const std::string& command, const std::string& commit);
+                                  double recomputed_error, const std::vector<ReachStudy>& reaches,
+                                  const std::string& command, const std::string& commit);
 
 }  // namespace xtalk::bench

@@ -238,8 +238,9 @@ CellResult cell_result(const CrossingCell& cell, const field::Solution3& solutio
     return result;
 }
 
-CellResult solve_cell(const stack::Stack& stack, const CrossingCell& cell, const field::Limits3& limits) {
-    return cell_result(cell, field::solve3d(cell_section(stack, cell), {0, 1}, limits));
+CellResult solve_cell(const stack::Stack& stack, const CrossingCell& cell, const field::Limits3& limits,
+                      double far) {
+    return cell_result(cell, field::solve3d(cell_section(stack, cell, far), {0, 1}, limits));
 }
 
 double plane_coupling(const stack::Stack& stack, const CrossingGeometry& geometry, SectionCache& cache) {

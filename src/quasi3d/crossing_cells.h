@@ -52,8 +52,9 @@ struct CellResult {
 CellResult cell_result(const CrossingCell& cell, const field::Solution3& solution);
 
 // An isolated cell has no run, so its total is 0 and crossing equals
-// per_crossing.
-CellResult solve_cell(const stack::Stack& stack, const CrossingCell& cell, const field::Limits3& limits);
+// per_crossing. far is the domain's reach, as in cell_section.
+CellResult solve_cell(const stack::Stack& stack, const CrossingCell& cell, const field::Limits3& limits,
+                      double far = 10.0);
 
 // c_plane: 2D coupling per unit length (aF/um) of the objective to a solid
 // plane of the crossing layer, with the geometry's far planes and the
