@@ -121,7 +121,7 @@ std::string shell_line(const std::string& command) {
 std::string commit_name() {
     std::string commit = shell_line("git rev-parse --short=12 HEAD 2>/dev/null");
     if (commit.empty()) return "unknown (not a git checkout)";
-    if (!shell_line("git status --porcelain --untracked-files=no -- src tests decks sta scripts 2>/dev/null").empty())
+    if (!shell_line("git status --porcelain --untracked-files=no -- src tests decks sta scripts tech 2>/dev/null").empty())
         commit += " with uncommitted changes";
     return commit;
 }
