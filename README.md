@@ -9,7 +9,7 @@
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
 | `make test` | builds, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
-| `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
+| `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 13 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
 
@@ -42,7 +42,9 @@ Equation 3 of the paper, which shields a line's fringe by its neighbour, comes o
 
 A line of another layer that crosses a wire takes part of the wire's field, so the blend of equation 6 weighs a solve with that layer as a solid plane by its filling factor eta. Equation 5 of the paper widens each crossing by delta_w, and its printed delta_w undercounts crossings about threefold. We measure delta_w instead, with our own 3D finite-volume solver, on quarter cells with mirror walls: a periodic row of crossings at pitches of 1, 1.5, 2.5, 5 and 10 um, and one isolated crossing, for met2 under met3, met2 over met1, met1 under met2, met3 over met2 and met3 over met1. delta_w is (C_x / c_plane - w) / 2, where C_x is the 3D coupling to one crossing and c_plane the 2D coupling per unit length to a solid plane of that layer. For met2 under met3 at a 2.5 um pitch it is 0.80 um, which makes eta 0.76.
 
-The table is committed with the SHA-256 of the kit files it was made from, and a table made from another kit is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
+The isolated cell is really a row of crossings at twice the distance to its mirror walls, so that reach is doubled from 10 um until the mutual moves by less than 1%. Every geometry settles at 40 um (0.4 to 0.8% from 20 um, where 10 to 20 um still moved it 1.7 to 3.1%), and `xtalk filling-factor` repeats the study in its report.
+
+The table is committed with the SHA-256 of the kit files it was made from and of its own data rows, so a table made from another kit, or edited by hand, is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
 
 Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
 
