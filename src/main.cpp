@@ -126,7 +126,7 @@ std::string shell_line(const std::string& command) {
 std::string commit_name() {
     std::string commit = shell_line("git rev-parse --short=12 HEAD 2>/dev/null");
     if (commit.empty()) return "unknown (not a git checkout)";
-    if (!shell_line("git status --porcelain --untracked-files=no -- src tests decks sta scripts 2>/dev/null").empty())
+    if (!shell_line("git status --porcelain --untracked-files=no -- src tests decks sta scripts tech 2>/dev/null").empty())
         commit += " with uncommitted changes";
     return commit;
 }
@@ -476,6 +476,10 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
             auto geometry = chosen_geometries(setup.stack, {point.first}).front();
             recomputed = bench::table_point(setup.stack, geometry, point.second == 0.0, point.second, limits);
         });
+    auto studied = chosen_geometries(setup.stack, names);
+    std::vector<bench::ReachStudy> reaches(studied.size());
+    for (std::size_t k = 0; k < studied.size(); ++k)
+        tasks.insert(tasks.begin(), [&, k] { reaches[k] = bench::isolated_reach(setup.stack, studied[k], limits); });
     bench::run_tasks(tasks, jobs);
 
     if (recompute_point) {
@@ -490,7 +494,7 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
 
     auto printed = bench::printed_rows(setup.stack, table);
     std::string text = bench::filling_factor_report(table, printed, compared, recompute_point ? &recomputed : nullptr,
-                                                    recomputed_error, command, commit_name());
+                                                    recomputed_error, reaches, command, commit_name());
     if (!report.empty()) {
         std::ofstream output(report);
         if (!output) throw std::runtime_error(report + ": cannot write the report");
@@ -511,6 +515,12 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     std::printf("cell_misses = %d\n", misses);
     std::printf("total_median_error_pct = %.4f\n", bench::median_total_error(compared));
     if (recompute_point) std::printf("table_point_error_pct = %.4f\n", recomputed_error);
+    double isolated_error = 0.0;
+    for (const auto& study : reaches) {
+        isolated_error = std::max(isolated_error, bench::isolated_error(table, study));
+        std::printf("%s_isolated_reach_um = %g\n", study.geometry.name().c_str(), study.used().reach);
+    }
+    if (!reaches.empty()) std::printf("isolated_point_error_pct = %.4f\n", isolated_error);
     std::printf("largest_unknowns = %ld\n", largest);
     std::printf("largest_megabytes = %.1f\n", megabytes);
     return 0;
