@@ -1,5 +1,7 @@
 #include <CLI/CLI.hpp>
 
+#include <unistd.h>
+
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
@@ -8,6 +10,8 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <mutex>
+#include <set>
 #include <sstream>
 
 #include "bench/capacitance.h"
@@ -63,8 +67,77 @@ struct Setup {
 
 const std::string kCrossingTable = "tech/sky130/crossing-extension.csv";
 
+// The tool's own tree holds its tables, scripts, decks and default case lists.
+// CMake builds in the source root, and --data names another copy.
+std::string tree = XTALK_SOURCE_DIR;
+
+std::string tree_file(const std::string& relative) {
+    fs::path path = fs::path(tree) / relative;
+    if (!fs::is_regular_file(path))
+        throw std::runtime_error(path.string() + ": not found in the tool's tree " + tree +
+                                 " (the source root it was built from, or --data)");
+    return path.string();
+}
+
 // set from --cache before any command runs
 std::string calibration_cache = "build/cache";
+
+// Where a case list stands. When an error ends a command during a list, main
+// prints where the list stopped and what it had written by then.
+class CaseProgress {
+public:
+    void begin(const std::vector<std::string>& names, const std::string& folder) {
+        names_ = names;
+        folder_ = folder;
+        index_ = 0;
+        written_ = 0;
+        partial_.clear();
+        running_ = true;
+    }
+
+    // a case checked before any is written
+    void at(std::size_t index) {
+        index_ = index;
+        partial_.clear();
+    }
+
+    // a case whose files are written once every case before it has been, named on stderr
+    void start(std::size_t index) {
+        at(index);
+        written_ = index;
+        std::cerr << "case " << index + 1 << " of " << names_.size() << ": " << names_[index] << std::endl;
+    }
+
+    void wrote(const std::string& path) { partial_.push_back(path); }
+
+    void finish() { running_ = false; }
+
+    // empty when no list is running
+    std::string stopped() const {
+        if (!running_) return "";
+        std::string text = "stopped at case " + std::to_string(index_ + 1) + " of " + std::to_string(names_.size()) +
+                           " (" + names_[index_] + ")";
+        if (written_ == 0 && partial_.empty()) return text + ", before any file was written";
+        text += ", after writing ";
+        if (written_ == 1) text += "the files of case 1 (" + names_[0] + ") in " + folder_;
+        if (written_ > 1)
+            text += "the files of cases 1 to " + std::to_string(written_) + " (" + names_[0] + " to " +
+                    names_[written_ - 1] + ") in " + folder_;
+        for (std::size_t k = 0; k < partial_.size(); ++k)
+            text += (k == 0 ? (written_ > 0 ? ", and of this case " : "") : ", ") + partial_[k];
+        return text;
+    }
+
+private:
+    std::vector<std::string> names_;
+    std::string folder_;
+    std::size_t index_ = 0;
+    std::size_t written_ = 0;  // cases whose files are all written
+    std::vector<std::string> partial_;
+    bool running_ = false;
+};
+
+CaseProgress case_progress;
 
 Setup load_stack(const std::string& kit) {
     Setup setup;
@@ -85,7 +158,9 @@ std::vector<std::string> read_list(const std::string& path) {
     if (!input) throw std::runtime_error(path + ": cannot open the case list");
     std::vector<std::string> names;
     std::string line;
+    int number = 0;
     while (std::getline(input, line)) {
+        ++number;
         auto hash = line.find('#');
         if (hash != std::string::npos) line.erase(hash);
         line.erase(0, line.find_first_not_of(" \t\r"));
@@ -93,7 +168,8 @@ std::vector<std::string> read_list(const std::string& path) {
         // crosstalk nets are read by the sweep
         if (line.rfind("crosstalk ", 0) == 0) continue;
         if (line.find_first_of(" \t") != std::string::npos)
-            throw std::runtime_error(path + ": '" + line + "' is not a case name");
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": '" + line +
+                                     "' is not a case name (one case a line, or 'crosstalk CASE VICTIM AGGRESSOR')");
         if (!line.empty()) names.push_back(line);
     }
     if (names.empty()) throw std::runtime_error(path + ": the case list is empty");
@@ -118,12 +194,51 @@ std::string shell_line(const std::string& command) {
     return text;
 }
 
+// single-quoted for the shell
+std::string shell_quoted(const std::string& text) {
+    std::string result = "'";
+    for (char letter : text) result += letter == '\'' ? std::string("'\\''") : std::string(1, letter);
+    return result + "'";
+}
+
+// the commit of the tool's tree, wherever the tool runs from
 std::string commit_name() {
-    std::string commit = shell_line("git rev-parse --short=12 HEAD 2>/dev/null");
+    std::string git = "git -C " + shell_quoted(tree) + " ";
+    std::string commit = shell_line(git + "rev-parse --short=12 HEAD 2>/dev/null");
     if (commit.empty()) return "unknown (not a git checkout)";
-    if (!shell_line("git status --porcelain --untracked-files=no -- src tests decks sta scripts 2>/dev/null").empty())
+    if (!shell_line(git + "status --porcelain --untracked-files=no -- src tests decks sta scripts 2>/dev/null").empty())
         commit += " with uncommitted changes";
     return commit;
+}
+
+// a listed case, read and with its netlist made
+struct ListedCase {
+    std::string path;
+    layout::Case layout_case;
+    std::string verilog;
+};
+
+// Every case of the list is read and its netlist made before anything is
+// written, so a bad cell or pin stops the list with no file written.
+std::vector<ListedCase> checked_cases(const std::string& list, const layout::CellPins& pins,
+                                      const std::string& folder) {
+    std::vector<std::string> paths = case_paths(list);
+    std::vector<std::string> names;
+    for (const auto& path : paths) names.push_back(fs::path(path).stem().string());
+    case_progress.begin(names, folder);
+    std::vector<ListedCase> cases;
+    for (std::size_t k = 0; k < paths.size(); ++k) {
+        case_progress.at(k);
+        ListedCase listed{paths[k], layout::read_case(paths[k]), ""};
+        try {
+            listed.verilog = layout::verilog_text(listed.layout_case, pins);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(paths[k] + ": " + error.what());
+        }
+        cases.push_back(std::move(listed));
+    }
+    case_progress.finish();
+    return cases;
 }
 
 struct CaseViews {
@@ -133,20 +248,39 @@ struct CaseViews {
     std::string verilog;
 };
 
-CaseViews write_views(const std::string& case_path, const Setup& setup, const quasi3d::CrossingTable& crossings,
-                      quasi3d::SectionCache& cache,
-                      const layout::CellPins& pins, const fs::path& out) {
+// Both views go to temporaries beside them and are renamed into place once
+// both are whole, so a case that fails leaves neither.
+CaseViews write_views(const ListedCase& listed, const Setup& setup, const quasi3d::CrossingTable& crossings,
+                      quasi3d::SectionCache& cache, const fs::path& out) {
     CaseViews views;
-    views.layout_case = layout::read_case(case_path);
+    views.layout_case = listed.layout_case;
+    const std::string& name = views.layout_case.name;
     quasi3d::ExtractOptions options;
     options.crossings = &crossings;
     views.extraction = quasi3d::extract(views.layout_case, setup.stack, cache, options);
-    fs::path folder = out / views.layout_case.name;
-    fs::create_directories(folder);
-    views.spef = (folder / (views.layout_case.name + ".spef")).string();
-    views.verilog = (folder / (views.layout_case.name + ".v")).string();
-    xtalk::views::write_spef(quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction), views.spef);
-    layout::write_verilog(views.layout_case, pins, views.verilog);
+    xtalk::views::SpefDesign design = quasi3d::assemble_spef(views.layout_case, setup.stack, views.extraction);
+    fs::path folder = out / name;
+    stack::make_folder(folder.string(), "SPEF and Verilog of case " + name);
+    views.spef = (folder / (name + ".spef")).string();
+    views.verilog = (folder / (name + ".v")).string();
+
+    const std::string part = ".part." + std::to_string(::getpid());
+    try {
+        xtalk::views::write_spef(design, views.spef + part);
+        std::ofstream output(views.verilog + part);
+        output << listed.verilog;
+        output.close();
+        if (!output) throw std::runtime_error(views.verilog + part + ": cannot write the Verilog netlist");
+        fs::rename(views.spef + part, views.spef);
+        fs::rename(views.verilog + part, views.verilog);
+    } catch (...) {
+        std::error_code ignored;
+        fs::remove(views.spef + part, ignored);
+        fs::remove(views.verilog + part, ignored);
+        throw;
+    }
+    case_progress.wrote(views.spef);
+    case_progress.wrote(views.verilog);
     return views;
 }
 
@@ -157,7 +291,11 @@ int run_stack(const std::string& kit, const std::string& report) {
                        "\n\n" + stack::calibration_report(setup.calibrations) + "\n## Fringe shielding\n\n" + fringe +
                        "\nGenerated by `xtalk stack` at commit " + commit_name() + ".\n";
     std::cout << text;
-    if (!report.empty()) std::ofstream(report) << text;
+    if (!report.empty()) {
+        std::ofstream output(report);
+        output << text;
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+    }
     return 0;
 }
 
@@ -182,14 +320,21 @@ int run_generate(const std::string& kit, const std::string& out) {
 }
 
 int run_sheets(const std::string& kit, const std::string& list, const std::string& out) {
-    Setup setup = load_stack(kit);
-    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
-    quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
-    for (const auto& path : case_paths(list)) {
-        CaseViews views = write_views(path, setup, crossings, cache, pins, out);
+    std::vector<ListedCase> cases = checked_cases(list, pins, out);
+    std::string table = tree_file(kCrossingTable);
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, table);
+    quasi3d::SectionCache cache;
+    std::vector<std::string> names;
+    for (const auto& listed : cases) names.push_back(listed.layout_case.name);
+    case_progress.begin(names, out);
+    for (std::size_t k = 0; k < cases.size(); ++k) {
+        case_progress.start(k);
+        CaseViews views = write_views(cases[k], setup, crossings, cache, out);
         std::cout << views.layout_case.name << ": " << views.spef << "\n";
     }
+    case_progress.finish();
     std::cout << "field solves " << cache.solves() << ", cache hits " << cache.hits() << "\n";
     return 0;
 }
@@ -197,24 +342,33 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
 int run_capacitance(const std::string& kit, const std::string& list, const std::string& report,
                     const std::string& work, const std::string& command) {
     auto started = std::chrono::steady_clock::now();
-    Setup setup = load_stack(kit);
-    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
-    quasi3d::SectionCache cache;
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
-    std::string magic_script = "scripts/magic_extract.tcl";
-    std::string sta_script = "sta/read_parasitics.tcl";
+    std::vector<ListedCase> cases = checked_cases(list, pins, work);
+    std::string magic_script = tree_file("scripts/magic_extract.tcl");
+    std::string sta_script = tree_file("sta/read_parasitics.tcl");
+    std::string histogram_script = tree_file("scripts/histograms.py");
+    std::string table = tree_file(kCrossingTable);
+    Setup setup = load_stack(kit);
+    quasi3d::CrossingTable crossings = load_crossings(setup, table);
+    quasi3d::SectionCache cache;
 
     std::vector<bench::NetComparison> rows;
     std::vector<bench::PrunedRecord> pruned;
     std::vector<std::string> compared;
     int opensta_lines = 0;
-    for (const auto& path : case_paths(list)) {
-        CaseViews views = write_views(path, setup, crossings, cache, pins, fs::path(work) / "views");
+    std::vector<std::string> names;
+    for (const auto& listed : cases) names.push_back(listed.layout_case.name);
+    case_progress.begin(names, work);
+    for (std::size_t k = 0; k < cases.size(); ++k) {
+        case_progress.start(k);
+        CaseViews views = write_views(cases[k], setup, crossings, cache, fs::path(work) / "views");
         const layout::Case& layout_case = views.layout_case;
         compared.push_back(layout_case.name);
 
-        std::string netlist = xtalk::views::run_magic(layout_case, (fs::path(work) / "magic" / layout_case.name).string(),
-                                                      magic_script);
+        std::string magic_folder = (fs::path(work) / "magic" / layout_case.name).string();
+        stack::make_folder(magic_folder, "Magic's extraction of case " + layout_case.name);
+        case_progress.wrote(magic_folder);
+        std::string netlist = xtalk::views::run_magic(layout_case, magic_folder, magic_script);
         std::set<std::string> supplies;
         for (const auto& net : layout_case.nets)
             if (net.supply) supplies.insert(net.name);
@@ -235,8 +389,10 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
                             ours.coupling_sum(), found->second.total, found->second.ground, found->second.coupling});
         }
 
+        std::string sta_log = (fs::path(work) / "views" / layout_case.name / "sta.log").string();
+        case_progress.wrote(sta_log);
         auto sta = xtalk::views::run_opensta(sta_script, xtalk::views::kit_liberty(), views.verilog, layout_case.name,
-                                             views.spef, (fs::path(work) / "views" / layout_case.name / "sta.log").string());
+                                             views.spef, sta_log);
         // a failed read with no message line still counts once
         int found = static_cast<int>(sta.problems.size() + sta.unannotated_nets.size());
         if (!sta.passed() && found == 0) found = 1;
@@ -244,19 +400,21 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
         for (const auto& line : sta.problems) std::cerr << layout_case.name << ": " << line << "\n";
         for (const auto& net : sta.unannotated_nets) std::cerr << layout_case.name << ": net not annotated: " << net << "\n";
     }
+    case_progress.finish();
 
     bench::CapacitanceSummary summary = bench::summarise(rows);
     std::optional<double> unequal_density = bench::unequal_density_error(compared, rows);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    fs::create_directories(work);
+    stack::make_folder(work, "net table of the capacitance bench");
     std::string csv = (fs::path(work) / "nets.csv").string();
     bench::write_comparison_csv(rows, csv);
 
     std::string commit = commit_name();
     fs::path figures = report.empty() ? fs::path(work) : fs::path(report).parent_path();
     if (figures.empty()) figures = ".";
-    fs::create_directories(figures);
-    std::string families = bench::draw_histograms(bench::histogram_python(), "scripts/histograms.py", csv,
+    stack::make_folder(figures.string(), "histograms of the capacitance report");
+    std::cerr << "drawing the histograms into " << figures.string() << std::endl;
+    std::string families = bench::draw_histograms(bench::histogram_python(), histogram_script, csv,
                                                   figures.string(), command + " at commit " + commit);
 
     std::string text = bench::capacitance_report(rows, summary, families, command, commit,
@@ -274,6 +432,8 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
         field::Limits3 limits;
         limits.corner_cell = 0.01;
         limits.grading = 0.3;
+        std::cerr << "3D solve of the window around " << bench::kUnequalDensityCase << " victim "
+                  << bench::kUnequalDensityVictim << std::endl;
         quasi3d::WindowResult window =
             quasi3d::solve_window(setup.stack, layout_case, bench::kUnequalDensityVictim, limits, 10.0);
         const bench::NetComparison* victim = nullptr;
@@ -369,8 +529,8 @@ std::pair<std::string, double> parse_point(const std::string& text) {
 int run_filling_factor(const std::string& kit, const std::string& table_path, const std::vector<std::string>& names,
                        const std::string& recompute, const std::string& report, int jobs,
                        const std::string& command) {
-    Setup setup = load_stack(kit);
     quasi3d::CrossingTable table = quasi3d::read_crossing_table(table_path);
+    Setup setup = load_stack(kit);
     quasi3d::require_kit(table, setup.stack.sources);
 
     std::vector<quasi3d::CrossingCell> cells;
@@ -385,16 +545,31 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     std::pair<std::string, double> point;
     if (recompute_point) point = parse_point(recompute);
     field::Limits3 limits = bench::crossing_limits();
+
+    // each solve is named on stderr as it starts and ends
+    std::mutex progress_lock;
+    std::size_t started = 0, finished = 0;
+    const std::size_t solves = cells.size() + (recompute_point ? 1 : 0);
+    auto progress = [&](const std::string& name, bool done) {
+        std::lock_guard<std::mutex> hold(progress_lock);
+        std::size_t count = done ? ++finished : ++started;
+        std::cerr << "3D solve " << count << " of " << solves << (done ? " done: " : ": ") << name << std::endl;
+    };
     std::vector<std::function<void()>> tasks;
     for (std::size_t k = 0; k < cells.size(); ++k)
         tasks.push_back([&, k] {
+            progress(cells[k].name(), false);
             quasi3d::SectionCache cache;
             compared[k] = bench::compare_cell(setup.stack, cells[k], table, cache, limits);
+            progress(cells[k].name(), true);
         });
     if (recompute_point)
         tasks.push_back([&] {
+            std::string name = "table point " + recompute;
+            progress(name, false);
             auto geometry = chosen_geometries(setup.stack, {point.first}).front();
             recomputed = bench::table_point(setup.stack, geometry, point.second == 0.0, point.second, limits);
+            progress(name, true);
         });
     bench::run_tasks(tasks, jobs);
 
@@ -489,7 +664,7 @@ spice::DeckInputs net_deck_inputs(const Setup& setup, const quasi3d::CrossingTab
     quasi3d::Extraction extraction = quasi3d::extract(layout_case, setup.stack, cache, options);
 
     spice::DeckInputs inputs;
-    inputs.template_path = "decks/driver.sp";
+    inputs.template_path = tree_file("decks/driver.sp");
     inputs.kit = setup.stack.sources;
     inputs.spef = quasi3d::assemble_spef(layout_case, setup.stack, extraction);
     inputs.victim = deck_net(layout_case, entry.victim);
@@ -508,8 +683,12 @@ spice::DeckInputs net_deck_inputs(const Setup& setup, const quasi3d::CrossingTab
 int run_sweep(const std::string& kit, const std::string& list, const std::string& out, int workers,
               const std::string& run_folder, const std::string& report, const std::string& command) {
     auto started = std::chrono::steady_clock::now();
+    // inputs found before the calibration
+    std::vector<CrosstalkNet> nets = crosstalk_nets(list);
+    std::string table = tree_file(kCrossingTable);
+    tree_file("decks/driver.sp");
     Setup setup = load_stack(kit);
-    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
+    quasi3d::CrossingTable crossings = load_crossings(setup, table);
     crosstalk::SweepSettings settings;
     fs::path folder = fs::path(list).parent_path();
 
@@ -517,12 +696,15 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
     double load_seconds = 0.0, run_seconds = 0.0, peak = 0.0, worst_glitch = 0.0;
     int loads = 0;
     std::string summary, glitches;
-    for (const auto& entry : crosstalk_nets(list)) {
+    std::size_t number = 0;
+    for (const auto& entry : nets) {
+        std::cerr << "net " << ++number << " of " << nets.size() << ": " << entry.case_name << "/" << entry.victim
+                  << ", four sweeps in ngspice, " << workers << " at once" << std::endl;
         layout::Case layout_case = layout::read_case((folder / (entry.case_name + ".case")).string());
         spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
 
         fs::path net_folder = fs::absolute(fs::path(out) / (entry.case_name + "_" + entry.victim));
-        fs::create_directories(net_folder);
+        stack::make_folder(net_folder.string(), "decks, tasks and tables of net " + entry.case_name + "/" + entry.victim);
         std::vector<crosstalk::WorkerJob> jobs;
         std::vector<std::string> results;
         for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
@@ -537,7 +719,7 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
                 crosstalk::WorkerTask task;
                 task.deck = deck_path;
                 task.liberty = fs::absolute(setup.stack.sources.liberty).string();
-                task.cache = fs::absolute(spice::kDefaultRunCache).string();
+                task.cache = fs::absolute(fs::path(calibration_cache) / "ngspice").string();
                 task.edge = edge;
                 task.direction = direction;
                 task.glitch = direction == crosstalk::Direction::same;
@@ -554,7 +736,7 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
                 std::string task_path = (net_folder / ("task-" + name + ".json")).string();
                 std::string result_path = (net_folder / ("result-" + name + ".json")).string();
                 fs::remove(result_path);
-                std::ofstream(task_path) << crosstalk::task_json(task).dump(2) << "\n";
+                stack::write_atomically(task_path, crosstalk::task_json(task).dump(2) + "\n", "sweep task");
                 jobs.push_back({{self_path(), "sweep-worker", "--task", task_path, "--result", result_path},
                                 fs::absolute(fs::path(run_folder) / (entry.case_name + "_" + entry.victim + "-" + name))
                                     .string()});
@@ -573,7 +755,7 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
         bool noisy = crosstalk::noise_failure(outcome, setup.stack.liberty.voltage, &glitch);
         worst_glitch = std::max(worst_glitch, glitch);
         noise_failures += noisy ? 1 : 0;
-        std::ofstream(net_folder / "tables.csv") << crosstalk::tables_csv(outcome);
+        stack::write_atomically((net_folder / "tables.csv").string(), crosstalk::tables_csv(outcome), "delay tables");
 
         std::string net = entry.case_name + "/" + entry.victim;
         for (const auto& result : outcome) {
@@ -698,8 +880,9 @@ int run_cost_worker(const std::string& task_path, const std::string& result_path
 // runs far slower than the first.
 int run_ngspice_cost(const std::string& kit, const std::string& list, const std::string& report,
                      const std::string& command, int workers, const std::string& run_folder) {
+    std::string table = tree_file(kCrossingTable);
     Setup setup = load_stack(kit);
-    quasi3d::CrossingTable crossings = load_crossings(setup, kCrossingTable);
+    quasi3d::CrossingTable crossings = load_crossings(setup, table);
     CrosstalkNet entry = crosstalk_nets(list).front();
     layout::Case layout_case = layout::read_case((fs::path(list).parent_path() / (entry.case_name + ".case")).string());
     crosstalk::SweepSettings settings;
@@ -707,8 +890,8 @@ int run_ngspice_cost(const std::string& kit, const std::string& list, const std:
     const spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, setup.stack.liberty);
     const std::string receiver = spice::spice_node(layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" +
                                                    inputs.victim.receiver.pin);
-    fs::path folder = fs::absolute(fs::path("build/cost"));
-    fs::create_directories(folder);
+    fs::path folder = fs::absolute(fs::path(tree) / "build/cost");
+    stack::make_folder(folder.string(), "decks and tasks of the cost measurement");
 
     auto task = [&](const std::string& name, spice::Edge edge, double step, const nlohmann::json& points) {
         inputs.victim_edge = edge;
@@ -877,13 +1060,17 @@ int run_sweep_worker(const std::string& task_path, const std::string& result_pat
     return 0;
 }
 
-int run_pending_check(const std::string& config, const std::string& pending) {
+int run_pending_check(const std::string& config_path, const std::string& pending_path) {
+    // signoff reads an include from the project's root, which is the tool's tree
+    const std::string config = fs::absolute(config_path).string();
+    const std::string pending = fs::absolute(pending_path).string();
+    fs::current_path(tree);
     auto rows = project::read_pending(pending);
     auto specs = project::spec_rows(config);
     std::string name = project::configuration_name(config);
     auto held = project::accuracy_rows_pending(rows, specs, name);
     for (const auto& row : held)
-        std::cerr << pending << ":" << row.line << ": accuracy row on the pending list: " << row.key << "\n";
+        std::cerr << pending_path << ":" << row.line << ": accuracy row on the pending list: " << row.key << "\n";
     std::cout << rows.size() << " pending rows, " << specs.size() << " spec rows, " << held.size()
               << " accuracy rows pending\n";
     return held.empty() ? 0 : 1;
@@ -896,7 +1083,8 @@ int main(int argc, char** argv) {
     app.require_subcommand(1);
     std::string kit = "sky130A";
     app.add_option("--kit", kit, "kit under PDK_ROOT");
-    app.add_option("--cache", calibration_cache, "folder of the stack calibration cache");
+    app.add_option("--cache", calibration_cache, "folder of the stack calibration cache and the ngspice run cache");
+    app.add_option("--data", tree, "the tool's tree, which holds its tables, scripts, decks and default paths");
 
     std::string report;
     auto* stack_command = app.add_subcommand("stack", "read the kit files, calibrate and print the stack report");
@@ -973,6 +1161,38 @@ int main(int argc, char** argv) {
 
     CLI11_PARSE(app, argc, argv);
 
+    // A path left at its default lies in the tool's tree, and a path given on
+    // the command line is taken from the current folder.
+    tree = fs::absolute(tree).lexically_normal().string();
+    if (!fs::is_directory(tree)) {
+        std::cerr << "xtalk: " << tree << ": the tool's tree is not a folder (--data)\n";
+        return 1;
+    }
+    const std::vector<std::pair<CLI::Option*, std::string*>> tree_defaults = {
+        {app.get_option("--cache"), &calibration_cache},
+        {generate_command->get_option("--out"), &out},
+        {sheets_command->get_option("--list"), &list},
+        {sheets_command->get_option("--out"), &sheets_out},
+        {capacitance_command->get_option("--list"), &list},
+        {capacitance_command->get_option("--report"), &capacitance_report},
+        {capacitance_command->get_option("--work"), &work},
+        {calibrate_command->get_option("--out"), &table_path},
+        {filling_command->get_option("--table"), &table_path},
+        {filling_command->get_option("--report"), &filling_report},
+        {sweep_command->get_option("--list"), &list},
+        {sweep_command->get_option("--out"), &sweep_out},
+        {sweep_command->get_option("--runs"), &run_folder},
+        {cost_command->get_option("--list"), &list},
+        {cost_command->get_option("--report"), &cost_report},
+        {pending_command->get_option("--config"), &config},
+        {pending_command->get_option("--pending"), &pending},
+    };
+    std::set<std::string*> settled;
+    for (const auto& [option, value] : tree_defaults)
+        if (option->count() > 0) settled.insert(value);
+    for (const auto& [option, value] : tree_defaults)
+        if (settled.insert(value).second && !value->empty()) *value = (fs::path(tree) / *value).string();
+
     std::string command_line = "xtalk";
     for (int k = 1; k < argc; ++k) command_line += std::string(" ") + argv[k];
 
@@ -991,6 +1211,7 @@ int main(int argc, char** argv) {
             return run_filling_factor(kit, table_path, geometries, recompute, filling_report, jobs, command_line);
     } catch (const std::exception& error) {
         std::cerr << "xtalk: " << error.what() << "\n";
+        if (!case_progress.stopped().empty()) std::cerr << "xtalk: " << case_progress.stopped() << "\n";
         return 1;
     }
     return 1;

@@ -28,10 +28,36 @@ std::vector<std::string> split(const std::string& line) {
     return fields;
 }
 
-void expect_fields(const std::vector<std::string>& fields, std::size_t count) {
+std::string joined(const std::vector<std::string>& words, std::size_t from = 0) {
+    std::string text;
+    for (std::size_t index = from; index < words.size(); ++index) text += (text.empty() ? "" : ", ") + words[index];
+    return text;
+}
+
+std::string fields_text(std::size_t count) { return std::to_string(count) + (count == 1 ? " field" : " fields"); }
+
+// form is the whole line, such as "rect LAYER X0 Y0 X1 Y1 NET"
+void expect_fields(const std::vector<std::string>& fields, const std::string& form) {
+    const std::size_t count = split(form).size();
     if (fields.size() != count) {
-        throw LineError("'" + fields[0] + "' takes " + std::to_string(count - 1) +
-                        " fields, found " + std::to_string(fields.size() - 1));
+        throw LineError("'" + fields[0] + "' takes " + fields_text(count - 1) + " (" + form + "), found " +
+                        std::to_string(fields.size() - 1));
+    }
+}
+
+const std::string kSignalForm = "net NAME signal DRIVER_CELL DRIVER_PIN RECEIVER_CELL RECEIVER_PIN";
+const std::string kSupplyForm = "net NAME supply";
+
+// a signal net line short of fields names the ones it lacks
+void expect_signal_fields(const std::vector<std::string>& fields) {
+    const std::vector<std::string> names = {"driver cell", "driver pin", "receiver cell", "receiver pin"};
+    const std::size_t given = fields.size() - 3;
+    if (given < names.size()) {
+        throw LineError("signal net " + fields[1] + " lacks its " + joined(names, given) + " (" + kSignalForm + ")");
+    }
+    if (given > names.size()) {
+        throw LineError("signal net " + fields[1] + " has fields past its receiver pin: " +
+                        joined(fields, 3 + names.size()) + " (" + kSignalForm + ")");
     }
 }
 
@@ -93,28 +119,32 @@ Case read_case(const std::string& path) {
         try {
             const std::string& keyword = fields[0];
             if (keyword == "case") {
-                expect_fields(fields, 2);
+                expect_fields(fields, "case NAME");
                 if (have_case) throw LineError("second 'case' line");
                 layout_case.name = fields[1];
                 have_case = true;
             } else if (keyword == "family") {
-                expect_fields(fields, 2);
+                expect_fields(fields, "family NAME");
                 if (have_family) throw LineError("second 'family' line");
                 layout_case.family = fields[1];
                 have_family = true;
             } else if (keyword == "net") {
-                if (fields.size() < 3) expect_fields(fields, 3);
+                if (fields.size() < 3) {
+                    throw LineError("a net line names the net and its kind ('" + kSignalForm + "' or '" + kSupplyForm +
+                                    "'), found " + fields_text(fields.size() - 1));
+                }
                 Net net;
                 net.name = fields[1];
                 if (fields[2] == "supply") {
-                    expect_fields(fields, 3);
+                    expect_fields(fields, kSupplyForm);
                     net.supply = true;
                 } else if (fields[2] == "signal") {
-                    expect_fields(fields, 7);
+                    expect_signal_fields(fields);
                     net.driver = {fields[3], fields[4]};
                     net.receiver = {fields[5], fields[6]};
                 } else {
-                    throw LineError("net kind '" + fields[2] + "' is neither signal nor supply");
+                    throw LineError("net kind '" + fields[2] + "' is neither signal nor supply ('" + kSignalForm + "' or '" +
+                                    kSupplyForm + "')");
                 }
                 if (net_lines.count(net.name)) {
                     throw LineError("net " + net.name + " already declared on line " +
@@ -123,10 +153,13 @@ Case read_case(const std::string& path) {
                 net_lines[net.name] = line_number;
                 layout_case.nets.push_back(net);
             } else if (keyword == "rect") {
-                expect_fields(fields, 7);
+                expect_fields(fields, "rect LAYER X0 Y0 X1 Y1 NET");
                 Rect rect;
                 rect.layer = fields[1];
-                if (!is_layer(rect.layer)) throw LineError("unknown layer '" + rect.layer + "'");
+                if (!is_layer(rect.layer)) {
+                    throw LineError("unknown layer '" + rect.layer + "' (the layers taken are " +
+                                    joined(std::vector<std::string>(kLayers.begin(), kLayers.end())) + ")");
+                }
                 rect.x0 = parse_coordinate(fields[2]);
                 rect.y0 = parse_coordinate(fields[3]);
                 rect.x1 = parse_coordinate(fields[4]);

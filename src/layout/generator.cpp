@@ -2,11 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
 #include <fstream>
 #include <map>
 #include <set>
 #include <stdexcept>
+
+#include "stack/calibration_cache.h"
 
 namespace xtalk::layout {
 
@@ -349,7 +350,7 @@ void write_cases(const std::vector<Case>& cases, const std::string& directory) {
         }
     }
 
-    std::filesystem::create_directories(directory);
+    stack::make_folder(directory, "case files");
     std::map<std::string, std::vector<std::string>> families;
     for (const Case& layout_case : cases) {
         write_case(layout_case, directory + "/" + layout_case.name + ".case");

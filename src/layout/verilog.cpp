@@ -18,13 +18,23 @@ bool plain_identifier(const std::string& name) {
     return true;
 }
 
-const CellPin& find_pin(const CellPins& cell_pins, const Pin& pin, const std::string& where) {
+// role is "driver" or "receiver"
+const CellPin& find_pin(const CellPins& cell_pins, const Pin& pin, const std::string& role, const Net& net,
+                        const std::string& where) {
     const auto cell = cell_pins.find(pin.cell);
-    if (cell == cell_pins.end()) throw std::runtime_error(where + ": no pins known for cell " + pin.cell);
+    if (cell == cell_pins.end()) {
+        std::string known;
+        for (const auto& [name, pins] : cell_pins) known += (known.empty() ? "" : ", ") + name;
+        throw std::runtime_error(where + ": " + role + " cell " + pin.cell + " of net " + net.name +
+                                 " is not one of the cells read from the Liberty file (" + known + ")");
+    }
+    std::string names;
     for (const CellPin& candidate : cell->second) {
         if (candidate.name == pin.pin) return candidate;
+        if (candidate.direction != "internal") names += (names.empty() ? "" : ", ") + candidate.name;
     }
-    throw std::runtime_error(where + ": cell " + pin.cell + " has no pin " + pin.pin);
+    throw std::runtime_error(where + ": " + role + " pin " + pin.pin + " of net " + net.name + " is not a pin of " +
+                             pin.cell + " (" + names + ")");
 }
 
 struct Instance {
@@ -36,8 +46,8 @@ struct Instance {
 
 }  // namespace
 
-void write_verilog(const Case& layout_case, const CellPins& cell_pins, const std::string& path) {
-    const std::string where = path + ": case " + layout_case.name;
+std::string verilog_text(const Case& layout_case, const CellPins& cell_pins) {
+    const std::string where = "case " + layout_case.name;
     if (!plain_identifier(layout_case.name)) throw std::runtime_error(where + ": name is not a Verilog identifier");
 
     // instances
@@ -47,11 +57,11 @@ void write_verilog(const Case& layout_case, const CellPins& cell_pins, const std
         if (!plain_identifier(net.name)) {
             throw std::runtime_error(where + ": net " + net.name + " is not a Verilog identifier");
         }
-        if (find_pin(cell_pins, net.driver, where).direction != "output") {
+        if (find_pin(cell_pins, net.driver, "driver", net, where).direction != "output") {
             throw std::runtime_error(where + ": driver pin " + net.driver.cell + "/" + net.driver.pin +
                                      " of net " + net.name + " is not an output");
         }
-        if (find_pin(cell_pins, net.receiver, where).direction != "input") {
+        if (find_pin(cell_pins, net.receiver, "receiver", net, where).direction != "input") {
             throw std::runtime_error(where + ": receiver pin " + net.receiver.cell + "/" + net.receiver.pin +
                                      " of net " + net.name + " is not an input");
         }
@@ -108,10 +118,14 @@ void write_verilog(const Case& layout_case, const CellPins& cell_pins, const std
     for (const std::string& port : ports) text << "  input " << port << ";\n";
     for (const std::string& wire : wires) text << "  wire " << wire << ";\n";
     text << "\n" << body.str() << "endmodule\n";
+    return text.str();
+}
 
+void write_verilog(const Case& layout_case, const CellPins& cell_pins, const std::string& path) {
+    const std::string text = verilog_text(layout_case, cell_pins);
     std::ofstream output(path);
     if (!output) throw std::runtime_error(path + ": cannot write Verilog netlist");
-    output << text.str();
+    output << text;
     if (!output) throw std::runtime_error(path + ": write failed");
 }
 

@@ -1,8 +1,10 @@
 #include "stack/calibrate.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <ostream>
 #include <sstream>
 #include <stdexcept>
 
@@ -107,8 +109,10 @@ field::CrossSection isolated_section(const Stack& stack, const std::string& laye
     return section;
 }
 
-std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps) {
+std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps, std::ostream* progress) {
     std::vector<Calibration> results(stack.layers.size());
+    const std::size_t levels = stack.layers.size();
+    const std::size_t fitted_levels = std::min(levels, kTopFittedLevel + 1);
     for (std::size_t k = 0; k < stack.layers.size(); ++k) {
         const Layer& layer = stack.layers[k];
         results[k].fitted = k <= kTopFittedLevel;
@@ -123,6 +127,9 @@ std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps) {
         result.eps_vertical = layer.eps_gap_below;
     }
     for (std::size_t k = 0; k < stack.layers.size(); ++k) {
+        if (progress)
+            *progress << "calibrating: " << stack.layers[k].name << " at the vertical permittivity (" << k + 1
+                      << " of " << levels << ")" << std::endl;
         results[k].layer = stack.layers[k].name;
         results[k].eps_vertical = stack.layers[k].eps_gap_below;
         results[k].eps_level = stack.layers[k].eps_level;
@@ -137,6 +144,9 @@ std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps) {
             Layer& layer = stack.layers[k];
             Calibration& result = results[k];
             if (!result.fitted) continue;
+            if (progress)
+                *progress << "calibrating " << layer.name << " (" << k + 1 << " of " << fitted_levels << "), sweep "
+                          << sweep + 1 << std::endl;
             double level_before = layer.eps_level;
             double between_before = layer.eps_between;
 
@@ -165,6 +175,12 @@ std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps) {
             result.eps_between = layer.eps_between;
             largest_move = std::max({largest_move, std::abs(layer.eps_level - level_before) / level_before,
                                      std::abs(layer.eps_between - between_before) / between_before});
+        }
+        if (progress) {
+            char line[120];
+            std::snprintf(line, sizeof line, "calibration sweep %d moved a permittivity by at most %.2g%%", sweep + 1,
+                          100.0 * largest_move);
+            *progress << line << std::endl;
         }
         if (largest_move < kSettled) {
             require_fitted_range(stack);

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <iosfwd>
 #include <string>
 #include <vector>
 
@@ -51,8 +52,10 @@ CalibrationSettings calibration_settings(int max_sweeps = kCalibrationSweeps);
 
 // Sweeps the levels bottom up until no permittivity moves by more than the
 // settled fraction, at most max_sweeps times. Throws when a fit does not
-// converge or a fitted value lies outside 2.5 to 8.
-std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps = kCalibrationSweeps);
+// converge or a fitted value lies outside 2.5 to 8. Each level solved is
+// named on progress, when given.
+std::vector<Calibration> calibrate_lateral(Stack& stack, int max_sweeps = kCalibrationSweeps,
+                                           std::ostream* progress = nullptr);
 
 // Throws when eps_level or eps_between of any layer lies outside 2.5 to 8.
 void require_fitted_range(const Stack& stack);

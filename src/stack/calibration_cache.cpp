@@ -158,13 +158,13 @@ std::vector<Calibration> read_entry(const std::string& path, const std::string& 
     return calibrations;
 }
 
-void make_folder(const std::string& folder) {
+}  // namespace
+
+void make_folder(const std::string& folder, const std::string& what) {
     std::error_code error;
     fs::create_directories(folder, error);
-    if (error) throw std::runtime_error(folder + ": cannot make the calibration cache folder: " + error.message());
+    if (error) throw std::runtime_error(folder + ": cannot make the folder for the " + what + ": " + error.message());
 }
-
-}  // namespace
 
 void write_atomically(const std::string& path, const std::string& text, const std::string& what) {
     // the name must differ between processes and between threads of one process
@@ -274,7 +274,7 @@ void store_calibration(const std::string& folder, const std::string& key, const 
     entry["calibrations"] = json::array();
     for (const Calibration& row : calibrations) entry["calibrations"].push_back(row_json(row));
 
-    make_folder(folder);
+    make_folder(folder, "calibration cache");
 
     write_atomically(path, entry.dump(2) + "\n", "calibration cache entry");
 }
@@ -300,9 +300,16 @@ CachedCalibration calibrate_cached(Stack& stack, const std::string& folder, std:
     }
 
     // a folder that cannot be made fails before the long calibration
-    make_folder(folder);
-    result.calibrations = calibrate(stack);
+    make_folder(folder, "calibration cache");
+    if (calibrate) {
+        result.calibrations = calibrate(stack);
+        store_calibration(folder, key, stack, result.calibrations);
+        return result;
+    }
+    log << "calibrating the stack, because " << folder << " holds no usable entry for this kit and solver" << std::endl;
+    result.calibrations = calibrate_lateral(stack, kCalibrationSweeps, &log);
     store_calibration(folder, key, stack, result.calibrations);
+    log << "calibration stored in " << result.path << std::endl;
     return result;
 }
 

@@ -22,6 +22,10 @@ std::string sha256_hex(const std::string& bytes);
 // sees half an entry. Throws naming what and the path on any failure.
 void write_atomically(const std::string& path, const std::string& text, const std::string& what);
 
+// Makes the folder and its parents. Throws naming the folder, what it was
+// made for and the reason.
+void make_folder(const std::string& folder, const std::string& what);
+
 // Throws naming the path when the file cannot be read.
 std::string file_sha256(const std::string& path);
 
@@ -60,9 +64,9 @@ struct CachedCalibration {
 
 // The stack must come straight from read_stack. A missing entry is calibrated
 // and stored; a rejected one is reported on the log in one line, then
-// calibrated and rewritten.
-CachedCalibration calibrate_cached(
-    Stack& stack, const std::string& folder, std::ostream& log,
-    const Calibrator& calibrate = [](Stack& stack) { return calibrate_lateral(stack); });
+// calibrated and rewritten. Without a calibrator, calibrate_lateral runs and
+// reports its progress and the stored entry on the log.
+CachedCalibration calibrate_cached(Stack& stack, const std::string& folder, std::ostream& log,
+                                   const Calibrator& calibrate = {});
 
 }  // namespace xtalk::stack

@@ -10,6 +10,8 @@
 #include <map>
 #include <stdexcept>
 
+#include "stack/calibration_cache.h"
+
 namespace xtalk::crosstalk {
 
 namespace {
@@ -29,7 +31,7 @@ std::string log_tail(const std::string& path, std::size_t count = 8) {
 }
 
 pid_t start(const WorkerJob& job) {
-    std::filesystem::create_directories(job.folder);
+    stack::make_folder(job.folder, "worker's log and runs");
     std::string log = (std::filesystem::path(job.folder) / "worker.log").string();
     std::vector<char*> argv;
     for (const auto& argument : job.arguments) argv.push_back(const_cast<char*>(argument.c_str()));

@@ -463,10 +463,11 @@ TEST(CalibrationCache, UnwritableFolderFailsNamingIt) {
 // The only real calibration of this suite, because one takes about 16 s.
 TEST(CalibrationCache, RealCalibrationColdThenWarm) {
     fs::path folder = fresh_folder("real");
+    std::ostringstream progress;
     std::ostringstream log;
 
     stack::Stack cold = stack::read_stack(kit_files());
-    auto first = stack::calibrate_cached(cold, folder.string(), log);
+    auto first = stack::calibrate_cached(cold, folder.string(), progress);
     EXPECT_EQ(first.outcome, stack::CacheOutcome::missing);
     ASSERT_EQ(first.calibrations.size(), cold.layers.size());
     EXPECT_TRUE(fs::exists(first.path));
@@ -482,4 +483,13 @@ TEST(CalibrationCache, RealCalibrationColdThenWarm) {
     }
     EXPECT_EQ(stack::calibration_report(second.calibrations), stack::calibration_report(first.calibrations));
     EXPECT_EQ(log.str(), "");
+
+    // the cold run names each level it solves, with counts, and where it stored the entry
+    const std::string text = progress.str();
+    EXPECT_NE(text.find("calibrating: li1 at the vertical permittivity (1 of 6)"), std::string::npos) << text;
+    EXPECT_NE(text.find("calibrating met2 (3 of 4), sweep 1\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("calibrating met3 (4 of 4), sweep 1\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("calibration sweep 1 moved"), std::string::npos) << text;
+    EXPECT_NE(text.find("calibration stored in " + first.path), std::string::npos) << text;
+    EXPECT_EQ(text.find("met4 ("), std::string::npos) << text;
 }

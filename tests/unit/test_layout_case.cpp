@@ -145,15 +145,37 @@ TEST_F(LayoutCase, MissingFile) {
 
 TEST_F(LayoutCase, UnknownKeyword) { expect_error(kHeader + "wire met1 0 0 1 1 V\n", 6, "unknown keyword"); }
 
-TEST_F(LayoutCase, UnknownLayer) { expect_error(kHeader + "rect met6 0 0 1 1 V\n", 6, "met6"); }
+TEST_F(LayoutCase, UnknownLayer) {
+    expect_error(kHeader + "rect met6 0 0 1 1 V\n", 6,
+                 "unknown layer 'met6' (the layers taken are li1, met1, met2, met3, met4, met5)");
+    expect_error(kHeader + "rect Met1 0 0 1 1 V\n", 6, "unknown layer 'Met1'");
+}
 
 TEST_F(LayoutCase, WrongFieldCount) {
     expect_error(kHeader + "rect met1 0.00 0.00 10.00 V\n", 6, "fields");
     expect_error(kHeader + "rect met1 0.00 0.00 10.00 0.14 V extra\n", 6, "fields");
-    expect_error("case a b\n", 1, "fields");
-    expect_error(kHeader + "net A1 signal dfrtp_4 Q dlxtp_1\n", 6, "fields");
+    expect_error("case a b\n", 1, "'case' takes 1 field (case NAME), found 2");
+    expect_error(kHeader + "net A1 signal dfrtp_4 Q dlxtp_1\n", 6, "signal net A1 lacks its receiver pin");
     expect_error(kHeader + "net A1 supply extra\n", 6, "fields");
-    expect_error(kHeader + "net A1\n", 6, "fields");
+    expect_error(kHeader + "net A1\n", 6, "found 1 field");
+}
+
+TEST_F(LayoutCase, ShortLineNamesItsForm) {
+    expect_error(kHeader + "rect met1 0.00 0.00 10.00 V\n", 6, "'rect' takes 6 fields (rect LAYER X0 Y0 X1 Y1 NET), found 5");
+    expect_error("case\n", 1, "'case' takes 1 field (case NAME), found 0");
+    expect_error(kHeader + "rect met1 0.00", 6, "found 2");
+}
+
+TEST_F(LayoutCase, SignalNetShortOfFieldsNamesThem) {
+    const std::string form = "(net NAME signal DRIVER_CELL DRIVER_PIN RECEIVER_CELL RECEIVER_PIN)";
+    expect_error(kHeader + "net A1 signal dfrtp_4 Q\n", 6, "signal net A1 lacks its receiver cell, receiver pin " + form);
+    expect_error(kHeader + "net A1 signal\n", 6,
+                 "signal net A1 lacks its driver cell, driver pin, receiver cell, receiver pin " + form);
+    expect_error(kHeader + "net A1 signal dfrtp_4 Q dlxtp_1 D GATE\n", 6,
+                 "signal net A1 has fields past its receiver pin: GATE " + form);
+    expect_error(kHeader + "net A1\n", 6,
+                 "a net line names the net and its kind ('net NAME signal DRIVER_CELL DRIVER_PIN RECEIVER_CELL "
+                 "RECEIVER_PIN' or 'net NAME supply'), found 1 field");
 }
 
 TEST_F(LayoutCase, UnknownNetKind) { expect_error(kHeader + "net A1 power\n", 6, "power"); }

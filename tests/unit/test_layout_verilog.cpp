@@ -125,6 +125,30 @@ TEST_F(LayoutVerilog, UnknownCellAndPin) {
     EXPECT_THROW(write_verilog(layout_case, small_pins(), (folder_ / "bad.v").string()), std::runtime_error);
 }
 
+TEST_F(LayoutVerilog, UnknownCellAndPinAreNamedAndNothingIsWritten) {
+    Case layout_case = small_case();
+    layout_case.nets[1].driver = {"nocell_1", "Q"};
+    const fs::path path = folder_ / "bad.v";
+    try {
+        write_verilog(layout_case, small_pins(), path.string());
+        FAIL() << "a made-up driver cell passed";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()), "case small: driver cell nocell_1 of net A1 is not one of the cells read "
+                                             "from the Liberty file (dfrtp_4, dlclkp_1, sdfxbp_1)");
+    }
+    EXPECT_FALSE(fs::exists(path));
+
+    layout_case = small_case();
+    layout_case.nets[0].receiver = {"dfrtp_4", "CLKX"};
+    try {
+        verilog_text(layout_case, small_pins());
+        FAIL() << "a made-up receiver pin passed";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()),
+                  "case small: receiver pin CLKX of net V is not a pin of dfrtp_4 (CLK, D, Q, RESET_B)");
+    }
+}
+
 TEST_F(LayoutVerilog, NameClash) {
     Case layout_case = small_case();
     layout_case.nets[1].name = "clk";

@@ -69,3 +69,19 @@ TEST(Workers, CountLimitsTheProcessesAtOnce) {
     EXPECT_NO_THROW(run_workers(jobs, 1));
     std::filesystem::remove_all(base);
 }
+
+TEST(Workers, AFolderThatCannotBeMadeIsNamed) {
+    auto base = scratch("blocked");
+    std::filesystem::create_directories(base);
+    std::ofstream(base / "file") << "not a folder\n";
+    std::string folder = (base / "file" / "w0").string();
+    try {
+        run_workers({{{"sh", "-c", "exit 0"}, folder}}, 1);
+        FAIL() << "a run folder under a file was made";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()).rfind(folder + ": cannot make the folder for the worker's log and runs: ", 0),
+                  0u)
+            << error.what();
+    }
+    std::filesystem::remove_all(base);
+}
