@@ -68,14 +68,26 @@ struct Setup {
 const std::string kCrossingTable = "tech/sky130/crossing-extension.csv";
 
 // The tool's own tree holds its tables, scripts, decks and default case lists.
-// CMake builds in the source root, and --data names another copy.
-std::string tree = XTALK_SOURCE_DIR;
+// It is set in main, and --data names another copy.
+std::string tree;
+
+// The tree that holds the running binary, else the source root CMake built
+// in. A copy of the project with its build folder, as signoff makes for each
+// fault, so reads its own files even when its binary is not rebuilt.
+std::string default_tree() {
+    std::error_code error;
+    fs::path self = fs::read_symlink("/proc/self/exe", error);
+    if (!error)
+        for (fs::path folder = self.parent_path(); folder != folder.parent_path(); folder = folder.parent_path())
+            if (fs::is_regular_file(folder / kCrossingTable)) return folder.string();
+    return XTALK_SOURCE_DIR;
+}
 
 std::string tree_file(const std::string& relative) {
     fs::path path = fs::path(tree) / relative;
     if (!fs::is_regular_file(path))
         throw std::runtime_error(path.string() + ": not found in the tool's tree " + tree +
-                                 " (the source root it was built from, or --data)");
+                                 " (the tree that holds the binary, the source root it was built from, or --data)");
     return path.string();
 }
 
@@ -1081,6 +1093,7 @@ int run_pending_check(const std::string& config_path, const std::string& pending
 int main(int argc, char** argv) {
     CLI::App app{"xtalk: coupled-net capacitance and crosstalk views for sky130"};
     app.require_subcommand(1);
+    tree = default_tree();
     std::string kit = "sky130A";
     app.add_option("--kit", kit, "kit under PDK_ROOT");
     app.add_option("--cache", calibration_cache, "folder of the stack calibration cache and the ngspice run cache");

@@ -31,10 +31,10 @@ std::string read_text(const fs::path& path) {
 }
 
 // runs the binary with arguments (no quoting needed) in folder
-Outcome run(const fs::path& folder, const std::string& arguments) {
+Outcome run(const fs::path& folder, const std::string& arguments, const std::string& binary = kBinary) {
     const fs::path out = folder.parent_path() / (folder.filename().string() + ".out");
     const fs::path err = folder.parent_path() / (folder.filename().string() + ".err");
-    const std::string command = "cd '" + folder.string() + "' && '" + kBinary + "' " + arguments + " > '" +
+    const std::string command = "cd '" + folder.string() + "' && '" + binary + "' " + arguments + " > '" +
                                 out.string() + "' 2> '" + err.string() + "'";
     Outcome result;
     const int status = std::system(command.c_str());
@@ -222,6 +222,22 @@ TEST_F(CommandLine, CaseListLineThatIsNoCaseNameIsPlaced) {
     Outcome result = run(folder_ / "work", "sheets --list ../cases/run.list --out views");
     EXPECT_EQ(result.status, 1);
     EXPECT_NE(result.err.find("xtalk: ../cases/run.list:2: '" + kGoodCase + " extra' is not a case name"),
+              std::string::npos)
+        << result.err;
+}
+
+// A binary inside a copy of the tree, as signoff copies the project with its
+// build folder for each fault, reads the copy's files and not those of the
+// tree it was built from.
+TEST_F(CommandLine, BinaryInACopyOfTheTreeReadsTheCopy) {
+    const fs::path copy = folder_ / "copy";
+    fs::create_directories(copy / "build" / "cmake");
+    fs::create_directories(copy / "tech" / "sky130");
+    fs::copy_file(kBinary, copy / "build" / "cmake" / "xtalk");
+    fs::copy_file(fs::path(kSource) / "tech/sky130/crossing-extension.csv", copy / "tech/sky130/crossing-extension.csv");
+    Outcome result = run(folder_ / "work", "pending-check", (copy / "build" / "cmake" / "xtalk").string());
+    EXPECT_EQ(result.status, 1);
+    EXPECT_NE(result.err.find((copy / "signoff" / "pending").string() + ": cannot open the pending list"),
               std::string::npos)
         << result.err;
 }

@@ -17,6 +17,10 @@ The build needs libngspice (with its `sharedspice.h`, from the machine), make, c
 
 The stack calibration takes about half a minute and is cached under `build/cache/` (`--cache` moves it). An entry is keyed by the SHA-256 of the kit files, the calibration settings and a digest of the solver and stack sources, so a changed kit or solver calibrates afresh.
 
+`xtalk` runs from any folder. It reads its crossing table, scripts and deck template from the tree that holds its binary, or else from the source root that CMake builds in, and `--data DIR` points it at another copy of the tree. A copy of the project with its build folder, as `signoff` makes for each fault, therefore reads its own files. A path option left at its default lies in that tree too, so `xtalk sheets` alone reads the tree's `tests/cases/ci.list` and writes its `build/sheets/`, while a path given on the command line is taken from the current folder as usual. The calibration cache and the ngspice run cache (`build/cache/ngspice`) follow the same rule, and `--cache DIR` moves both. A list's case files are read from the list's own folder.
+
+Long steps report on stderr what they are doing, with counts: each level and sweep of the calibration, each case of a list and each 3D solve. Only results go to stdout. Every case of a list is read and its netlist made before any file is written, so a bad cell or pin stops the run with nothing written. Each SPEF and Verilog file is written to a temporary file beside it and renamed into place once both are whole, and a list that fails ends with the case it stopped at and what it had written by then.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build against the specification in `signoff/xtalk.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on `signoff/pending`, which lists each part not built yet and each case or model that misses, with its measured error. No release is cut while that list holds a row, and an accuracy row never stands on it.
