@@ -117,7 +117,8 @@ public:
     void start(std::size_t index) {
         at(index);
         written_ = index;
-        std::cerr << "case " << index + 1 << " of " << names_.size() << ": " << names_[index] << std::endl;
+        std::cerr << "case " + std::to_string(index + 1) + " of " + std::to_string(names_.size()) + ": " +
+                         names_[index] + "\n";
     }
 
     void wrote(const std::string& path) { partial_.push_back(path); }
@@ -565,7 +566,8 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     auto progress = [&](const std::string& name, bool done) {
         std::lock_guard<std::mutex> hold(progress_lock);
         std::size_t count = done ? ++finished : ++started;
-        std::cerr << "3D solve " << count << " of " << solves << (done ? " done: " : ": ") << name << std::endl;
+        std::cerr << "3D solve " + std::to_string(count) + " of " + std::to_string(solves) +
+                         (done ? " done: " : ": ") + name + "\n";
     };
     std::vector<std::function<void()>> tasks;
     for (std::size_t k = 0; k < cells.size(); ++k)
@@ -716,7 +718,8 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
         spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
 
         fs::path net_folder = fs::absolute(fs::path(out) / (entry.case_name + "_" + entry.victim));
-        stack::make_folder(net_folder.string(), "decks, tasks and tables of net " + entry.case_name + "/" + entry.victim);
+        stack::make_folder(net_folder.string(),
+                           "decks, tasks and tables of net " + entry.case_name + "/" + entry.victim);
         std::vector<crosstalk::WorkerJob> jobs;
         std::vector<std::string> results;
         for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
