@@ -445,8 +445,8 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
         field::Limits3 limits;
         limits.corner_cell = 0.01;
         limits.grading = 0.3;
-        std::cerr << "3D solve of the window around " << bench::kUnequalDensityCase << " victim "
-                  << bench::kUnequalDensityVictim << std::endl;
+        std::cerr << "3D solve of the window around " + bench::kUnequalDensityCase + " victim " +
+                         bench::kUnequalDensityVictim + "\n";
         quasi3d::WindowResult window =
             quasi3d::solve_window(setup.stack, layout_case, bench::kUnequalDensityVictim, limits, 10.0);
         const bench::NetComparison* victim = nullptr;
@@ -712,8 +712,8 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
     std::string summary, glitches;
     std::size_t number = 0;
     for (const auto& entry : nets) {
-        std::cerr << "net " << ++number << " of " << nets.size() << ": " << entry.case_name << "/" << entry.victim
-                  << ", four sweeps in ngspice, " << workers << " at once" << std::endl;
+        std::cerr << "net " + std::to_string(++number) + " of " + std::to_string(nets.size()) + ": " + entry.case_name +
+                         "/" + entry.victim + ", four sweeps in ngspice, " + std::to_string(workers) + " at once\n";
         layout::Case layout_case = layout::read_case((folder / (entry.case_name + ".case")).string());
         spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
 
