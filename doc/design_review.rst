@@ -474,6 +474,94 @@ is still on ``signoff/pending``.
      - ``SpefReciprocal.*``, ``SpefCheck.*``, and
        ``SpefReciprocal.CiSample``, which runs ``xtalk sheets`` and
        ``xtalk spef-check`` on every case of ``tests/cases/ci.list``
+   * - T5
+     - Magic cannot judge how a multi-layer route splits its charge: its
+       totals run 25 to 52% high at the median on lines with a full plane
+       below, above or both, and it couples a narrow crossing about 8 times
+       less than our 3D solve, so the unequal-density row failed unfaulted
+       against it.
+     - high
+     - Row ``capacitance_unequal_density`` judges the victim against our 3D
+       solve of its whole window, with Magic's figure beside it (H1), and
+       FastCap2 checks our 3D solver on two crossings in CI.
+     - row ``capacitance_unequal_density``; bench ``second_solver``
+   * - U1
+     - A case with a bad driver cell or pin left a complete SPEF and no
+       Verilog, because the pins were checked only when the Verilog was
+       written.
+     - medium
+     - Every case of a list is read and its netlist made before the
+       calibration and before any file is written. Each file is written
+       under a temporary name and renamed, and a failed list says where it
+       stopped and what it wrote.
+     - ``CommandLine.BadDriverCellLeavesNoViews``,
+       ``CommandLine.BadPinLeavesNoViews``
+   * - U2
+     - ``xtalk`` worked only from the checkout's root. Elsewhere it
+       calibrated silently for 45 s, left a ``build/cache/`` behind and failed
+       on the crossing table.
+     - medium
+     - Data files and default paths are taken from the tool's tree (the one
+       holding the binary, else the source root it was built from) or from
+       ``--data``, and the caches go to the tree's ``build/`` or ``--cache``.
+       A path given on the command line is taken from the current folder.
+     - ``CommandLine.SheetsRunFromAnotherFolder``,
+       ``CommandLine.DefaultPathsLieInTheTree``,
+       ``CommandLine.DataFolderWithoutTheTablesFails``,
+       ``CommandLine.BinaryInACopyOfTheTreeReadsTheCopy``
+   * - U3
+     - A cold run printed nothing for 39 s, and the capacitance bench nothing
+       for 2 min 51 s.
+     - low
+     - The calibration, every case of a list and every 3D solve print a
+       progress line with counts on stderr. The longest silence of a cold
+       capacitance bench is now the 3D window solve, about 35 s.
+     - ``Calibrate.RealCalibrationColdThenWarm`` for the calibration; the 3D
+       lines from runs only
+   * - U4
+     - Short or garbled inputs gave messages without their place: a case
+       file line without its file and line, a short ``net`` line without the
+       fields it lacks, an unknown layer without the layers taken, a folder
+       error without its path.
+     - low
+     - Each message names the file and line, the missing fields, the layers
+       taken, or the folder and what was being written.
+     - ``LayoutCase.ShortLineNamesItsForm``,
+       ``LayoutCase.SignalNetShortOfFieldsNamesThem``,
+       ``LayoutCase.UnknownLayer``,
+       ``CommandLine.GarbledCaseLinesFailWithTheirPlace``,
+       ``CommandLine.CaseListLineThatIsNoCaseNameIsPlaced``
+   * - U5
+     - An edit of two numbers of the crossing table that kept its columns
+       consistent was accepted.
+     - medium
+     - The header carries the SHA-256 of the column line and every data row,
+       and the reader refuses rows that differ from it.
+     - ``CrossingTable.ConsistentEditOfTwoNumbersFails``,
+       ``CrossingTable.RowDigestLineFails``,
+       ``CrossingTable.EditedColumnLineFails``
+   * - U6
+     - The isolated crossing cell stood its mirror walls 10 um out, where its
+       mutual was still moving (55.1, 58.1 and 59.1 aF in vacuum at 5, 10 and
+       20 um).
+     - medium
+     - The reach is doubled from 10 um until the mutual moves by less than
+       1%. Every geometry settles at 40 um (moves of 0.36 to 0.79% from 20
+       um), which raises the isolated delta_w by 2.1 to 4.1%, and the table
+       was regenerated. 80 um would need 1.3 to 1.7 million unknowns.
+     - ``ReachStudy.*``; row ``crossing_table_isolated_point``;
+       ``reports/filling-factor.md``
+   * - U7
+     - The two nets of a pair see their coupling very differently near a
+       wire's end: a crossing flush with the end of V in
+       crs_met1_under_met2_n8_l40 couples 0.281 fF seen from A1 and 0.108 fF
+       seen from V. The mean in SPEF hides the spread rather than removing
+       it.
+     - medium
+     - None yet. On the two CI geometries the flush-end cells of the
+       filling-factor bench put the blend's coupling to such a crossing 10.9
+       and 12.5% under our 3D solve (G2).
+     - the flush cells of ``reports/filling-factor-full.md``
 
 Minor, with no change: Magic reports each piece's lumped resistance in whole
 ohms, which is negligible on these routes and will be stated in the reference
