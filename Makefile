@@ -6,16 +6,19 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR ?= $(CURDIR)
 export CCACHE_NOHASHDIR ?= true
 
-.PHONY: build sheets test full crossing-table
+.PHONY: build fastcap sheets test full crossing-table
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
 
+fastcap:
+	scripts/install_fastcap.sh
+
 sheets: build
 	$(XTALK) sheets --list tests/cases/ci.list --out build/sheets
 
-test: build
+test: build fastcap
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 	$(XTALK) sweep --list tests/cases/ci.list --out build/sweeps --workers $(JOBS)
 	signoff run signoff/xtalk.toml

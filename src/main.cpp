@@ -12,6 +12,7 @@
 
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
+#include "bench/second_solver.h"
 #include "layout/case.h"
 #include "layout/cell_pins.h"
 #include "layout/generator.h"
@@ -889,6 +890,54 @@ int run_pending_check(const std::string& config, const std::string& pending) {
     return held.empty() ? 0 : 1;
 }
 
+int run_second_solver(const std::string& kit, const std::string& python, const std::string& script,
+                      const std::string& report, const std::string& work, int jobs, const std::string& command) {
+    auto started = std::chrono::steady_clock::now();
+    bench::probe_fastcap(python, script);
+    stack::Stack stack = stack::read_stack(stack::kit_paths(pdk_root(), kit));
+    fs::create_directories(work);
+
+    std::vector<bench::PairComparison> pairs;
+    for (const auto& pair : bench::second_solver_pairs(stack)) pairs.push_back({pair, {}, {}});
+    field::Limits3 limits = bench::pair_limits();
+    std::vector<std::function<void()>> tasks;
+    for (std::size_t k = 0; k < pairs.size(); ++k) {
+        tasks.push_back([&, k] { pairs[k].ours = bench::solve_pair(pairs[k].pair, limits); });
+        tasks.push_back([&, k] {
+            std::string log = (fs::path(work) / (pairs[k].pair.name + ".fastcap.log")).string();
+            pairs[k].fastcap = bench::run_fastcap(python, script, pairs[k].pair, log);
+        });
+    }
+    bench::run_tasks(tasks, jobs);
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::string text = bench::second_solver_report(pairs, limits, command, commit_name(), seconds);
+    if (!report.empty()) {
+        std::ofstream output(report);
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+        output << text;
+    }
+
+    long largest = 0;
+    for (const auto& compared : pairs) {
+        const auto& ours = compared.ours.last().capacitance;
+        const auto& theirs = compared.fastcap.capacitance;
+        const char* name = compared.pair.name.c_str();
+        std::printf("%s_mutual_fastcap_af = %.4f\n", name, theirs.mutual);
+        std::printf("%s_mutual_ours_af = %.4f\n", name, ours.mutual);
+        std::printf("%s_mutual_difference_pct = %.4f\n", name, compared.mutual_pct());
+        std::printf("%s_lower_total_difference_pct = %.4f\n", name, compared.lower_total_pct());
+        std::printf("%s_upper_total_difference_pct = %.4f\n", name, compared.upper_total_pct());
+        for (const auto& step : compared.ours.steps) largest = std::max(largest, step.figures.unknowns);
+    }
+    bench::WorstDifferences worst = bench::worst_differences(pairs);
+    std::printf("mutual_worst_difference_pct = %.4f\n", std::abs(worst.mutual_pct));
+    std::printf("total_worst_difference_pct = %.4f\n", std::abs(worst.total_pct));
+    std::printf("largest_unknowns = %ld\n", largest);
+    std::printf("wall_seconds = %.1f\n", seconds);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -971,6 +1020,18 @@ int main(int argc, char** argv) {
     pending_command->add_option("--config", config, "signoff configuration");
     pending_command->add_option("--pending", pending, "pending list");
 
+    std::string fastcap_python = "build/venv-fastcap/bin/python";
+    std::string fastcap_script = "scripts/fastcap_crossing.py";
+    std::string second_report = "reports/second-solver.md";
+    std::string second_work = "build/second-solver";
+    auto* second_command =
+        app.add_subcommand("second-solver", "compare FastCap2 with our 3D solver on two crossing lines");
+    second_command->add_option("--python", fastcap_python, "interpreter with fastcap2 2.1");
+    second_command->add_option("--script", fastcap_script, "FastCap2 crossing script");
+    second_command->add_option("--report", second_report, "report file");
+    second_command->add_option("--work", second_work, "folder of FastCap2's logs");
+    second_command->add_option("--jobs", jobs, "solves at once, one thread each");
+
     CLI11_PARSE(app, argc, argv);
 
     std::string command_line = "xtalk";
@@ -989,6 +1050,9 @@ int main(int argc, char** argv) {
         if (*calibrate_command) return run_calibrate_crossings(kit, geometries, table_path, jobs, command_line);
         if (*filling_command)
             return run_filling_factor(kit, table_path, geometries, recompute, filling_report, jobs, command_line);
+        if (*second_command)
+            return run_second_solver(kit, fastcap_python, fastcap_script, second_report, second_work, jobs,
+                                     command_line);
     } catch (const std::exception& error) {
         std::cerr << "xtalk: " << error.what() << "\n";
         return 1;
