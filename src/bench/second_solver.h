@@ -67,7 +67,7 @@ struct OurPairSolve {
 // at 5 um the mutual of met2 over met1 reads 4% high against 40 um.
 constexpr double kFirstReach = 10.0;  // um past the line ends
 constexpr int kMostReaches = 3;
-constexpr double kReachSettle = 0.0025;
+constexpr double kReachSettle = 0.005;
 
 OurPairSolve solve_pair(const CrossingPair& pair, const field::Limits3& limits);
 
