@@ -85,7 +85,7 @@ void require_interpreter(const std::string& python) {
 }
 
 std::string line_name(const CrossingPair& pair, bool upper) {
-    return pair.name + (upper ? " upper (" + pair.upper.layer + ")" : " lower (" + pair.lower.layer + ")");
+    return (upper ? pair.upper.layer : pair.lower.layer) + " of " + pair.name;
 }
 
 }  // namespace
@@ -338,8 +338,7 @@ std::string second_solver_report(const std::vector<PairComparison>& pairs, const
     text << "\n## FastCap2\n\n"
             "FastCap2 solves in free space, so the substrate is taken by images: each line has a mirror copy "
             "below z = 0, and the half-space entry between lines i and j is the free-space entry of i and j "
-            "less that of i and the image of j. A finite ground plate under the lines did not finish in 16 "
-            "minutes. Every face of a line is cut into quads 0.02 um wide at each edge and at the edges of the "
+            "less that of i and the image of j. Every face of a line is cut into quads 0.02 um wide at each edge and at the edges of the "
             "other line above or below, growing by 1.3 up to 0.5 um. Each level halves every panel size, and the "
             "run stops at the first level from the third on where no figure moved by 0.2% or more. The "
             "iteration tolerance is 1e-3 and the multipole expansion order "
@@ -368,10 +367,13 @@ std::string second_solver_report(const std::vector<PairComparison>& pairs, const
          << format("%g", limits.corner_cell) << " um with a grading of " << format("%g", limits.grading)
          << ", and every solve meets charge against energy within " << format("%g", 100.0 * limits.charge_energy)
          << "% with at most " << limits.max_unknowns
-         << " unknowns. The side walls and the top carry no flux, so the walls are moved out, doubling their "
+         << " unknowns. Iterations are those of the conjugate gradient for each line driven. The side walls and the top carry no flux, so the walls are moved out, doubling their "
             "reach past the line ends from "
          << format("%g", kFirstReach) << " um, until no figure moves by more than "
-         << format("%g", 100.0 * kReachSettle) << "%.\n\n";
+         << format("%g", 100.0 * kReachSettle) << "% (the last doubling moved ";
+    for (std::size_t k = 0; k < pairs.size(); ++k)
+        text << (k == 0 ? "" : ", ") << pairs[k].pair.name << " " << format("%.3f%%", pairs[k].ours.change_pct);
+    text << ").\n\n";
     text << "| Pair | Reach (um) | Unknowns | Iterations | Charge/energy | Mutual (aF) | Total lower (aF) | Total "
             "upper (aF) | Seconds | MB |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const PairComparison& compared : pairs)

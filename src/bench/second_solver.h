@@ -128,7 +128,7 @@ struct WorstDifferences {
     double mutual_pct = 0.0;
     std::string mutual_pair;
     double total_pct = 0.0;
-    std::string total_line;  // such as met2_over_met1 upper (met2)
+    std::string total_line;  // such as met1 of met2_over_met1
 };
 
 WorstDifferences worst_differences(const std::vector<PairComparison>& pairs);

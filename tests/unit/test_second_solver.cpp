@@ -204,12 +204,12 @@ TEST(SecondSolver, WorstPicksTheLargestMagnitudeInEitherOrder) {
         EXPECT_NEAR(worst.mutual_pct, -1.5, 1e-9);
         EXPECT_EQ(worst.mutual_pair, "met3_over_met2");
         EXPECT_NEAR(worst.total_pct, -2.5, 1e-9);
-        EXPECT_EQ(worst.total_line, "met3_over_met2 upper (met2)");
+        EXPECT_EQ(worst.total_line, "met2 of met3_over_met2");
     }
     auto lower_first = comparison("met2_over_met1", 0.0, -1.2, 0.9);
     auto upper_first = comparison("met2_over_met1", 0.0, 0.9, -1.2);
-    EXPECT_EQ(bench::worst_differences({lower_first}).total_line, "met2_over_met1 lower (met1)");
-    EXPECT_EQ(bench::worst_differences({upper_first}).total_line, "met2_over_met1 upper (met2)");
+    EXPECT_EQ(bench::worst_differences({lower_first}).total_line, "met1 of met2_over_met1");
+    EXPECT_EQ(bench::worst_differences({upper_first}).total_line, "met2 of met2_over_met1");
     EXPECT_THROW(bench::worst_differences({}), std::runtime_error);
 }
 

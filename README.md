@@ -7,11 +7,14 @@
 | Command | What it does |
 |---|---|
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
-| `make test` | builds, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
+| `make fastcap` | installs FastCap2 (`fastcap2==2.1` from PyPI) into `build/venv-fastcap` with `/usr/bin/python3`, and does nothing when it is there |
+| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 12 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, and `xtalk capacitance` is the capacitance bench. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
+
+FastCap2 has no wheel for Debian's Python 3.13, so `scripts/install_fastcap.sh` builds its source package, which needs g++, python3-dev and python3-venv.
 
 The build needs libngspice (with its `sharedspice.h`, from the machine), make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
 
@@ -45,6 +48,8 @@ A line of another layer that crosses a wire takes part of the wire's field, so t
 The table is committed with the SHA-256 of the kit files it was made from, and a table made from another kit is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
 
 Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
+
+`xtalk second-solver` checks our 3D solver against FastCap2 on two finite lines crossing in vacuum over the substrate (met2 over met1 and met3 over met2, 10 um long at minimum width), with the substrate taken by images on the FastCap2 side. Mutual and both totals must agree within 2% (bench `second_solver`, `reports/second-solver.md`), and a missing FastCap2 fails the bench.
 
 Against Magic the crossing family sits high (median 6.6%, worst +25.3%). Magic couples one crossing about 8 times less than our 3D solve does. On the unequal-density victim a 3D solve of the whole window puts ours 7.1% high and Magic 12.5% low, and the same solve with the vertical permittivities alone agrees with Magic within 0.8%. The gap therefore comes from the permittivities fitted on same-layer figures, which also fill the space between crossing lines. The victim is 22.4% above Magic, so the row that holds it to 10% and the eta fault judged on it are not on main yet (see `doc/design_review.rst`, H1).
 
