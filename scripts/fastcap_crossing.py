@@ -38,6 +38,16 @@ def load_fastcap():
     return fastcap2
 
 
+def cap_memory(gigabytes):
+    """Caps this process's address space, so that a FastCap2 run that would take the machine's memory crashes.
+
+    Expansion order 0, or two lines 200 um apart, made FastCap2 take over 20 GB, and under the cap it stops on a
+    segmentation fault, because it does not check its allocations.
+    """
+    limit = int(gigabytes * 2**30)
+    resource.setrlimit(resource.RLIMIT_AS, (limit, limit))
+
+
 def graded(low, high, keys, edge, largest):
     """Panel edges from low to high, edge wide at low, high and every key, growing towards the middles."""
     points = sorted({low, high} | {key for key in keys if low < key < high})
@@ -184,10 +194,7 @@ def main():
         if not 2 <= arguments.least_levels <= arguments.levels:
             raise Failure("the least panel levels must be at least 2 and at most --levels")
 
-        # A wrong expansion order or tolerance can make FastCap2's iteration take all memory, so the process
-        # is capped and fails instead of taking the machine's memory from other work.
-        limit = int(arguments.memory_gb * 2**30)
-        resource.setrlimit(resource.RLIMIT_AS, (limit, limit))
+        cap_memory(arguments.memory_gb)
 
         boxes = crossing_boxes(arguments.lower, arguments.upper, arguments.length)
 

@@ -99,6 +99,7 @@ class Derivation(unittest.TestCase):
 class WithFastCap(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        crossing.cap_memory(4.0)
         cls.fastcap = crossing.load_fastcap()
 
     def test_sphere_over_the_substrate_matches_the_series(self):
