@@ -7,11 +7,14 @@
 | Command | What it does |
 |---|---|
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
-| `make test` | builds, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
+| `make fastcap` | installs FastCap2 (`fastcap2==2.1` from PyPI) into `build/venv-fastcap` with `/usr/bin/python3`, and does nothing when it is there |
+| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 13 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, `xtalk capacitance` is the capacitance bench, and `xtalk spef-check` reads back the SPEFs that `sheets` wrote and lists every coupling cap that is not in both nets with the same value and every `*D_NET` total that is not the sum of its caps. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
+
+FastCap2 has no wheel for Debian's Python 3.13, so `scripts/install_fastcap.sh` builds its source package, which needs g++, python3-dev and python3-venv.
 
 The build needs libngspice (with its `sharedspice.h`, from the machine), make, cmake, g++, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, OpenSSL (libssl-dev), ccache and python3-matplotlib from Debian (`.ci/run` installs them), and the machine's Magic, OpenSTA (`sta`), ngspice and the sky130A kit under `$PDK_ROOT`.
 
@@ -48,11 +51,13 @@ A line of another layer that crosses a wire takes part of the wire's field, so t
 
 The isolated cell is really a row of crossings at twice the distance to its mirror walls, so that reach is doubled from 10 um until the mutual moves by less than 1%. Every geometry settles at 40 um (0.4 to 0.8% from 20 um, where 10 to 20 um still moved it 1.7 to 3.1%), and `xtalk filling-factor` repeats the study in its report.
 
-The table is committed with the SHA-256 of the kit files it was made from and of its own data rows, so a table made from another kit, or edited by hand, is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
+The table is committed with the SHA-256 of the kit files it was made from and of its own data rows, so a table made from another kit, or with its rows edited, is refused. Between pitches delta_w is linear in 1/s, where s is the gap between crossings. Each side of a crossing gets delta_w at its own gap, and the widened line is clipped to the run. The near roles of the blend go to the nearest layers that have lines over the run, so an empty met2 passes its role from a met3 wire down to met1.
 
 Twenty cells the table never saw (pitches of 2, 3.5 and 7 um, and a crossing flush with the end of a 10 um run) are solved in 3D and predicted by the blend. The coupling to the crossings agrees within 5% on the periodic cells, but the totals come out 5 to 10% high, because the blend puts too much of the wire's charge on the substrate. The median error of the total is 7.7% (`reports/filling-factor-full.md`, made by `make full`), and CI holds the eight cells of met2 under met3 and met2 over met1 to 10% at the median. It also solves the 2.5 um point of met2 under met3 afresh, which must match the table within 1%. In the extraction, each run of a wire finds the lines of other layers that cross it, computes eta per layer, gives the near and far roles, and blends the four plane solves. The charge on a plane is coupling to that layer's nets, shared by their clipped widths, and SPEF puts each crossing at the nodes nearest it on both nets.
 
 Each net's blend sees its coupling to another net in its own way. A line just past a wire's end is counted from the wire's side and not from its own, and a crossing flush with a wire's end is seen more strongly from the crossing line than from the wire. So each node pair is written once, the same in both nets, as the mean of the two sides (a side that saw none counts 0), and each net's ground caps take the difference in proportion to their values, so that no total moves. A net whose ground would turn negative stops the case with the figures. Over the CI sample the largest ground move is -0.204 fF (-9.2%) on V of crs_met3_over_met2_n8_l40 and the largest share +10.7% on A1 of the same case. `xtalk spef-check` compares the two sides of every coupling cap to 1e-9 of its value (the writer prints 12 significant digits, so two equal values read back equal), and a test runs `sheets` and `spef-check` on every case of `tests/cases/ci.list`. The crossing family has 16 cases: met1, met2 and met3 victims under and over 3 to 12 lines, three-layer cases with VGND lines on both sides, the unequal-density case (eta 0.10 below, 0.50 above) and a met3 run over dense met1 beside the same run alone.
+
+`xtalk second-solver` checks our 3D solver against FastCap2 on two finite lines crossing in vacuum over the substrate (met2 over met1 and met3 over met2, 10 um long at minimum width), with the substrate taken by images on the FastCap2 side. Mutual and both totals must agree within 2% (bench `second_solver`, `reports/second-solver.md`), and a missing FastCap2 fails the bench.
 
 Against Magic the crossing family sits high (median 6.8%, worst +23.2%). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.1% above the window and 22.4% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 36 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.2% above the window, so the row fails under it.
 
