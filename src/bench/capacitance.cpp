@@ -12,15 +12,13 @@
 
 #include <sys/wait.h>
 
+#include "stack/text.h"
+
 namespace xtalk::bench {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, pattern, value);
-    return buffer;
-}
+using stack::text::format;
 
 }  // namespace
 

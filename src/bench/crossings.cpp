@@ -18,16 +18,13 @@
 #include "quasi3d/planes.h"
 #include "stack/calibrate.h"
 #include "stack/calibration_cache.h"
+#include "stack/text.h"
 
 namespace xtalk::bench {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, pattern, value);
-    return buffer;
-}
+using stack::text::format;
 
 double percent(double ours, double reference) {
     if (!(std::abs(reference) > 0.0) || !std::isfinite(ours) || !std::isfinite(reference))

@@ -11,15 +11,13 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "stack/text.h"
+
 namespace xtalk::bench {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, pattern, value);
-    return buffer;
-}
+using stack::text::format;
 
 std::string quoted(const std::string& text) {
     std::string result = "'";

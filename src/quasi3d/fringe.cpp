@@ -6,6 +6,7 @@
 #include <stdexcept>
 
 #include "stack/calibrate.h"
+#include "stack/text.h"
 
 namespace xtalk::quasi3d {
 
@@ -17,11 +18,7 @@ std::string number(double value) {
     return stream.str();
 }
 
-std::string format(const char* pattern, double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, pattern, value);
-    return buffer;
-}
+using stack::text::format;
 
 // The shielded fringe is a difference of figures near 100 aF/um, so these
 // solves use the calibration's 0.2% between charge and energy.

@@ -3,6 +3,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cctype>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 #include <stdexcept>
@@ -15,6 +16,12 @@ std::vector<std::string> words(const std::string& line) {
     std::string word;
     while (stream >> word) result.push_back(word);
     return result;
+}
+
+std::string format(const char* pattern, double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, pattern, value);
+    return buffer;
 }
 
 std::string lower(std::string text) {

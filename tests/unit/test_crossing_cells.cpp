@@ -7,6 +7,7 @@
 
 #include "quasi3d/crossing_cells.h"
 #include "quasi3d/planes.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 using quasi3d::CellKind;
@@ -14,15 +15,6 @@ using quasi3d::CrossingCell;
 using quasi3d::CrossingGeometry;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 CrossingGeometry geometry(const std::string& objective, const std::string& crossing) {
     CrossingGeometry result;

@@ -6,19 +6,11 @@
 #include "quasi3d/extract.h"
 #include "quasi3d/section_cache.h"
 #include "views/spef.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 layout::Case met3_pair(double length) {
     layout::Case pair;

@@ -8,19 +8,11 @@
 #include "quasi3d/planes.h"
 #include "views/spef.h"
 #include "views/spef_coupling.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 const quasi3d::CrossingTable& table() {
     static quasi3d::CrossingTable committed =

@@ -9,20 +9,12 @@
 #include "field/cross_section.h"
 #include "field/solver3d.h"
 #include "stack/stack.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 using namespace xtalk::field;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 Conductor3 block(const std::string& name, Box3 box) { return Conductor3{name, {box}, false}; }
 

@@ -4,6 +4,7 @@
 #include <cstdlib>
 
 #include "quasi3d/planes.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 using quasi3d::kOpenTop;
@@ -13,15 +14,6 @@ using quasi3d::Row;
 using quasi3d::SectionCache;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 int level(const std::string& name) { return kit_stack().index(name); }
 

@@ -11,20 +11,12 @@
 #include <string>
 
 #include "bench/second_solver.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 namespace fs = std::filesystem;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 // the script's output over two levels, the second final
 const std::string kOutput =

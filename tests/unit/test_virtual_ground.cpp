@@ -5,6 +5,7 @@
 
 #include "quasi3d/extract.h"
 #include "quasi3d/virtual_ground.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 using quasi3d::apply_virtual_ground;
@@ -16,15 +17,6 @@ double total(const quasi3d::VirtualGround& result) {
     double sum = result.ground;
     for (const auto& entry : result.coupling) sum += entry.second;
     return sum;
-}
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
 }
 
 // met2 victim between VGND shields at minimum spacing, one aggressor outside

@@ -8,20 +8,12 @@
 #include <utility>
 
 #include "quasi3d/window3d.h"
+#include "kit_stack.h"
 
 using namespace xtalk;
 using quasi3d::MirrorUse;
 
 namespace {
-
-const stack::Stack& kit_stack() {
-    static stack::Stack stack = [] {
-        const char* root = std::getenv("PDK_ROOT");
-        if (!root) throw std::runtime_error("PDK_ROOT is not set");
-        return stack::read_stack(stack::kit_paths(root, "sky130A"));
-    }();
-    return stack;
-}
 
 layout::Net signal(const std::string& name) { return {name, false, {"dfrtp_4", "Q"}, {"dfrtp_4", "D"}}; }
 
