@@ -637,36 +637,32 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     if (recompute_point) point = parse_point(recompute);
     field::Limits3 limits = bench::crossing_limits();
 
-    // each solve is named on stderr as it starts and ends
-    std::mutex progress_lock;
-    std::size_t started = 0, finished = 0;
-    const std::size_t solves = cells.size() + (recompute_point ? 1 : 0);
-    auto progress = [&](const std::string& name, bool done) {
-        std::lock_guard<std::mutex> hold(progress_lock);
-        std::size_t count = done ? ++finished : ++started;
-        std::cerr << "3D solve " + std::to_string(count) + " of " + std::to_string(solves) +
-                         (done ? " done: " : ": ") + name + "\n";
-    };
+    auto studied = chosen_geometries(setup.stack, names);
+    bench::SolveProgress progress(cells.size() + studied.size() + (recompute_point ? 1 : 0));
     std::vector<std::function<void()>> tasks;
     for (std::size_t k = 0; k < cells.size(); ++k)
         tasks.push_back([&, k] {
-            progress(cells[k].name(), false);
+            progress.start(cells[k].name());
             quasi3d::SectionCache cache;
             compared[k] = bench::compare_cell(setup.stack, cells[k], table, cache, limits);
-            progress(cells[k].name(), true);
+            progress.done(cells[k].name());
         });
     if (recompute_point)
         tasks.push_back([&] {
             std::string name = "table point " + recompute;
-            progress(name, false);
+            progress.start(name);
             auto geometry = chosen_geometries(setup.stack, {point.first}).front();
             recomputed = bench::table_point(setup.stack, geometry, point.second == 0.0, point.second, limits);
-            progress(name, true);
+            progress.done(name);
         });
-    auto studied = chosen_geometries(setup.stack, names);
     std::vector<bench::ReachStudy> reaches(studied.size());
     for (std::size_t k = 0; k < studied.size(); ++k)
-        tasks.insert(tasks.begin(), [&, k] { reaches[k] = bench::isolated_reach(setup.stack, studied[k], limits); });
+        tasks.insert(tasks.begin(), [&, k] {
+            std::string name = studied[k].name() + " isolated, reach study";
+            progress.start(name);
+            reaches[k] = bench::isolated_reach(setup.stack, studied[k], limits);
+            progress.done(name);
+        });
     bench::run_tasks(tasks, jobs);
 
     if (recompute_point) {

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <exception>
 #include <functional>
+#include <iostream>
 #include <map>
 #include <mutex>
 #include <sstream>
@@ -93,6 +94,16 @@ field::Limits3 crossing_limits() {
     limits.corner_cell = 0.005;
     limits.grading = 0.15;
     return limits;
+}
+
+void SolveProgress::start(const std::string& name) {
+    std::lock_guard<std::mutex> hold(lock_);
+    std::cerr << "3D solve " + std::to_string(++started_) + " of " + std::to_string(total_) + ": " + name + "\n";
+}
+
+void SolveProgress::done(const std::string& name) {
+    std::lock_guard<std::mutex> hold(lock_);
+    std::cerr << "3D solve " + std::to_string(++finished_) + " of " + std::to_string(total_) + " done: " + name + "\n";
 }
 
 const ReachStep& ReachStudy::used() const {
@@ -215,9 +226,14 @@ quasi3d::CrossingTable calibrate_crossings(const stack::Stack& stack,
 
     std::vector<quasi3d::CrossingPoint> points(work.size());
     field::Limits3 limits = crossing_limits();
+    SolveProgress progress(work.size());
     run_parallel(work.size(), jobs, [&](std::size_t index) {
         const Job& job = work[index];
+        std::string name = geometries[job.geometry].name() +
+                           (job.isolated ? std::string(" isolated, reach study") : format(" pitch %g um", job.pitch));
+        progress.start(name);
         points[index] = table_point(stack, geometries[job.geometry], job.isolated, job.pitch, limits);
+        progress.done(name);
     });
 
     quasi3d::CrossingTable table;

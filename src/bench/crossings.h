@@ -1,6 +1,7 @@
 #pragma once
 
 #include <functional>
+#include <mutex>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,21 @@ constexpr double kCellTotalLimit = 10.0;     // percent
 constexpr double kCellCouplingLimit = 20.0;  // percent
 
 field::Limits3 crossing_limits();
+
+// Names each 3D task on stderr as it starts and ends, with its count; safe
+// across the threads of run_tasks.
+class SolveProgress {
+public:
+    explicit SolveProgress(std::size_t total) : total_(total) {}
+    void start(const std::string& name);
+    void done(const std::string& name);
+
+private:
+    std::mutex lock_;
+    std::size_t total_ = 0;
+    std::size_t started_ = 0;
+    std::size_t finished_ = 0;
+};
 
 // isolated-cell reach: the first reach in um, doubled until the mutual moves
 // by less than this fraction between two successive reaches
