@@ -263,11 +263,11 @@ is still on ``signoff/pending``.
        ``reports/unequal-density.md``); fault ``eta_swapped``;
        ``UnequalDensity.*``
    * - H2
-     - On the crossing family our totals sit above Magic's (median 6.8% over
-       82 nets, 26 nets past 10%, worst +23.2%), for the reasons of H1.
+     - On the crossing family our totals sit above Magic's (median 7.0% over
+       82 nets, 27 nets past 10%, worst +23.5%), for the reasons of H1.
      - medium
      - Each case past 10% stands on ``signoff/pending``. Row
-       ``capacitance_median`` holds at 6.21% over all 190 nets.
+       ``capacitance_median`` holds at 6.38% over all 190 nets.
      - ``reports/capacitance.md``; the ``miss:capacitance:crs_*`` rows
    * - H3
      - A 3D solve of a whole case window at the crossings' grading (0.15

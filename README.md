@@ -41,7 +41,7 @@ A single permittivity per level, set on the sidewall figure alone, left the para
 
 Two families of cases are generated. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
 
-From the run that wrote `reports/capacitance.md`, the median error of the total is 3.58% over 108 nets (3.67% on the parallel family, 3.53% on the shielded one). The misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Each net past 10% stands on `signoff/pending`. Magic puts no coupling across a grounded shield, while our solve finds up to 10% of a shielded net's total over the top of the shields. The bench counts those nets apart, and their totals still agree.
+From the run that wrote `reports/capacitance.md`, the median error of the total is 6.38% over 190 nets (3.67% on the parallel family, 3.53% on the shielded one and 7.01% on the crossing family, which is taken up below). The parallel misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Each net past 10% stands on `signoff/pending`. Magic puts no coupling across a grounded shield, while our solve finds up to 10% of a shielded net's total over the top of the shields. The bench counts those nets apart, and their totals still agree.
 
 Equation 3 of the paper, which shields a line's fringe by its neighbour, comes out 44 to 73% below our own 2D solves on met1 to met3 (`reports/stack.md`). It is printed for the record and is not used, because the neighbours are in the solve itself.
 
@@ -59,7 +59,7 @@ Each net's blend sees its coupling to another net in its own way. A line just pa
 
 `xtalk second-solver` checks our 3D solver against FastCap2 on two finite lines crossing in vacuum over the substrate (met2 over met1 and met3 over met2, 10 um long at minimum width), with the substrate taken by images on the FastCap2 side. Mutual and both totals must agree within 2% (bench `second_solver`, `reports/second-solver.md`), and a missing FastCap2 fails the bench.
 
-Against Magic the crossing family sits high (median 6.8%, worst +23.2%). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.1% above the window and 22.4% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 36 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.2% above the window, so the row fails under it.
+Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports/capacitance.md`). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.3% above the window and 22.7% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 35 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.1% above the window in the signoff run at 737023f, so the row fails under it.
 
 ## Crosstalk delay in ngspice
 
