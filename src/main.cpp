@@ -326,11 +326,7 @@ int run_generate(const std::string& kit, const std::string& out) {
         const stack::Layer& layer = stack.layer(name);
         rules.push_back({name, layer.min_width, layer.min_spacing, horizontal});
     }
-    auto cases = layout::generate_parallel(rules);
-    auto shielded = layout::generate_shielded(rules);
-    cases.insert(cases.end(), shielded.begin(), shielded.end());
-    auto crossing = layout::generate_crossing(rules);
-    cases.insert(cases.end(), crossing.begin(), crossing.end());
+    auto cases = layout::generate_all(rules);
     layout::write_cases(cases, out);
     std::ofstream all((fs::path(out) / "all.list").string());
     for (const auto& layout_case : cases) all << layout_case.name << "\n";

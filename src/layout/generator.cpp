@@ -31,6 +31,8 @@ const std::vector<CellRole> kCells = {
 };
 
 const int kSpacingFactors[] = {1, 2, 4};
+const int kWideWidthFactors[] = {2, 3};
+const int kWideSpacingFactors[] = {1, 2};
 const int kLengths[] = {100, 400};  // um
 
 long grid_steps(double value_um, const std::string& what) {
@@ -112,6 +114,33 @@ Rect wire(const std::string& layer, bool horizontal, long cross, long width, lon
         rect.y1 = length / 100.0;
     }
     return rect;
+}
+
+// Every wire of the case is width_factor times the minimum width, and the
+// name carries _wN only for a wider wire.
+Case parallel_case(const LayerRule& rule, int width_factor, int spacing_factor, int length_um, int aggressors,
+                   int index) {
+    const MinimumRule minimum = minimum_rule(rule);
+    const long width = width_factor * minimum.width;
+    const long spacing = spacing_factor * minimum.spacing;
+    const long length = length_um * 100L;
+
+    Case layout_case;
+    layout_case.name = "par_" + rule.layer + (width_factor > 1 ? "_w" + std::to_string(width_factor) : "") + "_s" +
+                       std::to_string(spacing_factor) + "_l" + std::to_string(length_um) + "_a" +
+                       std::to_string(aggressors);
+    layout_case.family = "parallel";
+    add_nets(layout_case, index, aggressors);
+
+    // wires, A2 below the victim and A1 above
+    const long pitch = width + spacing;
+    const long victim_cross = aggressors == 2 ? pitch : 0;
+    layout_case.rects.push_back(wire(rule.layer, rule.horizontal, victim_cross, width, length, "V"));
+    layout_case.rects.push_back(wire(rule.layer, rule.horizontal, victim_cross + pitch, width, length, "A1"));
+    if (aggressors == 2) {
+        layout_case.rects.push_back(wire(rule.layer, rule.horizontal, victim_cross - pitch, width, length, "A2"));
+    }
+    return layout_case;
 }
 
 // crossing family
@@ -256,33 +285,10 @@ std::vector<Case> generate_parallel(const std::vector<LayerRule>& rules) {
     std::vector<Case> cases;
     int index = 0;
     for (const LayerRule& rule : rules) {
-        const MinimumRule minimum = minimum_rule(rule);
         for (int factor : kSpacingFactors) {
             for (int length_um : kLengths) {
                 for (int aggressors = 1; aggressors <= 2; ++aggressors) {
-                    const long spacing = factor * minimum.spacing;
-                    const long length = length_um * 100L;
-
-                    Case layout_case;
-                    layout_case.name = "par_" + rule.layer + "_s" + std::to_string(factor) + "_l" +
-                                       std::to_string(length_um) + "_a" +
-                                       std::to_string(aggressors);
-                    layout_case.family = "parallel";
-                    add_nets(layout_case, index, aggressors);
-
-                    // wires, A2 below the victim and A1 above
-                    const long pitch = minimum.width + spacing;
-                    const long victim_cross = aggressors == 2 ? pitch : 0;
-                    layout_case.rects.push_back(
-                        wire(rule.layer, rule.horizontal, victim_cross, minimum.width, length, "V"));
-                    layout_case.rects.push_back(
-                        wire(rule.layer, rule.horizontal, victim_cross + pitch, minimum.width, length, "A1"));
-                    if (aggressors == 2) {
-                        layout_case.rects.push_back(
-                            wire(rule.layer, rule.horizontal, victim_cross - pitch, minimum.width, length, "A2"));
-                    }
-
-                    cases.push_back(layout_case);
+                    cases.push_back(parallel_case(rule, 1, factor, length_um, aggressors, index));
                     ++index;
                 }
             }
@@ -339,6 +345,36 @@ std::vector<Case> generate_crossing(const std::vector<LayerRule>& rules) {
     bare.nets.resize(1);
     bare.rects.resize(1);
     cases.push_back(bare);
+    return cases;
+}
+
+std::vector<Case> generate_wide_parallel(const std::vector<LayerRule>& rules) {
+    std::vector<Case> cases;
+
+    // the cell rotation carries on from the crossing family
+    int index = static_cast<int>(generate_parallel(rules).size() + generate_shielded(rules).size() +
+                                 generate_crossing(rules).size());
+    for (const LayerRule& rule : rules) {
+        for (int width_factor : kWideWidthFactors) {
+            for (int spacing_factor : kWideSpacingFactors) {
+                for (int length_um : kLengths) {
+                    for (int aggressors = 1; aggressors <= 2; ++aggressors) {
+                        cases.push_back(
+                            parallel_case(rule, width_factor, spacing_factor, length_um, aggressors, index));
+                        ++index;
+                    }
+                }
+            }
+        }
+    }
+    return cases;
+}
+
+std::vector<Case> generate_all(const std::vector<LayerRule>& rules) {
+    std::vector<Case> cases = generate_parallel(rules);
+    for (const std::vector<Case>& family :
+         {generate_shielded(rules), generate_crossing(rules), generate_wide_parallel(rules)})
+        cases.insert(cases.end(), family.begin(), family.end());
     return cases;
 }
 

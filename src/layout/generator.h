@@ -32,6 +32,17 @@ std::vector<Case> generate_shielded(const std::vector<LayerRule>& rules);
 // rotation carries on from the shielded family.
 std::vector<Case> generate_crossing(const std::vector<LayerRule>& rules);
 
+// Family "parallel" again, with wider wires: per layer, every wire 2 and 3
+// times the minimum width, spacing 1 and 2 times the minimum, length 100 and
+// 400 um, one or two aggressors. Its cell rotation carries on from the
+// crossing family, so the cases before it keep their cells, and it needs
+// rules for met1, met2 and met3.
+std::vector<Case> generate_wide_parallel(const std::vector<LayerRule>& rules);
+
+// Every family in the order of all.list: parallel, shielded, crossing, then
+// the wide parallel cases.
+std::vector<Case> generate_all(const std::vector<LayerRule>& rules);
+
 // Writes DIRECTORY/NAME.case per case and DIRECTORY/FAMILY.list per family.
 void write_cases(const std::vector<Case>& cases, const std::string& directory);
 

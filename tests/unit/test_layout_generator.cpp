@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <set>
 #include <string>
@@ -745,4 +746,151 @@ TEST(CrossingGenerator, UnequalDensityEtas) {
     const Span victim = span(rect_of(layout_case, "V"), false);
     EXPECT_EQ(victim.along0, 0);
     EXPECT_EQ(victim.along1, 4000);
+}
+
+// Wide parallel cases
+
+namespace {
+
+std::string file_text(const fs::path& path) {
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error(path.string() + ": cannot open");
+    return std::string(std::istreambuf_iterator<char>(input), std::istreambuf_iterator<char>());
+}
+
+}  // namespace
+
+TEST(WideParallelGenerator, Names) {
+    const std::vector<Case> cases = generate_wide_parallel(kRules);
+    std::vector<std::string> names;
+    for (const Case& layout_case : cases) {
+        names.push_back(layout_case.name);
+        EXPECT_EQ(layout_case.family, "parallel");
+    }
+    std::vector<std::string> expected;
+    for (const char* layer : {"met1", "met2", "met3"})
+        for (int width : {2, 3})
+            for (int spacing : {1, 2})
+                for (int length : {100, 400})
+                    for (int aggressors : {1, 2})
+                        expected.push_back(std::string("par_") + layer + "_w" + std::to_string(width) + "_s" +
+                                           std::to_string(spacing) + "_l" + std::to_string(length) + "_a" +
+                                           std::to_string(aggressors));
+    EXPECT_EQ(names, expected);
+    EXPECT_EQ(names.front(), "par_met1_w2_s1_l100_a1");
+}
+
+TEST(WideParallelGenerator, WidthsAndSpacings) {
+    for (const Case& layout_case : generate_wide_parallel(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        const LayerRule& rule = rule_for(layout_case.rects.at(0).layer);
+        const long width = (layout_case.name.find("_w3_") != std::string::npos ? 3 : 2) * steps(rule.min_width);
+        const long spacing = (layout_case.name.find("_s2_") != std::string::npos ? 2 : 1) * steps(rule.min_spacing);
+        const long length = layout_case.name.find("_l400_") != std::string::npos ? 40000 : 10000;
+        const bool two = layout_case.name.back() == '2';
+        ASSERT_EQ(layout_case.rects.size(), two ? 3u : 2u);
+        ASSERT_EQ(layout_case.nets.size(), two ? 4u : 3u);
+
+        for (const Rect& rect : layout_case.rects) {
+            EXPECT_EQ(rect.layer, rule.layer);
+            const Span wire = span(rect, rule.horizontal);
+            EXPECT_EQ(wire.cross1 - wire.cross0, width) << rect.net;
+            EXPECT_EQ(wire.along0, 0);
+            EXPECT_EQ(wire.along1, length);
+        }
+        const Span victim = span(rect_of(layout_case, "V"), rule.horizontal);
+        EXPECT_EQ(span(rect_of(layout_case, "A1"), rule.horizontal).cross0 - victim.cross1, spacing);
+        if (two) EXPECT_EQ(victim.cross0 - span(rect_of(layout_case, "A2"), rule.horizontal).cross1, spacing);
+    }
+}
+
+// A 3x met3 wire is 0.90 um, not 0.9 minus a rounding step.
+TEST(WideParallelGenerator, Met3AtThreeTimesMinimum) {
+    for (const Case& layout_case : generate_wide_parallel(kRules)) {
+        if (layout_case.name != "par_met3_w3_s2_l400_a2") continue;
+        EXPECT_EQ(steps(rect_of(layout_case, "V").y1 - rect_of(layout_case, "V").y0), 90);
+        EXPECT_EQ(steps(rect_of(layout_case, "V").y0), 150);
+        EXPECT_EQ(steps(rect_of(layout_case, "A2").y0), 0);
+        return;
+    }
+    FAIL() << "par_met3_w3_s2_l400_a2 not generated";
+}
+
+TEST(WideParallelGenerator, DriversAndReceivers) {
+    std::set<std::string> victim_drivers;
+    for (const Case& layout_case : generate_wide_parallel(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        victim_drivers.insert(layout_case.find_net("V")->driver.cell);
+        std::set<std::string> drivers;
+        for (const Net& net : layout_case.nets) {
+            if (net.supply) continue;
+            EXPECT_TRUE(drivers.insert(net.driver.cell).second) << "aggressor shares its driver cell";
+            if (clock_gate(net.driver.cell)) {
+                EXPECT_FALSE(clock_gate(net.receiver.cell)) << net.name;
+                EXPECT_EQ(net.receiver.pin, net.receiver.cell == "dlxtp_1" ? "GATE" : "CLK") << net.name;
+            } else {
+                EXPECT_EQ(net.receiver.pin, clock_gate(net.receiver.cell) ? "GATE" : "D") << net.name;
+            }
+        }
+    }
+    EXPECT_EQ(victim_drivers, kCells);
+}
+
+// The wide cases come last, so every case before them keeps its cells.
+TEST(WideParallelGenerator, EarlierFamiliesKeepTheirOrder) {
+    std::vector<Case> earlier = generate_parallel(kRules);
+    for (const std::vector<Case>& more : {generate_shielded(kRules), generate_crossing(kRules)})
+        earlier.insert(earlier.end(), more.begin(), more.end());
+    const std::vector<Case> all = generate_all(kRules);
+    ASSERT_EQ(all.size(), earlier.size() + generate_wide_parallel(kRules).size());
+    for (std::size_t k = 0; k < earlier.size(); ++k) {
+        EXPECT_EQ(all[k].name, earlier[k].name) << k;
+        ASSERT_EQ(all[k].nets.size(), earlier[k].nets.size()) << k;
+        for (std::size_t net = 0; net < all[k].nets.size(); ++net)
+            EXPECT_EQ(all[k].nets[net].driver.cell, earlier[k].nets[net].driver.cell) << all[k].name;
+    }
+}
+
+// Every committed case file is exactly what the generator writes, and
+// all.list and parallel.list hold the cases in generated order.
+TEST(WideParallelGenerator, CommittedCasesMatchByteForByte) {
+    const fs::path folder = fs::temp_directory_path() / ("xtalk_generate_all_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    const std::vector<Case> cases = generate_all(kRules);
+    write_cases(cases, folder.string());
+
+    std::vector<std::string> names;
+    std::vector<std::string> parallel;
+    for (const Case& layout_case : cases) {
+        names.push_back(layout_case.name);
+        if (layout_case.family == "parallel") parallel.push_back(layout_case.name);
+        EXPECT_EQ(file_text(folder / (layout_case.name + ".case")),
+                  file_text(fs::path(kCases) / (layout_case.name + ".case")))
+            << layout_case.name;
+    }
+    EXPECT_EQ(read_names(kCases + "/all.list"), names);
+    EXPECT_EQ(read_names(kCases + "/parallel.list"), parallel);
+    EXPECT_EQ(file_text(folder / "parallel.list"), file_text(fs::path(kCases) / "parallel.list"));
+    EXPECT_EQ(parallel.size(), 84u);
+    fs::remove_all(folder);
+}
+
+TEST(WideParallelGenerator, NoTwoWiresOverlap) {
+    for (const Case& layout_case : generate_wide_parallel(kRules)) {
+        SCOPED_TRACE(layout_case.name);
+        for (std::size_t first = 0; first < layout_case.rects.size(); ++first) {
+            for (std::size_t second = first + 1; second < layout_case.rects.size(); ++second) {
+                const Rect& a = layout_case.rects[first];
+                const Rect& b = layout_case.rects[second];
+                const long gap_x = std::max(steps(b.x0) - steps(a.x1), steps(a.x0) - steps(b.x1));
+                const long gap_y = std::max(steps(b.y0) - steps(a.y1), steps(a.y0) - steps(b.y1));
+                EXPECT_GE(std::max(gap_x, gap_y), steps(rule_for(a.layer).min_spacing)) << a.net << " and " << b.net;
+            }
+        }
+    }
+}
+
+TEST(WideParallelGenerator, NeedsEveryCrossingLayer) {
+    EXPECT_THROW(generate_wide_parallel({kRules[0]}), std::runtime_error);
+    EXPECT_THROW(generate_wide_parallel({}), std::runtime_error);
 }
