@@ -440,7 +440,8 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
             for (const auto& rect : layout_case.rects)
                 if (rect.net == name) layer = rect.layer;
             rows.push_back({layout_case.name, layout_case.family, layer, name, calibration, ours.total(), ours.ground,
-                            ours.coupling_sum(), found->second.total, found->second.ground, found->second.coupling});
+                            ours.coupling_sum(), found->second.total, found->second.ground, found->second.coupling,
+                            bench::width_multiple(layout_case, name, setup.stack)});
         }
 
         std::string sta_log = (fs::path(work) / "views" / layout_case.name / "sta.log").string();

@@ -20,6 +20,13 @@ namespace {
 
 using stack::text::format;
 
+// hundredths of the minimum width
+long width_key(double multiple) { return std::lround(100.0 * multiple); }
+
+std::string median_text(const std::vector<double>& errors) {
+    return errors.empty() ? std::string("none") : format("%.2f%%", median(errors));
+}
+
 }  // namespace
 
 double error_pct(double ours, double magic) {
@@ -47,6 +54,58 @@ bool is_calibration_case(const layout::Case& layout_case, const stack::Stack& st
     double width_b = horizontal ? b.y1 - b.y0 : b.x1 - b.x0;
     double gap = horizontal ? std::max(b.y0 - a.y1, a.y0 - b.y1) : std::max(b.x0 - a.x1, a.x0 - b.x1);
     return close(width_a, layer.min_width) && close(width_b, layer.min_width) && close(gap, layer.min_spacing);
+}
+
+double width_multiple(const layout::Case& layout_case, const std::string& net, const stack::Stack& stack) {
+    std::optional<double> multiple;
+    for (const auto& rect : layout_case.rects) {
+        if (rect.net != net) continue;
+        if (stack.index(rect.layer) < 0)
+            throw std::runtime_error(layout_case.name + ": net " + net + " has a wire on " + rect.layer +
+                                     ", which the stack lacks");
+        double minimum = stack.layer(rect.layer).min_width;
+        double width = std::min(rect.x1 - rect.x0, rect.y1 - rect.y0);
+        if (!(width > 0.0) || !(minimum > 0.0))
+            throw std::runtime_error(layout_case.name + ": net " + net + " has a wire " + format("%g", width) +
+                                     " um wide on " + rect.layer + " with a minimum width of " +
+                                     format("%g", minimum) + " um");
+        double value = width / minimum;
+        if (multiple && width_key(*multiple) != width_key(value))
+            throw std::runtime_error(layout_case.name + ": net " + net + " has wires of " + width_label(*multiple) +
+                                     " and " + width_label(value) + " the minimum width");
+        multiple = value;
+    }
+    if (!multiple) throw std::runtime_error(layout_case.name + ": net " + net + " has no wire to read a width from");
+    return *multiple;
+}
+
+std::string width_label(double multiple) {
+    std::string text = format("%.2f", width_key(multiple) / 100.0);
+    while (text.back() == '0') text.pop_back();
+    if (text.back() == '.') text.pop_back();
+    return text + "x";
+}
+
+std::string width_table(const std::vector<NetComparison>& rows) {
+    struct Group {
+        std::vector<double> total, ground, coupling;
+    };
+    std::map<long, Group> groups;
+    for (const auto& row : rows) {
+        if (!(row.width_multiple > 0.0))
+            throw std::runtime_error(row.case_name + ": net " + row.net + " has no width multiple");
+        Group& group = groups[width_key(row.width_multiple)];
+        group.total.push_back(std::abs(error_pct(row.ours_total, row.magic_total)));
+        group.ground.push_back(std::abs(error_pct(row.ours_ground, row.magic_ground)));
+        if (row.magic_coupling > 0.0)
+            group.coupling.push_back(std::abs(error_pct(row.ours_coupling, row.magic_coupling)));
+    }
+    std::ostringstream text;
+    text << "| width | nets | total | ground | coupling |\n|---|---|---|---|---|\n";
+    for (const auto& [key, group] : groups)
+        text << "| " << width_label(key / 100.0) << " | " << group.total.size() << " | " << median_text(group.total)
+             << " | " << median_text(group.ground) << " | " << median_text(group.coupling) << " |\n";
+    return text.str();
 }
 
 CapacitanceSummary summarise(const std::vector<NetComparison>& rows) {
@@ -142,6 +201,12 @@ std::string capacitance_report(const std::vector<NetComparison>& rows, const Cap
     for (const auto& name : kHistogramFiles) text << "![" << name << "](" << name << ")\n";
     text << "\n";
 
+    text << "## By width\n\nThe width is the net's wire width as a multiple of its layer's minimum width, and the "
+         << "table gives the median absolute errors as above. Wider wires read above Magic, because Magic grows a line "
+         << "with width by its plate capacitance alone and keeps its fringe per edge and its sidewall coupling as at "
+         << "minimum width, where in a field solve both grow with the width.\n\n"
+         << width_table(rows) << "\n";
+
     text << "## Calibration\n\nThe sidewall shells of each of met1 to met3 are set so that our solve of its "
          << "minimum-width pair at minimum spacing reproduces Magic's `defaultsidewall` coupling, and the rest of its "
          << "band so that an isolated minimum-width line reproduces Magic's area and perimeter figures. The isolated "
@@ -170,12 +235,15 @@ std::string capacitance_report(const std::vector<NetComparison>& rows, const Cap
     table_header();
     for (const auto& row : worst(rows, 10)) table_row(row);
 
-    text << "\n## Medians by layer and spacing\n\n";
+    text << "\n## Medians by layer, width and spacing\n\n";
     std::map<std::string, std::vector<double>> groups;
     for (const auto& row : rows) {
-        std::string key = row.layer + " " + row.family;
+        std::string key = row.layer + " " + row.family + " " + width_label(row.width_multiple);
         auto spacing = row.case_name.find("_s");
-        if (spacing != std::string::npos) key += " " + row.case_name.substr(spacing + 1, 2);
+        if (spacing != std::string::npos) {
+            auto end = row.case_name.find('_', spacing + 1);
+            key += " " + row.case_name.substr(spacing + 1, end == std::string::npos ? end : end - spacing - 1);
+        }
         groups[key].push_back(std::abs(error_pct(row.ours_total, row.magic_total)));
     }
     text << "| group | nets | median absolute error |\n|---|---|---|\n";
@@ -221,12 +289,13 @@ void write_comparison_csv(const std::vector<NetComparison>& rows, const std::str
     std::ofstream output(path);
     if (!output) throw std::runtime_error(path + ": cannot write");
     output << "case,family,layer,net,calibration,ours_total_ff,magic_total_ff,ours_ground_ff,magic_ground_ff,"
-              "ours_coupling_ff,magic_coupling_ff\n";
+              "ours_coupling_ff,magic_coupling_ff,width_multiple\n";
     char line[512];
     for (const auto& row : rows) {
-        std::snprintf(line, sizeof line, "%s,%s,%s,%s,%d,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f\n", row.case_name.c_str(),
+        std::snprintf(line, sizeof line, "%s,%s,%s,%s,%d,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.4f\n", row.case_name.c_str(),
                       row.family.c_str(), row.layer.c_str(), row.net.c_str(), row.calibration ? 1 : 0, row.ours_total,
-                      row.magic_total, row.ours_ground, row.magic_ground, row.ours_coupling, row.magic_coupling);
+                      row.magic_total, row.ours_ground, row.magic_ground, row.ours_coupling, row.magic_coupling,
+                      row.width_multiple);
         output << line;
     }
 }

@@ -21,6 +21,7 @@ struct NetComparison {
     double magic_total = 0.0;
     double magic_ground = 0.0;
     double magic_coupling = 0.0;
+    double width_multiple = 0.0;  // the net's wire width over its layer's minimum width
 };
 
 // Signed error of ours against Magic in percent; throws when Magic's figure is not positive.
@@ -32,6 +33,18 @@ double median(std::vector<double> values);
 // A calibration case holds exactly two wires of one layer at minimum width
 // and minimum spacing: the pair each level's lateral permittivity is set on.
 bool is_calibration_case(const layout::Case& layout_case, const stack::Stack& stack);
+
+// Width of every wire of the net over its layer's minimum width. Throws when
+// the net has no wire, a wire on a layer the stack lacks, or wires whose
+// multiples differ at two decimals.
+double width_multiple(const layout::Case& layout_case, const std::string& net, const stack::Stack& stack);
+
+// The multiple at two decimals, trailing zeros dropped: "1x", "1.5x", "2.07x".
+std::string width_label(double multiple);
+
+// Markdown table of the median absolute errors per width multiple, narrowest
+// first. Throws on a row whose multiple is not positive.
+std::string width_table(const std::vector<NetComparison>& rows);
 
 struct CapacitanceSummary {
     int cases = 0;

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -27,6 +28,7 @@ bench::NetComparison row(const std::string& net, double ours, double magic, bool
     comparison.magic_ground = magic / 2;
     comparison.ours_coupling = ours / 2;
     comparison.magic_coupling = magic / 2;
+    comparison.width_multiple = 1.0;
     return comparison;
 }
 
@@ -272,4 +274,98 @@ TEST(CapacitanceBench, UnequalDensityGarbledVictimFails) {
                  std::runtime_error);
     EXPECT_THROW(bench::unequal_density_error(cases, {unequal_row("V", 95.0, 0.0)}), std::runtime_error);
     EXPECT_THROW(bench::unequal_density_error(cases, {unequal_row("V", NAN, 100.0)}), std::runtime_error);
+}
+
+// Widths
+
+namespace {
+
+// a met2 wire running along y, from x0 to x1
+layout::Case met2_case(const std::vector<std::pair<double, double>>& wires) {
+    layout::Case layout_case;
+    layout_case.name = "wide";
+    for (const auto& [x0, x1] : wires) layout_case.rects.push_back({"met2", x0, 0.0, x1, 100.0, "V"});
+    return layout_case;
+}
+
+bench::NetComparison width_row(double multiple, double error_pct) {
+    bench::NetComparison comparison = row("V", 100.0 + error_pct, 100.0);
+    comparison.width_multiple = multiple;
+    return comparison;
+}
+
+}  // namespace
+
+TEST(CapacitanceBench, WidthJustOffAMultiple) {
+    stack::Stack stack = met2_stack();
+    // 0.42 - 0.14 is 0.28000000000000003 in doubles
+    double two = bench::width_multiple(met2_case({{0.14, 0.42}}), "V", stack);
+    EXPECT_EQ(bench::width_label(two), "2x");
+    EXPECT_EQ(bench::width_label(bench::width_multiple(met2_case({{0.0, 0.28}}), "V", stack)), "2x");
+    EXPECT_EQ(bench::width_label(bench::width_multiple(met2_case({{0.0, 0.29}}), "V", stack)), "2.07x");
+    EXPECT_EQ(bench::width_label(bench::width_multiple(met2_case({{0.0, 0.27}}), "V", stack)), "1.93x");
+    EXPECT_EQ(bench::width_label(bench::width_multiple(met2_case({{0.0, 0.21}}), "V", stack)), "1.5x");
+    EXPECT_EQ(bench::width_label(1.0), "1x");
+
+    // one group for the exact and the rounded 2x, another for 0.01 um more
+    std::string table = bench::width_table({width_row(two, 4.0), width_row(2.0, 8.0), width_row(0.29 / 0.14, 20.0)});
+    EXPECT_NE(table.find("| 2x | 2 | 6.00% |"), std::string::npos) << table;
+    EXPECT_NE(table.find("| 2.07x | 1 | 20.00% |"), std::string::npos) << table;
+}
+
+TEST(CapacitanceBench, WidthGroupsUnequalInBothOrders) {
+    std::vector<bench::NetComparison> rows = {width_row(3.0, 20.0), width_row(1.0, -2.0), width_row(1.5, 10.0),
+                                              width_row(1.0, 6.0),  width_row(1.5, -14.0), width_row(1.0, 4.0)};
+    const std::string expected =
+        "| width | nets | total | ground | coupling |\n|---|---|---|---|---|\n"
+        "| 1x | 3 | 4.00% | 4.00% | 4.00% |\n"
+        "| 1.5x | 2 | 12.00% | 12.00% | 12.00% |\n"
+        "| 3x | 1 | 20.00% | 20.00% | 20.00% |\n";
+    EXPECT_EQ(bench::width_table(rows), expected);
+    std::reverse(rows.begin(), rows.end());
+    EXPECT_EQ(bench::width_table(rows), expected);
+
+    // a group with no Magic coupling
+    rows[0].magic_coupling = 0.0;
+    rows[0].magic_ground = rows[0].magic_total;
+    EXPECT_NE(bench::width_table(rows).find("| 1x | 3 | 4.00% |"), std::string::npos);
+    rows = {width_row(3.0, 20.0)};
+    rows[0].magic_coupling = 0.0;
+    EXPECT_NE(bench::width_table(rows).find("| none |"), std::string::npos);
+}
+
+TEST(CapacitanceBench, UnreadableWidthFails) {
+    stack::Stack stack = met2_stack();
+    EXPECT_THROW(bench::width_multiple(met2_case({}), "V", stack), std::runtime_error);
+    EXPECT_THROW(bench::width_multiple(met2_case({{0.0, 0.14}}), "A1", stack), std::runtime_error);
+    EXPECT_THROW(bench::width_multiple(met2_case({{0.0, 0.14}, {1.0, 1.28}}), "V", stack), std::runtime_error);
+    EXPECT_THROW(bench::width_multiple(met2_case({{0.0, 0.0}}), "V", stack), std::runtime_error);
+    EXPECT_NO_THROW(bench::width_multiple(met2_case({{0.0, 0.14}, {1.0, 1.14}}), "V", stack));
+
+    layout::Case other = met2_case({{0.0, 0.14}});
+    other.rects[0].layer = "met3";
+    EXPECT_THROW(bench::width_multiple(other, "V", stack), std::runtime_error);
+
+    stack.layers[0].min_width = 0.0;
+    EXPECT_THROW(bench::width_multiple(met2_case({{0.0, 0.14}}), "V", stack), std::runtime_error);
+
+    // a row the bench gave no width
+    std::vector<bench::NetComparison> rows = {width_row(1.0, 2.0), width_row(0.0, 2.0)};
+    EXPECT_THROW(bench::width_table(rows), std::runtime_error);
+    EXPECT_THROW(bench::capacitance_report(rows, bench::summarise(rows), kFamilies, "xtalk capacitance", "abc", "", 0,
+                                           1.0),
+                 std::runtime_error);
+}
+
+TEST(CapacitanceBench, ReportCarriesTheWidthTable) {
+    std::vector<bench::NetComparison> rows = {width_row(1.0, 4.0), width_row(2.0, 16.0)};
+    rows[1].case_name = "rnd741_02_met2_w28_s42_l300_a1";
+    std::string text =
+        bench::capacitance_report(rows, bench::summarise(rows), kFamilies, "xtalk capacitance", "abc", "", 0, 1.0);
+    auto section = text.find("## By width");
+    ASSERT_NE(section, std::string::npos);
+    EXPECT_NE(text.find("plate capacitance alone", section), std::string::npos);
+    EXPECT_NE(text.find("| 2x | 1 | 16.00% |", section), std::string::npos);
+    EXPECT_NE(text.find("| met2 parallel 1x s1 | 1 | 4.00% |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| met2 parallel 2x s42 | 1 | 16.00% |"), std::string::npos) << text;
 }
