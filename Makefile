@@ -28,6 +28,7 @@ test: build fastcap
 
 full: build
 	$(XTALK) capacitance --list tests/cases/all.list --report reports/capacitance-full.md --work build/full
+	$(XTALK) capacitance --list tests/fixtures/random-parallel-7741/draw.list --report reports/random-parallel-7741/capacitance.md --work build/draw
 	$(XTALK) filling-factor --report reports/filling-factor-full.md --jobs $(JOBS)
 	$(XTALK) sweep --list tests/cases/crosstalk.list --out build/sweeps --workers $(JOBS) --report reports/crosstalk.md
 

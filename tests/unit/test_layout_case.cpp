@@ -5,7 +5,11 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <regex>
+#include <set>
 #include <string>
+#include <vector>
 
 #include "layout/case.h"
 
@@ -217,4 +221,59 @@ TEST_F(LayoutCase, MissingFamilyLine) {
 
 TEST_F(LayoutCase, SecondCaseLine) {
     expect_error(kHeader + "case other\nrect met1 0 0 10 0.14 V\n", 6, "second 'case'");
+}
+
+// The random parallel draw of the review, files from elsewhere read as they are.
+TEST(DrawFixture, ReadsEveryCase) {
+    const fs::path folder = fs::path(XTALK_SOURCE_DIR) / "tests/fixtures/random-parallel-7741";
+    std::ifstream list(folder / "draw.list");
+    ASSERT_TRUE(list) << folder / "draw.list";
+    std::vector<std::string> names;
+    for (std::string line; std::getline(list, line);)
+        if (!line.empty()) names.push_back(line);
+    ASSERT_EQ(names.size(), 24u);
+
+    std::set<std::string> files;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".case") files.insert(entry.path().stem().string());
+    EXPECT_EQ(files, std::set<std::string>(names.begin(), names.end()));
+
+    // widths and spacings in the name are in steps of 0.01 um
+    const std::map<std::string, long> minimum = {{"met1", 14}, {"met2", 14}, {"met3", 30}};
+    const std::regex form("rnd741_[0-9]{2}_(met[123])_w([0-9]+)_s([0-9]+)_l([0-9]+)_a([12])");
+    std::set<long> multiples;
+    for (const std::string& name : names) {
+        SCOPED_TRACE(name);
+        std::smatch match;
+        ASSERT_TRUE(std::regex_match(name, match, form));
+        const std::string layer = match[1];
+        const long width = std::stol(match[2]), spacing = std::stol(match[3]);
+        const long length = 100 * std::stol(match[4]);
+        const int aggressors = std::stoi(match[5]);
+
+        const Case layout_case = read_case((folder / (name + ".case")).string());
+        EXPECT_EQ(layout_case.name, name);
+        EXPECT_EQ(layout_case.family, "parallel");
+        ASSERT_EQ(layout_case.nets.size(), static_cast<std::size_t>(aggressors + 1));
+        for (const Net& net : layout_case.nets) EXPECT_FALSE(net.supply) << net.name;
+        ASSERT_NE(layout_case.find_net("V"), nullptr);
+        ASSERT_NE(layout_case.find_net("A1"), nullptr);
+        if (aggressors == 2) ASSERT_NE(layout_case.find_net("A2"), nullptr);
+
+        // horizontal wires, each gap to the next wire up the spacing
+        ASSERT_EQ(layout_case.rects.size(), static_cast<std::size_t>(aggressors + 1));
+        long previous_top = -1;
+        for (const Rect& rect : layout_case.rects) {
+            EXPECT_EQ(rect.layer, layer);
+            EXPECT_EQ(std::lround(100 * rect.x0), 0);
+            EXPECT_EQ(std::lround(100 * rect.x1), length);
+            EXPECT_EQ(std::lround(100 * (rect.y1 - rect.y0)), width) << rect.net;
+            if (previous_top >= 0) EXPECT_EQ(std::lround(100 * rect.y0) - previous_top, spacing) << rect.net;
+            previous_top = std::lround(100 * rect.y1);
+        }
+        EXPECT_EQ(2 * width % minimum.at(layer), 0);
+        multiples.insert(2 * width / minimum.at(layer));
+    }
+    // in halves of the minimum width: 1, 1.5, 2 and 3 times
+    EXPECT_EQ(multiples, (std::set<long>{2, 3, 4, 6}));
 }
