@@ -9,6 +9,7 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <sys/wait.h>
 
@@ -236,19 +237,25 @@ std::string capacitance_report(const std::vector<NetComparison>& rows, const Cap
     for (const auto& row : worst(rows, 10)) table_row(row);
 
     text << "\n## Medians by layer, width and spacing\n\n";
-    std::map<std::string, std::vector<double>> groups;
+    // the spacing token of the case name, shorter first, so s2 comes before s14
+    using Group = std::tuple<std::string, std::string, long, std::size_t, std::string>;
+    std::map<Group, std::vector<double>> groups;
     for (const auto& row : rows) {
-        std::string key = row.layer + " " + row.family + " " + width_label(row.width_multiple);
-        auto spacing = row.case_name.find("_s");
-        if (spacing != std::string::npos) {
-            auto end = row.case_name.find('_', spacing + 1);
-            key += " " + row.case_name.substr(spacing + 1, end == std::string::npos ? end : end - spacing - 1);
+        std::string spacing;
+        auto start = row.case_name.find("_s");
+        if (start != std::string::npos) {
+            auto end = row.case_name.find('_', start + 1);
+            spacing = row.case_name.substr(start + 1, end == std::string::npos ? end : end - start - 1);
         }
-        groups[key].push_back(std::abs(error_pct(row.ours_total, row.magic_total)));
+        groups[{row.layer, row.family, width_key(row.width_multiple), spacing.size(), spacing}].push_back(
+            std::abs(error_pct(row.ours_total, row.magic_total)));
     }
     text << "| group | nets | median absolute error |\n|---|---|---|\n";
-    for (const auto& [key, errors] : groups)
-        text << "| " << key << " | " << errors.size() << " | " << format("%.2f%%", median(errors)) << " |\n";
+    for (const auto& [group, errors] : groups) {
+        const auto& [layer, family, width, size, spacing] = group;
+        text << "| " << layer << " " << family << " " << width_label(width / 100.0) << (size ? " " + spacing : "")
+             << " | " << errors.size() << " | " << format("%.2f%%", median(errors)) << " |\n";
+    }
     return text.str();
 }
 

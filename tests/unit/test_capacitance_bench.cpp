@@ -368,4 +368,23 @@ TEST(CapacitanceBench, ReportCarriesTheWidthTable) {
     EXPECT_NE(text.find("| 2x | 1 | 16.00% |", section), std::string::npos);
     EXPECT_NE(text.find("| met2 parallel 1x s1 | 1 | 4.00% |"), std::string::npos) << text;
     EXPECT_NE(text.find("| met2 parallel 2x s42 | 1 | 16.00% |"), std::string::npos) << text;
+
+    // narrower and closer groups first, whatever the order of the rows
+    rows.push_back(width_row(1.5, 8.0));
+    rows.back().case_name = "rnd741_03_met2_w21_s150_l30_a1";
+    rows.push_back(width_row(1.5, 6.0));
+    rows.back().case_name = "rnd741_04_met2_w21_s28_l30_a1";
+    for (int order = 0; order < 2; ++order) {
+        text = bench::capacitance_report(rows, bench::summarise(rows), kFamilies, "xtalk capacitance", "abc", "", 0,
+                                         1.0);
+        auto first = text.find("| met2 parallel 1x s1 |");
+        auto second = text.find("| met2 parallel 1.5x s28 |");
+        auto third = text.find("| met2 parallel 1.5x s150 |");
+        auto fourth = text.find("| met2 parallel 2x s42 |");
+        ASSERT_NE(fourth, std::string::npos) << text;
+        EXPECT_LT(first, second);
+        EXPECT_LT(second, third);
+        EXPECT_LT(third, fourth);
+        std::reverse(rows.begin(), rows.end());
+    }
 }
