@@ -267,7 +267,8 @@ is still on ``signoff/pending``.
        82 nets, 27 nets past 10%, worst +23.5%), for the reasons of H1.
      - medium
      - Each case past 10% stands on ``signoff/pending``. Row
-       ``capacitance_median`` holds at 6.38% over all 190 nets.
+       ``capacitance_median`` holds at 8.44% over all 310 nets (at 8d0dd27,
+       with the wide parallel cases).
      - ``reports/capacitance.md``; the ``miss:capacitance:crs_*`` rows
    * - H3
      - A 3D solve of a whole case window at the crossings' grading (0.15

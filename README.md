@@ -9,7 +9,7 @@
 | `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
 | `make fastcap` | installs FastCap2 (`fastcap2==2.1` from PyPI) into `build/venv-fastcap` with `/usr/bin/python3`, and does nothing when it is there |
 | `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
-| `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
+| `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, the random parallel draw of `tests/fixtures/random-parallel-7741/` into `reports/random-parallel-7741/capacitance.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 13 core-minutes) |
 
 `xtalk stack` prints the layer table, how each permittivity was derived and equation 3 beside our own fringe solves, `xtalk generate` rewrites the generated cases in `tests/cases/`, `xtalk capacitance` is the capacitance bench, and `xtalk spef-check` reads back the SPEFs that `sheets` wrote and lists every coupling cap that is not in both nets with the same value and every `*D_NET` total that is not the sum of its caps. The bench draws its histograms with `/usr/bin/python3`, or the interpreter in `XTALK_PYTHON`, which must have matplotlib.
@@ -39,9 +39,11 @@ The kit's files state no dielectric constant, so we derive them from the capacit
 
 A single permittivity per level, set on the sidewall figure alone, left the parallel family 16% below Magic at the median, because the low value that brings the minimum-spacing coupling down also takes a fifth off every line's fringe. The two figures per level are the only calibration points, and every case is a prediction. Any derived or fitted value outside 2.5 to 8 stops the run. The fitted values, and how far each solve sat from Magic before the fit, are in `reports/stack.md`.
 
-Two families of cases are generated. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
+Two families of cases are generated. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. It also carries wires of two and three times minimum width at 1 and 2 times minimum spacing, with the same lengths and aggressors (`par_met1_w2_s1_l100_a1` and so on). These are generated after every other family, so every earlier case keeps its cells and its file. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
 
-From the run that wrote `reports/capacitance.md`, the median error of the total is 6.38% over 190 nets (3.67% on the parallel family, 3.53% on the shielded one and 7.01% on the crossing family, which is taken up below). The parallel misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Each net past 10% stands on `signoff/pending`. Magic puts no coupling across a grounded shield, while our solve finds up to 10% of a shielded net's total over the top of the shields. The bench counts those nets apart, and their totals still agree.
+Wider wires read above Magic. Magic grows a line with width by its plate capacitance alone, because its fringe per edge and its sidewall coupling do not depend on width, while in a field solve both grow with the width. This is Magic's model and not a fit to change, so the stack stays as it is, and the capacitance report gives the medians by width beside those by family. A random draw of 24 parallel cases from a design review (seed 7741, widths of one to three times minimum, spacings of one to five times minimum, 30 to 300 um) is kept as it came in `tests/fixtures/random-parallel-7741/`, and `make full` compares it with Magic into `reports/random-parallel-7741/capacitance.md`. At 8d0dd27 its median is 10.84% over 59 nets, 4.13% at minimum width and 14.57% at three times minimum.
+
+From the run that wrote `reports/capacitance.md` at 8d0dd27, the median error of the total is 8.44% over 310 nets (9.52% on the parallel family, 3.53% on the shielded one and 7.01% on the crossing family, which is taken up below). By width it is 6.38% at minimum width, 9.66% at twice and 14.43% at three times minimum. At minimum width the parallel family stays at 3.67%, and its misses are on met3 at four times minimum spacing, where both parts of our total sit above Magic's (worst net +18.6%, the middle line of three). Of the 120 wider nets, 86 are past 10%, all above Magic, the worst +21.2% (V of `par_met3_w3_s2_l400_a2`). Each case with a net past 10% stands on `signoff/pending`, and so do the draw's 16 such cases (36 of its 59 nets). Magic puts no coupling across a grounded shield, while our solve finds up to 10% of a shielded net's total over the top of the shields. The bench counts those nets apart, and their totals still agree.
 
 Equation 3 of the paper, which shields a line's fringe by its neighbour, comes out 44 to 73% below our own 2D solves on met1 to met3 (`reports/stack.md`). It is printed for the record and is not used, because the neighbours are in the solve itself.
 
@@ -87,7 +89,7 @@ Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the fi
 | `decks/` | SPICE deck templates |
 | `sta/`, `scripts/` | OpenSTA and Magic scripts, the histogram script |
 | `cmake/` | the source digest for the calibration cache |
-| `tests/unit/`, `tests/cases/`, `tests/fixtures/` | GoogleTest, our generated layouts and case lists, files from elsewhere (Magic's netlists) |
+| `tests/unit/`, `tests/cases/`, `tests/fixtures/` | GoogleTest, our generated layouts and case lists, files from elsewhere (Magic's netlists, and the review's random parallel draw with its list and README, copied as they are without the script that drew them) |
 | `signoff/` | configuration, locked limits, `pending` |
 | `doc/design_review.rst` | findings of the design reviews and what covers each |
 | `reports/` | short committed reports, each naming the run that made it |
