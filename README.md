@@ -39,7 +39,7 @@ The kit's files state no dielectric constant, so we derive them from the capacit
 
 A single permittivity per level, set on the sidewall figure alone, left the parallel family 16% below Magic at the median, because the low value that brings the minimum-spacing coupling down also takes a fifth off every line's fringe. The two figures per level are the only calibration points, and every case is a prediction. Any derived or fitted value outside 2.5 to 8 stops the run. The fitted values, and how far each solve sat from Magic before the fit, are in `reports/stack.md`.
 
-Two families of cases are generated. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. It also carries wires of two and three times minimum width at 1 and 2 times minimum spacing, with the same lengths and aggressors (`par_met1_w2_s1_l100_a1` and so on). These are generated after every other family, so every earlier case keeps its cells and its file. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
+Three families of cases are generated, and the crossing family is taken up under Crossings below. The parallel family has one or two aggressors beside a victim on met1 to met3 at 1, 2 and 4 times minimum spacing, 100 and 400 um long. It also carries wires of two and three times minimum width at 1 and 2 times minimum spacing, with the same lengths and aggressors (`par_met1_w2_s1_l100_a1` and so on). These are generated after every other family, so every earlier case keeps its cells and its file. The shielded family puts the victim between two VGND shields at minimum spacing, with an aggressor outside each shield.
 
 Wider wires read above Magic. Magic grows a line with width by its plate capacitance alone, because its fringe per edge and its sidewall coupling do not depend on width, while in a field solve both grow with the width. This is Magic's model and not a fit to change, so the stack stays as it is, and the capacitance report gives the medians by width beside those by family. A random draw of 24 parallel cases from a design review (seed 7741, widths of one to three times minimum, spacings of one to five times minimum, 30 to 300 um) is kept as it came in `tests/fixtures/random-parallel-7741/`, and `make full` compares it with Magic into `reports/random-parallel-7741/capacitance.md`. At 8d0dd27 its median is 10.84% over 59 nets, 4.13% at minimum width and 14.57% at three times minimum.
 
