@@ -3,134 +3,13 @@
 
 import argparse
 import math
-import resource
 import sys
-import time
+from pathlib import Path
 
-FASTCAP_VERSION = "2.1"
-
-# coordinates in um; FastCap2 answers in farads per metre of length unit, so
-# farads times 1e-6 m/um times 1e18 aF/F
-AF_PER_UNIT = 1e12
-
-IMAGE = "_image"
-
-# panel sizes at scale 1, in um
-EDGE_PANEL = 0.02
-LARGEST_PANEL = 0.5
-GROWTH = 1.3
-
-
-class Failure(Exception):
-    pass
-
-
-def load_fastcap():
-    try:
-        import fastcap2
-        from importlib.metadata import version
-        found = version("FastCap2")
-    except Exception as error:
-        raise Failure(f"fastcap2 {FASTCAP_VERSION} is not importable by {sys.executable}: {error} "
-                      "(scripts/install_fastcap.sh installs it into build/venv-fastcap)")
-    if found != FASTCAP_VERSION:
-        raise Failure(f"{sys.executable} has fastcap2 {found}, not {FASTCAP_VERSION}")
-    return fastcap2
-
-
-def cap_memory(gigabytes):
-    """Caps this process's address space, so that a FastCap2 run that would take the machine's memory crashes.
-
-    Expansion order 0, or two lines 200 um apart, made FastCap2 take over 20 GB, and under the cap it stops on a
-    segmentation fault, because it does not check its allocations.
-    """
-    limit = int(gigabytes * 2**30)
-    resource.setrlimit(resource.RLIMIT_AS, (limit, limit))
-
-
-def graded(low, high, keys, edge, largest):
-    """Panel edges from low to high, edge wide at low, high and every key, growing towards the middles."""
-    points = sorted({low, high} | {key for key in keys if low < key < high})
-    lines = [low]
-    for start, end in zip(points, points[1:]):
-        half = 0.5 * (end - start)
-        offsets = [0.0]
-        step = edge
-        while offsets[-1] + step < half - 0.5 * step:
-            offsets.append(offsets[-1] + step)
-            step = min(step * GROWTH, largest)
-        lines += [start + offset for offset in offsets[1:]]
-        lines += [end - offset for offset in reversed(offsets[1:])]
-        lines.append(end)
-    return lines
-
-
-def add_box(surface, low, high, keys, edge, largest):
-    """Meshes the six faces of a box into quads; returns the panel count."""
-    lines = [graded(low[axis], high[axis], keys[axis], edge, largest) for axis in range(3)]
-    count = 0
-    for axis in range(3):
-        first, second = [other for other in range(3) if other != axis]
-        for side in (low[axis], high[axis]):
-            for i in range(len(lines[first]) - 1):
-                for j in range(len(lines[second]) - 1):
-                    corners = []
-                    for a, b in ((i, j), (i + 1, j), (i + 1, j + 1), (i, j + 1)):
-                        point = [0.0, 0.0, 0.0]
-                        point[axis] = side
-                        point[first] = lines[first][a]
-                        point[second] = lines[second][b]
-                        corners.append(tuple(point))
-                    surface.add_quad(*corners)
-                    count += 1
-    return count
-
-
-def half_space(matrix, names, lines):
-    """Maxwell matrix over a grounded substrate, in aF, from FastCap2's free-space matrix of lines and images.
-
-    Driving line j at 1 V and its image at -1 V makes z = 0 an equipotential at 0 V, so the charge on line i is
-    the half-space entry C_ij = M[i][j] - M[i][image of j].
-    """
-    bare = [name.split("%")[0] for name in names]
-    if len(set(bare)) != len(bare):
-        raise Failure(f"FastCap2 conductor names repeat: {names}")
-    index = {name: position for position, name in enumerate(bare)}
-    for line in lines:
-        for name in (line, line + IMAGE):
-            if name not in index:
-                raise Failure(f"FastCap2 returned no conductor {name} (it has {bare})")
-    result = []
-    for row in lines:
-        values = []
-        for column in lines:
-            value = matrix[index[row]][index[column]] - matrix[index[row]][index[column + IMAGE]]
-            if not math.isfinite(value):
-                raise Failure(f"FastCap2 entry of {row} and {column} is not finite")
-            values.append(value * AF_PER_UNIT)
-        result.append(values)
-    return result
-
-
-def solve_boxes(fastcap, boxes, edge, largest, order, tolerance):
-    """boxes: name -> (low, high, keys); each is solved with its mirror image below z = 0."""
-    problem = fastcap.Problem(title="crossing")
-    problem.expansion_order = order
-    problem.iter_tol = tolerance
-    panels = 0
-    for name, (low, high, keys) in boxes.items():
-        if low[2] <= 0.0:
-            raise Failure(f"{name} reaches the substrate")
-        line = fastcap.Surface(name=name)
-        panels += add_box(line, low, high, keys, edge, largest)
-        problem.add(line)
-        image = fastcap.Surface(name=name + IMAGE)
-        add_box(image, (low[0], low[1], -high[2]), (high[0], high[1], -low[2]), keys, edge, largest)
-        problem.add(image)
-    started = time.monotonic()
-    matrix = problem.solve()
-    seconds = time.monotonic() - started
-    return half_space(matrix, problem.conductors(), list(boxes)), 2 * panels, seconds
+# python -I leaves this folder off the path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fastcap_panels import (EDGE_PANEL, LARGEST_PANEL, Failure, add_refinement_arguments, refine, run,
+                            solve_boxes, triple)  # noqa: E402
 
 
 def crossing_boxes(lower, upper, length):
@@ -153,105 +32,30 @@ def figures(matrix):
     return {"lower_total": matrix[0][0], "upper_total": matrix[1][1], "mutual": -0.5 * (matrix[0][1] + matrix[1][0])}
 
 
-def change_pct(previous, current):
-    return max(100.0 * abs(current[key] - previous[key]) / abs(previous[key]) for key in current)
-
-
-def triple(text):
-    try:
-        values = tuple(float(part) for part in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not WIDTH,BOTTOM,THICKNESS")
-    if len(values) != 3 or not all(math.isfinite(value) and value > 0.0 for value in values):
-        raise argparse.ArgumentTypeError(f"{text!r} is not three positive numbers WIDTH,BOTTOM,THICKNESS")
-    return values
-
-
 def main():
     parser = argparse.ArgumentParser(description="Solves two crossing lines over the substrate with FastCap2.")
     parser.add_argument("--lower", type=triple, help="WIDTH,BOTTOM,THICKNESS in um, along x")
     parser.add_argument("--upper", type=triple, help="WIDTH,BOTTOM,THICKNESS in um, along y")
     parser.add_argument("--length", type=float, default=10.0, help="length of both lines, um")
-    parser.add_argument("--levels", type=int, default=4, help="most panel levels, each halving every panel")
-    parser.add_argument("--least-levels", type=int, default=3, help="panel levels solved before the run may stop")
-    parser.add_argument("--settle", type=float, default=0.2,
-                        help="percent that the last halving may move any figure")
-    parser.add_argument("--order", type=int, default=4, help="multipole expansion order")
-    parser.add_argument("--order-settle", type=float, default=0.2,
-                        help="percent that one order higher may move any figure on the first level's panels")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="FastCap2's iteration tolerance")
-    parser.add_argument("--memory-gb", type=float, default=6.0, help="address space limit of this process")
-    parser.add_argument("--probe", action="store_true", help="only check that fastcap2 loads")
+    add_refinement_arguments(parser, least_levels=3)
     arguments = parser.parse_args()
     if not arguments.probe and (arguments.lower is None or arguments.upper is None):
         parser.error("--lower and --upper are required")
 
-    try:
-        fastcap = load_fastcap()
-        print(f"fastcap2_version = {FASTCAP_VERSION}")
-        if arguments.probe:
-            return 0
-        if not 2 <= arguments.least_levels <= arguments.levels:
-            raise Failure("the least panel levels must be at least 2 and at most --levels")
-
-        cap_memory(arguments.memory_gb)
-
+    def body(fastcap):
         boxes = crossing_boxes(arguments.lower, arguments.upper, arguments.length)
 
-        # expansion order, on the coarsest panels
-        matrix, _, seconds = solve_boxes(fastcap, boxes, EDGE_PANEL, LARGEST_PANEL, arguments.order + 1,
-                                         arguments.tolerance)
-        higher_order = figures(matrix)
-        print(f"order = {arguments.order}")
-        print(f"order_check_seconds = {seconds:.2f}")
-        previous = None
-        total_seconds = seconds
-        for level in range(1, arguments.levels + 1):
-            scale = 0.5 ** (level - 1)
-            matrix, panels, seconds = solve_boxes(fastcap, boxes, EDGE_PANEL * scale, LARGEST_PANEL * scale,
-                                                  arguments.order, arguments.tolerance)
-            total_seconds += seconds
+        def solve(scale, order):
+            matrix, panels, seconds = solve_boxes(fastcap, boxes, EDGE_PANEL * scale, LARGEST_PANEL * scale, order,
+                                                  arguments.tolerance)
             current = figures(matrix)
-            for key, value in current.items():
-                if not value > 0.0:
-                    raise Failure(f"level {level}: {key} is {value} aF, not positive")
-            asymmetry = 100.0 * abs(matrix[0][1] - matrix[1][0]) / current["mutual"]
-            print(f"level{level}_scale = {scale}")
-            print(f"level{level}_panels = {panels}")
-            print(f"level{level}_seconds = {seconds:.2f}")
-            for key, value in current.items():
-                print(f"level{level}_{key} = {value:.4f}")
-            print(f"level{level}_mutual_asymmetry_pct = {asymmetry:.4f}")
-            if level == 1:
-                moved = change_pct(current, higher_order)
-                print(f"order_change_pct = {moved:.4f}")
-                if moved >= arguments.order_settle:
-                    raise Failure(f"order {arguments.order + 1} moved a figure by {moved:.3f}% from order "
-                                  f"{arguments.order}, not less than {arguments.order_settle}%")
-            sys.stdout.flush()
-            if previous is not None:
-                moved = change_pct(previous, current)
-                print(f"level{level}_change_pct = {moved:.4f}")
-                if level >= arguments.least_levels and moved < arguments.settle:
-                    for key, value in current.items():
-                        print(f"{key} = {value:.4f}")
-                    print(f"levels = {level}")
-                    print(f"panels = {panels}")
-                    print(f"change_pct = {moved:.4f}")
-                    print(f"seconds = {total_seconds:.2f}")
-                    return 0
-            previous = current
-        raise Failure(f"the figures still moved {moved:.3f}% at the last of {arguments.levels} panel levels, "
-                      f"more than {arguments.settle}%")
-    except Failure as error:
-        print(f"fastcap_crossing: {error}", file=sys.stderr)
-        return 1
-    except MemoryError:
-        print(f"fastcap_crossing: FastCap2 ran out of the {arguments.memory_gb} GB address space", file=sys.stderr)
-        return 1
-    except RuntimeError as error:
-        print(f"fastcap_crossing: FastCap2 failed: {error}", file=sys.stderr)
-        return 1
+            asymmetry = 100.0 * abs(matrix[0][1] - matrix[1][0]) / abs(current["mutual"] or math.nan)
+            return current, panels, seconds, {"mutual_asymmetry_pct": f"{asymmetry:.4f}"}
+
+        refine(solve, arguments)
+
+    return run("fastcap_crossing", arguments, body)
 
 
 if __name__ == "__main__":

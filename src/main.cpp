@@ -21,6 +21,7 @@
 #include "bench/crossings.h"
 #include "bench/second_solver.h"
 #include "bench/unequal_density.h"
+#include "bench/width_check.h"
 #include "layout/case.h"
 #include "layout/cell_pins.h"
 #include "layout/generator.h"
@@ -398,8 +399,10 @@ int run_spef_check(const std::string& list, const std::string& folder) {
 }
 
 int run_capacitance(const std::string& kit, const std::string& list, const std::string& report,
-                    const std::string& work, const std::string& command) {
+                    const std::string& work, const std::string& python, const std::string& command) {
     auto started = std::chrono::steady_clock::now();
+    bench::WidthCheck width = bench::run_width_check(stack::read_stack(stack::kit_paths(pdk_root(), kit)), python,
+                                                     tree_file("scripts/fastcap_line.py"), work + "/width");
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
     std::vector<ListedCase> cases = checked_cases(list, pins, work);
     std::string magic_script = tree_file("scripts/magic_extract.tcl");
@@ -478,6 +481,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::string text = bench::capacitance_report(rows, summary, families, command, commit,
                                                  stack::calibration_report(setup.calibrations), opensta_lines, seconds);
     text += "\n" + bench::virtual_ground_report(pruned, rows);
+    text += "\n" + width.section;
 
     if (!report.empty()) {
         std::ofstream output(report);
@@ -498,6 +502,7 @@ int run_capacitance(const std::string& kit, const std::string& list, const std::
     std::printf("coupling_without_magic_nets = %d\n", summary.coupling_without_magic);
     std::printf("pruned_pairs = %zu\n", pruned.size());
     std::printf("field_solves = %ld\n", cache.solves());
+    std::printf("width_worst_difference_pct = %.4f\n", std::abs(width.worst.difference_pct));
     return 0;
 }
 
@@ -1256,10 +1261,12 @@ int main(int argc, char** argv) {
 
     std::string work = "build/capacitance";
     std::string capacitance_report = "reports/capacitance.md";
+    std::string fastcap_python = "build/venv-fastcap/bin/python";
     auto* capacitance_command = app.add_subcommand("capacitance", "compare every listed case with Magic");
     capacitance_command->add_option("--list", list, "case list");
     capacitance_command->add_option("--report", capacitance_report, "report file");
     capacitance_command->add_option("--work", work, "work folder");
+    capacitance_command->add_option("--python", fastcap_python, "interpreter with fastcap2 2.1, for the width check");
 
     std::vector<std::string> geometries;
     std::string table_path = kCrossingTable;
@@ -1324,7 +1331,6 @@ int main(int argc, char** argv) {
     pending_command->add_option("--config", config, "signoff configuration");
     pending_command->add_option("--pending", pending, "pending list");
 
-    std::string fastcap_python = "build/venv-fastcap/bin/python";
     std::string fastcap_script = "scripts/fastcap_crossing.py";
     std::string second_report = "reports/second-solver.md";
     std::string second_work = "build/second-solver";
@@ -1355,6 +1361,7 @@ int main(int argc, char** argv) {
         {capacitance_command->get_option("--list"), &list},
         {capacitance_command->get_option("--report"), &capacitance_report},
         {capacitance_command->get_option("--work"), &work},
+        {capacitance_command->get_option("--python"), &fastcap_python},
         {calibrate_command->get_option("--out"), &table_path},
         {filling_command->get_option("--table"), &table_path},
         {filling_command->get_option("--report"), &filling_report},
@@ -1387,7 +1394,8 @@ int main(int argc, char** argv) {
         if (*generate_command) return run_generate(kit, out);
         if (*sheets_command) return run_sheets(kit, list, sheets_out);
         if (*spef_check_command) return run_spef_check(list, check_folder);
-        if (*capacitance_command) return run_capacitance(kit, list, capacitance_report, work, command_line);
+        if (*capacitance_command)
+            return run_capacitance(kit, list, capacitance_report, work, fastcap_python, command_line);
         if (*pending_command) return run_pending_check(config, pending);
         if (*unequal_command)
             return run_unequal_density(kit, unequal_case, unequal_victim, unequal_report, unequal_work, command_line);

@@ -1,13 +1,7 @@
 #include "bench/second_solver.h"
 
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <fstream>
-#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -18,17 +12,6 @@ namespace xtalk::bench {
 namespace {
 
 using stack::text::format;
-
-std::string quoted(const std::string& text) {
-    std::string result = "'";
-    for (char c : text) {
-        if (c == '\'')
-            result += "'\\''";
-        else
-            result += c;
-    }
-    return result + "'";
-}
 
 std::string line_argument(const PairLine& line) {
     return format("%.6g", line.width) + "," + format("%.6g", line.bottom) + "," + format("%.6g", line.thickness);
@@ -41,44 +24,6 @@ double largest_move(const PairCapacitance& before, const PairCapacitance& after)
                                         std::pair{before.mutual, after.mutual}})
         moved = std::max(moved, std::abs(new_value - old_value) / std::abs(old_value));
     return 100.0 * moved;
-}
-
-struct Command {
-    int status = -1;
-    std::string output;
-};
-
-// stdout captured, stderr to log (or discarded)
-Command run_command(const std::string& command) {
-    Command result;
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe) throw std::runtime_error("cannot start: " + command);
-    char buffer[4096];
-    std::size_t read = 0;
-    while ((read = std::fread(buffer, 1, sizeof buffer, pipe)) > 0) result.output.append(buffer, read);
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return result;
-}
-
-std::string last_lines(const std::string& path, std::size_t count) {
-    std::ifstream input(path);
-    std::vector<std::string> lines;
-    std::string line;
-    while (std::getline(input, line))
-        if (!line.empty()) lines.push_back(line);
-    std::string text;
-    for (std::size_t k = lines.size() > count ? lines.size() - count : 0; k < lines.size(); ++k)
-        text += (text.empty() ? "" : "\n") + lines[k];
-    return text.empty() ? "(nothing on stderr)" : text;
-}
-
-void require_interpreter(const std::string& python) {
-    if (python.empty()) throw std::runtime_error("no interpreter given for FastCap2");
-    if (access(python.c_str(), X_OK) != 0)
-        throw std::runtime_error("FastCap2's interpreter " + python +
-                                 " is missing or not executable; scripts/install_fastcap.sh installs fastcap2 2.1 "
-                                 "into build/venv-fastcap");
 }
 
 std::string line_name(const CrossingPair& pair, bool upper) {
@@ -155,68 +100,24 @@ OurPairSolve solve_pair(const CrossingPair& pair, const field::Limits3& limits) 
 }
 
 FastCapRun parse_fastcap(const std::string& text) {
-    std::map<std::string, double> values;
-    std::istringstream input(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(input, line)) {
-        ++number;
-        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-        auto equals = line.find(" = ");
-        std::string where = "FastCap2 output line " + std::to_string(number) + " '" + line + "'";
-        if (equals == std::string::npos) throw std::runtime_error(where + " is not 'name = number'");
-        std::string name = line.substr(0, equals);
-        std::string value = line.substr(equals + 3);
-        while (!value.empty() && (value.back() == '\r' || value.back() == ' ')) value.pop_back();
-        if (name.empty() || name.find_first_of(" \t") != std::string::npos)
-            throw std::runtime_error(where + " has no plain name");
-        std::size_t used = 0;
-        double parsed = 0.0;
-        try {
-            parsed = std::stod(value, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || used != value.size() || !std::isfinite(parsed))
-            throw std::runtime_error(where + " has no finite number");
-        if (!values.emplace(name, parsed).second) throw std::runtime_error(where + " repeats " + name);
-    }
-
-    auto take = [&](const std::string& name) {
-        auto found = values.find(name);
-        if (found == values.end()) throw std::runtime_error("FastCap2 output has no " + name);
-        return found->second;
-    };
-    auto positive = [&](const std::string& name) {
-        double value = take(name);
-        if (!(value > 0.0)) throw std::runtime_error("FastCap2 output gives " + name + " = " + format("%g", value));
-        return value;
+    FastCapOutput output(text);
+    FastCapRefinement refinement = read_refinement(output);
+    auto capacitance = [&](const std::string& prefix) {
+        return PairCapacitance{output.positive(prefix + "lower_total"), output.positive(prefix + "upper_total"),
+                               output.positive(prefix + "mutual")};
     };
 
     FastCapRun run;
-    run.version = format("%g", take("fastcap2_version"));
-    double order = positive("order");
-    if (order != std::floor(order)) throw std::runtime_error("FastCap2 output gives order = " + format("%g", order));
-    run.order = static_cast<int>(order);
-    run.order_change_pct = take("order_change_pct");
-    double level_count = positive("levels");
-    if (level_count != std::floor(level_count) || level_count < 2)
-        throw std::runtime_error("FastCap2 output gives levels = " + format("%g", level_count) +
-                                 ", not a whole number of at least 2");
-    for (int level = 1; level <= static_cast<int>(level_count); ++level) {
-        std::string prefix = "level" + std::to_string(level) + "_";
-        FastCapLevel entry;
-        entry.scale = positive(prefix + "scale");
-        entry.panels = static_cast<long>(positive(prefix + "panels"));
-        entry.seconds = take(prefix + "seconds");
-        entry.capacitance = {positive(prefix + "lower_total"), positive(prefix + "upper_total"),
-                             positive(prefix + "mutual")};
-        if (level > 1) entry.change_pct = take(prefix + "change_pct");
-        run.levels.push_back(entry);
+    run.version = refinement.version;
+    run.order = refinement.order;
+    run.order_change_pct = refinement.order_change_pct;
+    for (std::size_t k = 0; k < refinement.levels.size(); ++k) {
+        const FastCapStep& step = refinement.levels[k];
+        run.levels.push_back({step.scale, step.panels, step.seconds, capacitance(level_prefix(k + 1)), step.change_pct});
     }
-    run.capacitance = {positive("lower_total"), positive("upper_total"), positive("mutual")};
-    run.change_pct = take("change_pct");
-    run.seconds = take("seconds");
+    run.capacitance = capacitance("");
+    run.change_pct = refinement.change_pct;
+    run.seconds = refinement.seconds;
     const PairCapacitance& last = run.levels.back().capacitance;
     if (run.capacitance.lower_total != last.lower_total || run.capacitance.upper_total != last.upper_total ||
         run.capacitance.mutual != last.mutual)
@@ -224,42 +125,19 @@ FastCapRun parse_fastcap(const std::string& text) {
     return run;
 }
 
-void probe_fastcap(const std::string& python, const std::string& script) {
-    require_interpreter(python);
-    Command probe = run_command(quoted(python) + " " + quoted(script) + " --probe 2>&1");
-    if (probe.status != 0) {
-        std::string message = probe.output;
-        while (!message.empty() && message.back() == '\n') message.pop_back();
-        throw std::runtime_error("FastCap2 cannot run with " + python + " (exit " + std::to_string(probe.status) +
-                                 "): " + (message.empty() ? "no message" : message));
-    }
-}
-
 FastCapRun run_fastcap(const std::string& python, const std::string& script, const CrossingPair& pair,
                        const std::string& log) {
-    require_interpreter(python);
-    std::string command = quoted(python) + " " + quoted(script) + " --lower " + line_argument(pair.lower) +
-                          " --upper " + line_argument(pair.upper) + " --length " + format("%.6g", pair.length) +
-                          " 2> " + quoted(log);
-    Command run = run_command(command);
-    if (run.status != 0)
-        throw std::runtime_error("FastCap2 on " + pair.name + " failed (exit " + std::to_string(run.status) +
-                                 "), " + log + " ends with:\n" + last_lines(log, 5));
+    std::string output = run_fastcap_script(
+        python, script,
+        {"--lower", line_argument(pair.lower), "--upper", line_argument(pair.upper), "--length",
+         format("%.6g", pair.length)},
+        log, pair.name);
     try {
-        return parse_fastcap(run.output);
+        return parse_fastcap(output);
     } catch (const std::exception& error) {
         throw std::runtime_error("FastCap2 on " + pair.name + ": " + error.what());
     }
 }
-
-double difference_pct(double ours, double reference) {
-    if (!std::isfinite(ours) || !std::isfinite(reference) || !(reference > 0.0))
-        throw std::runtime_error("cannot compare " + format("%g", ours) + " aF with " + format("%g", reference) +
-                                 " aF");
-    return 100.0 * (ours - reference) / reference;
-}
-
-bool within_limit(double difference, double limit) { return std::abs(difference) <= limit; }
 
 double PairComparison::mutual_pct() const {
     return difference_pct(ours.last().capacitance.mutual, fastcap.capacitance.mutual);
@@ -330,7 +208,10 @@ std::string second_solver_report(const std::vector<PairComparison>& pairs, const
     text << "\nThe worst mutual difference is " << format("%+.2f%%", worst.mutual_pct) << " (" << worst.mutual_pair
          << ") and the worst total difference " << format("%+.2f%%", worst.total_pct) << " (" << worst.total_line
          << "), so the check "
-         << (within_limit(worst.mutual_pct) && within_limit(worst.total_pct) ? "passes" : "fails") << ".\n";
+         << (within_limit(worst.mutual_pct, kSecondSolverLimit) && within_limit(worst.total_pct, kSecondSolverLimit)
+                 ? "passes"
+                 : "fails")
+         << ".\n";
 
     text << "\n## FastCap2\n\n"
             "FastCap2 solves in free space, so the substrate is taken by images: each line has a mirror copy "

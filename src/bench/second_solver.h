@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "bench/fastcap.h"
 #include "field/solver3d.h"
 #include "stack/stack.h"
 
@@ -93,26 +94,15 @@ struct FastCapRun {
     double seconds = 0.0;
 };
 
-// The "name = number" lines of scripts/fastcap_crossing.py. Fails on any
-// other line, a name missing or repeated, a value that is not a positive
-// finite number where one is needed, or final figures that differ from the
-// last level's.
+// The output of scripts/fastcap_crossing.py. Fails as FastCapOutput and
+// read_refinement do, on a figure that is not a positive number, or on final
+// figures that differ from the last level's.
 FastCapRun parse_fastcap(const std::string& text);
-
-// Fails, with the interpreter's own message, when python cannot be run or
-// cannot load fastcap2 at the pinned version.
-void probe_fastcap(const std::string& python, const std::string& script);
 
 // Runs the script on a pair; its stderr goes to log. Fails with the log's
 // last lines when the script exits non-zero.
 FastCapRun run_fastcap(const std::string& python, const std::string& script, const CrossingPair& pair,
                        const std::string& log);
-
-// percent, ours against the reference
-double difference_pct(double ours, double reference);
-
-// a difference passes when its magnitude is at most the limit
-bool within_limit(double difference, double limit = kSecondSolverLimit);
 
 struct PairComparison {
     CrossingPair pair;

@@ -6,7 +6,7 @@ from pathlib import Path
 
 SCRIPT = Path(__file__).resolve().parents[2] / "scripts" / "fastcap_crossing.py"
 sys.path.insert(0, str(SCRIPT.parent))
-import fastcap_crossing as crossing  # noqa: E402
+import fastcap_panels as panels  # noqa: E402
 
 FOUR_PI_EPS0 = 4.0 * math.pi * 8.8541878128  # aF/um
 
@@ -64,9 +64,9 @@ class Derivation(unittest.TestCase):
         radius = 0.05
         free = small_spheres(lines + images, radius)
         # the derivation scales farads per unit to aF; feed it the matrix in those units
-        free = [[value / crossing.AF_PER_UNIT for value in row] for row in free]
+        free = [[value / panels.AF_PER_UNIT for value in row] for row in free]
         names = ["a%GROUP1", "b%GROUP2", "a_image%GROUP3", "b_image%GROUP4"]
-        derived = crossing.half_space(free, names, ["a", "b"])
+        derived = panels.half_space(free, names, ["a", "b"])
 
         coefficients = [[((1.0 / radius if i == j else 1.0 / math.dist(p, q)) - 1.0 / math.dist(p, images[j]))
                          / FOUR_PI_EPS0 for j, q in enumerate(lines)] for i, p in enumerate(lines)]
@@ -81,26 +81,26 @@ class Derivation(unittest.TestCase):
         names = ["a", "b", "a_image", "b_image"]
         order = [2, 0, 3, 1]
         shuffled = [[free[i][j] for j in order] for i in order]
-        expected = crossing.half_space(free, names, ["a", "b"])
-        self.assertEqual(crossing.half_space(shuffled, [names[i] for i in order], ["a", "b"]), expected)
-        self.assertAlmostEqual(expected[0][0], (4.0 + 0.5) * crossing.AF_PER_UNIT)
-        self.assertAlmostEqual(expected[0][1], (-1.0 + 0.2) * crossing.AF_PER_UNIT)
+        expected = panels.half_space(free, names, ["a", "b"])
+        self.assertEqual(panels.half_space(shuffled, [names[i] for i in order], ["a", "b"]), expected)
+        self.assertAlmostEqual(expected[0][0], (4.0 + 0.5) * panels.AF_PER_UNIT)
+        self.assertAlmostEqual(expected[0][1], (-1.0 + 0.2) * panels.AF_PER_UNIT)
 
     def test_missing_image_or_repeated_name_fails(self):
         free = [[1.0, 0.0], [0.0, 1.0]]
-        with self.assertRaisesRegex(crossing.Failure, "no conductor a_image"):
-            crossing.half_space(free, ["a%G1", "b%G2"], ["a"])
-        with self.assertRaisesRegex(crossing.Failure, "repeat"):
-            crossing.half_space(free, ["a%G1", "a%G2"], ["a"])
-        with self.assertRaisesRegex(crossing.Failure, "not finite"):
-            crossing.half_space([[math.nan, 0.0], [0.0, 1.0]], ["a", "a_image"], ["a"])
+        with self.assertRaisesRegex(panels.Failure, "no conductor a_image"):
+            panels.half_space(free, ["a%G1", "b%G2"], ["a"])
+        with self.assertRaisesRegex(panels.Failure, "repeat"):
+            panels.half_space(free, ["a%G1", "a%G2"], ["a"])
+        with self.assertRaisesRegex(panels.Failure, "not finite"):
+            panels.half_space([[math.nan, 0.0], [0.0, 1.0]], ["a", "a_image"], ["a"])
 
 
 class WithFastCap(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        crossing.cap_memory(4.0)
-        cls.fastcap = crossing.load_fastcap()
+        panels.cap_memory(4.0)
+        cls.fastcap = panels.load_fastcap()
 
     def test_sphere_over_the_substrate_matches_the_series(self):
         # C = 4 pi eps0 a sinh(alpha) sum 1 / sinh(n alpha), cosh(alpha) = h / a
@@ -109,8 +109,8 @@ class WithFastCap(unittest.TestCase):
         exact = FOUR_PI_EPS0 * radius * math.sinh(alpha) * sum(1.0 / math.sinh(n * alpha) for n in range(1, 200))
         problem = self.fastcap.Problem(title="sphere")
         problem.add(sphere(self.fastcap, "ball", (0.0, 0.0, height), radius, 24))
-        problem.add(sphere(self.fastcap, "ball" + crossing.IMAGE, (0.0, 0.0, -height), radius, 24))
-        derived = crossing.half_space(problem.solve(), problem.conductors(), ["ball"])
+        problem.add(sphere(self.fastcap, "ball" + panels.IMAGE, (0.0, 0.0, -height), radius, 24))
+        derived = panels.half_space(problem.solve(), problem.conductors(), ["ball"])
         self.assertAlmostEqual(derived[0][0] / exact, 1.0, delta=0.01)
         free_space = FOUR_PI_EPS0 * radius
         self.assertGreater(derived[0][0], 1.1 * free_space)
@@ -119,7 +119,7 @@ class WithFastCap(unittest.TestCase):
         return ((-0.5 * length, y - 0.07, 1.0), (0.5 * length, y + 0.07, 1.36), ([], [], []))
 
     def test_symmetric_pair_is_symmetric(self):
-        matrix, _, _ = crossing.solve_boxes(self.fastcap, {"left": self.line(-0.3), "right": self.line(0.3)},
+        matrix, _, _ = panels.solve_boxes(self.fastcap, {"left": self.line(-0.3), "right": self.line(0.3)},
                                             0.02, 0.2, 4, 1e-3)
         self.assertAlmostEqual(matrix[0][0] / matrix[1][1], 1.0, delta=1e-3)
         self.assertAlmostEqual(matrix[0][1] / matrix[1][0], 1.0, delta=1e-3)
@@ -127,18 +127,18 @@ class WithFastCap(unittest.TestCase):
         self.assertGreater(matrix[0][0] + matrix[0][1], 0.0)
 
     def test_far_pair_reduces_to_a_single_line(self):
-        single, _, _ = crossing.solve_boxes(self.fastcap, {"alone": self.line(0.0)}, 0.02, 0.2, 4, 1e-3)
-        pair, _, _ = crossing.solve_boxes(self.fastcap, {"near": self.line(0.0), "far": self.line(20.0)},
+        single, _, _ = panels.solve_boxes(self.fastcap, {"alone": self.line(0.0)}, 0.02, 0.2, 4, 1e-3)
+        pair, _, _ = panels.solve_boxes(self.fastcap, {"near": self.line(0.0), "far": self.line(20.0)},
                                           0.02, 0.2, 4, 1e-3)
         self.assertAlmostEqual(pair[0][0] / single[0][0], 1.0, delta=1e-3)
         self.assertLess(abs(pair[0][1]), 1e-3 * single[0][0])
         # a line over the substrate holds more than the same line in free space
         problem = self.fastcap.Problem(title="free")
         surface = self.fastcap.Surface(name="free")
-        crossing.add_box(surface, *self.line(0.0), 0.02, 0.2)
+        panels.add_box(surface, *self.line(0.0), 0.02, 0.2)
         problem.add(surface)
         problem.expansion_order = 4
-        free = problem.solve()[0][0] * crossing.AF_PER_UNIT
+        free = problem.solve()[0][0] * panels.AF_PER_UNIT
         self.assertGreater(single[0][0], 1.2 * free)
 
 

@@ -179,10 +179,10 @@ TEST(SecondSolver, GarbledOrMissingOutputFails) {
 }
 
 TEST(SecondSolver, DifferenceJustPastTheLimitFails) {
-    EXPECT_TRUE(bench::within_limit(bench::difference_pct(101.99, 100.0)));
-    EXPECT_FALSE(bench::within_limit(bench::difference_pct(102.01, 100.0)));
-    EXPECT_TRUE(bench::within_limit(bench::difference_pct(98.01, 100.0)));
-    EXPECT_FALSE(bench::within_limit(bench::difference_pct(97.99, 100.0)));
+    EXPECT_TRUE(bench::within_limit(bench::difference_pct(101.99, 100.0), bench::kSecondSolverLimit));
+    EXPECT_FALSE(bench::within_limit(bench::difference_pct(102.01, 100.0), bench::kSecondSolverLimit));
+    EXPECT_TRUE(bench::within_limit(bench::difference_pct(98.01, 100.0), bench::kSecondSolverLimit));
+    EXPECT_FALSE(bench::within_limit(bench::difference_pct(97.99, 100.0), bench::kSecondSolverLimit));
     EXPECT_THROW(bench::difference_pct(1.0, 0.0), std::runtime_error);
     EXPECT_THROW(bench::difference_pct(NAN, 1.0), std::runtime_error);
 }

@@ -1,6 +1,7 @@
-# The second-solver bench fails, naming the cause, when FastCap2's interpreter
-# is missing or lacks fastcap2, and writes no report.
-set(work "${WORK}/second_solver_without_fastcap")
+# A bench that runs FastCap2 (COMMAND: second-solver or capacitance) fails,
+# naming the cause, when FastCap2's interpreter is missing or lacks fastcap2,
+# and writes no report.
+set(work "${WORK}/${COMMAND}_without_fastcap")
 file(REMOVE_RECURSE "${work}")
 file(MAKE_DIRECTORY "${work}")
 
@@ -11,17 +12,16 @@ if(NOT status EQUAL 0)
 endif()
 
 function(expect_failure python pattern)
-    execute_process(COMMAND ${XTALK} second-solver --python ${python} --report "${work}/report.md"
-                            --work "${work}/run"
+    execute_process(COMMAND ${XTALK} ${COMMAND} --python ${python} --report "${work}/report.md" --work "${work}/run"
                     WORKING_DIRECTORY ${ROOT} RESULT_VARIABLE status OUTPUT_VARIABLE output ERROR_VARIABLE errors)
     if(status EQUAL 0)
-        message(FATAL_ERROR "second-solver passed with ${python}:\n${output}")
+        message(FATAL_ERROR "${COMMAND} passed with ${python}:\n${output}")
     endif()
     if(NOT errors MATCHES "${pattern}")
-        message(FATAL_ERROR "second-solver with ${python} did not say '${pattern}':\n${errors}")
+        message(FATAL_ERROR "${COMMAND} with ${python} did not say '${pattern}':\n${errors}")
     endif()
     if(EXISTS "${work}/report.md")
-        message(FATAL_ERROR "second-solver wrote a report with ${python}")
+        message(FATAL_ERROR "${COMMAND} wrote a report with ${python}")
     endif()
 endfunction()
 
