@@ -222,12 +222,13 @@ std::string width_section(const std::vector<WidthComparison>& widths, double sec
     WorstWidth worst = worst_width_difference(widths);
     const WidthComparison& narrow = at_multiple(widths, 1);
     const LineFastCapRun& sample = narrow.fastcap;
+    auto um = [](double width) { return format("%.2f", width); };
     std::ostringstream text;
 
     text << "## Width against FastCap2\n\n"
             "An isolated "
          << kWidthLayer << " line over the substrate, in vacuum (eps_r 1 everywhere), is solved at one, two, three "
-         << "and five times its minimum width of " << format("%g", narrow.line.width)
+         << "and five times its minimum width of " << um(narrow.line.width)
          << " um by our 2D solver and by FastCap2 (the PyPI package `fastcap2` " << sample.refinement.version
          << "). Its bottom at " << format("%.4f", narrow.line.bottom) << " um and its thickness of "
          << format("%.4f", narrow.line.thickness)
@@ -235,24 +236,24 @@ std::string width_section(const std::vector<WidthComparison>& widths, double sec
          << format("%g", kWidthLimit) << "%.\n\n";
     text << "| Width (um) | Times minimum | FastCap2 (aF/um) | Ours (aF/um) | Difference |\n|---|---|---|---|---|\n";
     for (const auto& compared : widths)
-        text << "| " << format("%g", compared.line.width) << " | " << compared.line.multiple << " | "
+        text << "| " << um(compared.line.width) << " | " << compared.line.multiple << " | "
              << format("%.2f", compared.fastcap.per_length) << " | " << format("%.2f", compared.ours.per_length)
              << " | " << format("%+.2f%%", compared.difference_pct()) << " |\n";
-    text << "\nThe worst difference is " << format("%+.2f%%", worst.difference_pct) << " at "
-         << worst.multiple << " times minimum width, so the check "
+    text << "\nThe worst difference is " << format("%+.2f%%", worst.difference_pct) << " at " << worst.multiple
+         << " times minimum width, so the check "
          << (within_limit(worst.difference_pct, kWidthLimit) ? "passes" : "fails") << ".\n\n";
 
-    text << "Both solvers gain far more with width than the plate figure, eps0 times the added width over the "
-            "line's height of "
+    text << "The gain with width is set beside the plate figure, eps0 times the added width over the line's height "
+            "of "
          << format("%.4f", narrow.line.bottom)
-         << " um above the substrate. Magic grows a line by exactly that figure, so every wider line reads above "
-            "Magic in a field solve.\n\n";
+         << " um above the substrate. Magic's model adds exactly the plate figure, so where the field solves gain "
+            "more, a wider line reads above Magic.\n\n";
     text << "| From (um) | To (um) | FastCap2 gain (aF/um) | Our gain (aF/um) | Plate figure (aF/um) |\n"
             "|---|---|---|---|---|\n";
     for (const auto& gain : width_gains(widths))
-        text << "| " << format("%g", narrow.line.width) << " | "
-             << format("%g", at_multiple(widths, gain.multiple).line.width) << " | " << format("%.2f", gain.fastcap)
-             << " | " << format("%.2f", gain.ours) << " | " << format("%.2f", gain.plate) << " |\n";
+        text << "| " << um(narrow.line.width) << " | " << um(at_multiple(widths, gain.multiple).line.width) << " | "
+             << format("%.2f", gain.fastcap) << " | " << format("%.2f", gain.ours) << " | "
+             << format("%.2f", gain.plate) << " |\n";
 
     std::string lengths;
     for (std::size_t k = 0; k < kWidthLengths.size(); ++k)
@@ -260,25 +261,25 @@ std::string width_section(const std::vector<WidthComparison>& widths, double sec
     double most_end = 0.0;
     for (const auto& compared : widths) most_end = std::max(most_end, compared.fastcap.end_change_pct);
     text << "\n### FastCap2 line\n\n"
-            "FastCap2 solves in free space, so the substrate is taken by images as on the crossing pairs of "
-            "`reports/second-solver.md`, and the faces are cut the same way. Each width is solved at "
-         << lengths << " um. The capacitance per um is the difference of the two longest totals over their "
+            "FastCap2 solves in free space, so the substrate is taken by an image of the line below z = 0, as on "
+            "the crossing pairs of `reports/second-solver.md`. Every face is cut into quads 0.02 um wide at each "
+            "edge, growing by 1.3 up to 0.5 um. Each width is solved at "
+         << lengths << " um, and the capacitance per um is the difference of the two longest totals over their "
          << "difference in length, where both ends cancel. The two shortest show what the ends leave: they read "
          << "at most " << format("%.2f%%", most_end)
          << " above the two longest. That remainder falls by more than half with each doubling of the lengths, "
-            "so the figure used keeps less of it than the move, and the script fails at "
-         << format("%g", kWidthEndSettle) << "%. The cube division "
-            "is set so that the smallest cubes are at least half the largest panel, because FastCap2's own choice "
-            "sometimes stops one division short and then runs more than ten times longer. The iteration "
-            "tolerance is "
-         << format("%g", kWidthTolerance) << " and the multipole order "
-         << sample.refinement.order
+            "so the figure used keeps less of it than the move, and the script fails at a move of "
+         << format("%g", kWidthEndSettle)
+         << "%. The cube divisions (FastCap2's partitioning depth) are set so that the smallest cubes are at "
+            "least half the largest panel, because FastCap2's own choice sometimes stops one division short and "
+            "then runs more than ten times longer. The iteration tolerance is "
+         << format("%g", kWidthTolerance) << " and the multipole order " << sample.refinement.order
          << ", which must move no figure by 0.2% or more against one order higher on the first level's panels (";
     for (std::size_t k = 0; k < widths.size(); ++k)
-        text << (k == 0 ? "" : ", ") << format("%g", widths[k].line.width) << " um "
+        text << (k == 0 ? "" : ", ") << um(widths[k].line.width) << " um "
              << format("%.3f%%", widths[k].fastcap.refinement.order_change_pct);
     text << "). Each level halves every panel, and the run stops at the first level from the second on where no "
-            "figure per um moved by 0.2% or more. Panels count the line and its image.\n\n";
+            "figure per um moved by 0.2% or more. Panels count the line and its image, at each length.\n\n";
     text << "| Width (um) | Level | Panel scale | Panels | Cube divisions | Per um, " << format("%g", kWidthLengths[1])
          << " and " << format("%g", kWidthLengths[2]) << " um (aF/um) | Per um, " << format("%g", kWidthLengths[0])
          << " and " << format("%g", kWidthLengths[1]) << " um (aF/um) | Move | Seconds |\n"
@@ -291,28 +292,33 @@ std::string width_section(const std::vector<WidthComparison>& widths, double sec
                 panels += (n == 0 ? "" : ", ") + std::to_string(level.panels[n]);
                 depths += (n == 0 ? "" : ", ") + std::to_string(level.depths[n]);
             }
-            text << "| " << format("%g", compared.line.width) << " | " << k + 1 << " | "
-                 << format("%g", level.step.scale) << " | " << panels << " | " << depths << " | "
-                 << format("%.4f", level.per_length) << " | " << format("%.4f", level.short_per_length) << " | "
+            text << "| " << um(compared.line.width) << " | " << k + 1 << " | " << format("%g", level.step.scale)
+                 << " | " << panels << " | " << depths << " | " << format("%.4f", level.per_length) << " | "
+                 << format("%.4f", level.short_per_length) << " | "
                  << (k == 0 ? std::string("") : format("%.3f%%", level.step.change_pct)) << " | "
                  << format("%.1f", level.step.seconds) << " |\n";
         }
 
     field::Limits limits = width_limits();
+    double least_walls = widths.front().ours.walls_change_pct(), most_walls = least_walls;
+    for (const auto& compared : widths) {
+        least_walls = std::min(least_walls, compared.ours.walls_change_pct());
+        most_walls = std::max(most_walls, compared.ours.walls_change_pct());
+    }
     text << "\n### Our 2D line\n\n"
             "Our solver takes the line alone in a cross-section of vacuum, with its walls where every extraction "
             "has them: zero flux "
          << format("%g", limits.side_margin) << " um either side and " << format("%g", limits.top_factor)
          << " times the line's top above it. Every solve meets charge against energy within "
          << format("%g", 100.0 * limits.charge_energy)
-         << "%. The walls hold the field in, so the solve is repeated with them twice as far to show what they "
-            "take.\n\n";
+         << "%. The walls hold the field in, so each line is solved again with them twice as far, which moves it "
+         << format("%+.2f", least_walls) << " to " << format("%+.2f%%", most_walls) << ".\n\n";
     text << "| Width (um) | Unknowns | Halvings | Charge/energy | Per um (aF/um) | Walls twice as far (aF/um) | Move | "
             "Seconds |\n|---|---|---|---|---|---|---|---|\n";
     for (const auto& compared : widths) {
         const OurWidthSolve& ours = compared.ours;
-        text << "| " << format("%g", compared.line.width) << " | " << ours.checks.unknowns << " | "
-             << ours.checks.halvings << " | " << format("%.3f%%", 100.0 * ours.checks.worst_charge_energy) << " | "
+        text << "| " << um(compared.line.width) << " | " << ours.checks.unknowns << " | " << ours.checks.halvings
+             << " | " << format("%.3f%%", 100.0 * ours.checks.worst_charge_energy) << " | "
              << format("%.4f", ours.per_length) << " | " << format("%.4f", ours.far_per_length) << " | "
              << format("%+.3f%%", ours.walls_change_pct()) << " | " << format("%.1f", ours.seconds) << " |\n";
     }

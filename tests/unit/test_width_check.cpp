@@ -232,7 +232,7 @@ TEST(WidthCheck, SectionSaysWhetherTheCheckPasses) {
         widths.back().fastcap.refinement.version = "2.1";
     }
     std::string section = bench::width_section(widths, 12.0);
-    EXPECT_NE(section.find("| 0.7 | 5 |"), std::string::npos) << section;
+    EXPECT_NE(section.find("| 0.70 | 5 |"), std::string::npos) << section;
     EXPECT_NE(section.find("-2.50% at 3 times minimum width, so the check fails"), std::string::npos) << section;
     widths[2] = comparison(3, 1.9);
     widths[2].fastcap.levels.resize(1);
