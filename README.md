@@ -59,6 +59,8 @@ Each net's blend sees its coupling to another net in its own way. A line just pa
 
 `xtalk second-solver` checks our 3D solver against FastCap2 on two finite lines crossing in vacuum over the substrate (met2 over met1 and met3 over met2, 10 um long at minimum width), with the substrate taken by images on the FastCap2 side. Mutual and both totals must agree within 2% (bench `second_solver`, `reports/second-solver.md`), and a missing FastCap2 fails the bench.
 
+`xtalk capacitance` also checks our 2D solver against FastCap2 on wider wires, and a missing FastCap2 fails it before Magic runs. An isolated met1 line in vacuum over the substrate is solved at 0.14, 0.28, 0.42 and 0.70 um (one, two, three and five times minimum width). FastCap2's figure per um is the difference of a 40 um and a 20 um line over 20 um, and a 10 um line shows what the ends leave: the 10 and 20 um pair reads at most 0.27% higher, and the figure used keeps less than that. In the run that wrote `reports/capacitance.md` the two agree within 0.42% at every width (row `width_second_solver`, limit 2%), and from 0.14 to 0.42 um FastCap2 gains 3.25 aF/um and ours 3.23 aF/um, where the plate figure that Magic adds is 1.80 aF/um. The check takes about 110 s of wall time at two FastCap2 runs at once.
+
 Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports/capacitance.md`). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.3% above the window and 22.7% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 35 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.1% above the window in the signoff run at 737023f, so the row fails under it.
 
 ## Crosstalk delay in ngspice
