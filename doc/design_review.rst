@@ -486,6 +486,24 @@ is still on ``signoff/pending``.
        solve of its whole window, with Magic's figure beside it (H1), and
        FastCap2 checks our 3D solver on two crossings in CI.
      - row ``capacitance_unequal_density``; bench ``second_solver``
+   * - T6
+     - Wider wires read above Magic: in a random draw of 24 parallel cases
+       with widths of one to three times minimum the median against Magic
+       was 10.84% over 59 nets, every wider wire high. Magic grows a line by
+       exactly its plate capacitance per um of width, while a field solve
+       also grows its fringe and its sidewall coupling.
+     - medium
+     - No change to the stack. Our 2D solver and FastCap2 agree within 0.42%
+       on an isolated met1 line in vacuum at one to five times minimum
+       width, and both gain 3.2 aF/um from one to three times minimum where
+       the plate figure gives 1.80. The parallel family carries wires of two
+       and three times minimum width in CI, the draw is kept as a fixture
+       for ``make full``, and each case with a net past 10% stands on
+       ``signoff/pending``.
+     - row ``width_second_solver``; ``WidthCheck.*``; row
+       ``capacitance_median`` with the wider cases; the by-width table of
+       ``reports/capacitance.md``;
+       ``reports/random-parallel-7741/capacitance.md``
    * - U1
      - A case with a bad driver cell or pin left a complete SPEF and no
        Verilog, because the pins were checked only when the Verilog was
