@@ -12,10 +12,8 @@ xtalk driver deck {design}: victim {victim} {victim_edge}, aggressor {aggressor}
 * supply
 vvpwr vpwr 0 {vdd}
 
-* victim driver, reset first, launched by the third rising clock edge
-vreset reset_b 0 pwl({reset_points})
-vdata data 0 pwl({data_points})
-vclock clock 0 pwl({clock_points})
+* victim driver, {launch}
+{stimulus}
 {victim_driver}
 
 * receivers, other inputs tied so that they hold their state

@@ -774,7 +774,8 @@ spice::DeckInputs net_deck_inputs(const Setup& setup, const quasi3d::CrossingTab
             inputs.held.push_back(deck_net(layout_case, net.name));
     inputs.clock_slew = settings.clock_slew;
     inputs.max_step = settings.max_step;
-    spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, setup.stack.liberty);
+    spice::Schedule schedule =
+        spice::driver_schedule(inputs.victim.driver.cell, spice::Edge::rise, settings.clock_slew, setup.stack.liberty);
     inputs.stop = schedule.launch() + settings.tail;
     inputs.aggressor_edge = {inputs.stop + 1e-9, 0.1e-9, spice::Edge::rise};
     return inputs;
@@ -821,6 +822,7 @@ int run_sweep(const std::string& kit, const std::string& list, const std::string
                 task.deck = deck_path;
                 task.liberty = fs::absolute(setup.stack.sources.liberty).string();
                 task.cache = fs::absolute(fs::path(calibration_cache) / "ngspice").string();
+                task.driver = inputs.victim.driver.cell;
                 task.edge = edge;
                 task.direction = direction;
                 task.glitch = direction == crosstalk::Direction::same;
@@ -938,8 +940,10 @@ int run_cost_worker(const std::string& task_path, const std::string& result_path
     spice::Edge edge = task.at("edge").get<std::string>() == "rise" ? spice::Edge::rise : spice::Edge::fall;
     crosstalk::Edge victim = edge == spice::Edge::rise ? crosstalk::Edge::rise : crosstalk::Edge::fall;
     crosstalk::Levels levels = crosstalk::liberty_levels(liberty, victim);
-    crosstalk::Levels clock_levels = crosstalk::liberty_levels(liberty, crosstalk::Edge::rise);
-    spice::Schedule schedule = spice::driver_schedule(task.at("clock_slew").get<double>(), liberty);
+    spice::Schedule schedule =
+        spice::driver_schedule(task.at("driver").get<std::string>(), edge, task.at("clock_slew").get<double>(), liberty);
+    crosstalk::Edge clock_edge = schedule.launch_edge == spice::Edge::rise ? crosstalk::Edge::rise : crosstalk::Edge::fall;
+    crosstalk::Levels clock_levels = crosstalk::liberty_levels(liberty, clock_edge);
     const double start = schedule.launch() - schedule.clock_ramp;
     const double stop = task.at("stop").get<double>();
     const std::string receiver = task.at("receiver").get<std::string>();
@@ -955,14 +959,14 @@ int run_cost_worker(const std::string& task_path, const std::string& result_path
         spice::AggressorEdge aggressor{time > 0.0 ? time : stop + 1e-9, task.at("slew").get<double>(),
                                        point.at("direction").get<std::string>() == "rise" ? spice::Edge::rise
                                                                                           : spice::Edge::fall};
-        session.command(spice::data_alter(schedule, edge, false, liberty.voltage));
+        for (const auto& alter : spice::stimulus_alters(schedule, edge, false, liberty.voltage)) session.command(alter);
         session.command(spice::aggressor_alter(aggressor, liberty));
         from = Clock::now();
         session.run(stop);
         double run = seconds(from);
         spice::Waveform clock = session.vector("v(clock)");
         spice::Waveform arrival = session.vector("v(" + receiver + ")");
-        auto launch = crosstalk::first_crossing({clock.time, clock.value}, clock_levels.middle, crosstalk::Edge::rise, start);
+        auto launch = crosstalk::first_crossing({clock.time, clock.value}, clock_levels.middle, clock_edge, start);
         bool first = point.at("first").get<bool>();
         auto at = first ? crosstalk::first_crossing({arrival.time, arrival.value}, levels.middle, victim, start)
                         : crosstalk::last_crossing({arrival.time, arrival.value}, levels.middle, victim, start);
@@ -988,7 +992,8 @@ int run_ngspice_cost(const std::string& kit, const std::string& list, const std:
     layout::Case layout_case = layout::read_case((fs::path(list).parent_path() / (entry.case_name + ".case")).string());
     crosstalk::SweepSettings settings;
     spice::DeckInputs inputs = net_deck_inputs(setup, crossings, layout_case, entry, settings);
-    const spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, setup.stack.liberty);
+    const spice::Schedule schedule =
+        spice::driver_schedule(inputs.victim.driver.cell, spice::Edge::rise, settings.clock_slew, setup.stack.liberty);
     const std::string receiver = spice::spice_node(layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" +
                                                    inputs.victim.receiver.pin);
     fs::path folder = fs::absolute(fs::path(tree) / "build/cost");
@@ -1004,6 +1009,7 @@ int run_ngspice_cost(const std::string& kit, const std::string& list, const std:
         nlohmann::json json = {{"deck", deck_path},
                                {"liberty", fs::absolute(setup.stack.sources.liberty).string()},
                                {"edge", spice::edge_name(edge)},
+                               {"driver", inputs.victim.driver.cell},
                                {"clock_slew", settings.clock_slew},
                                {"stop", inputs.stop},
                                {"slew", settings.slews.front()},

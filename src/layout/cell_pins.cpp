@@ -114,6 +114,14 @@ CellPins read_cell_pins(const std::string& liberty_path, const std::vector<std::
         return &pins[groups[1].name.substr(kPrefix.size())].back();
     };
 
+    // the pin whose timing group is open, under a wanted cell
+    auto current_timing_pin = [&]() -> CellPin* {
+        if (groups.size() != 4 || groups[1].kind != "cell" || groups[2].kind != "pin" || groups[3].kind != "timing")
+            return nullptr;
+        if (!wanted.count(groups[1].name)) return nullptr;
+        return &pins[groups[1].name.substr(kPrefix.size())].back();
+    };
+
     while (scanner.next(token, quoted)) {
         if (quoted || (token != "{" && token != "}" && token != ";")) {
             statement.push_back(token);
@@ -135,8 +143,9 @@ CellPins read_cell_pins(const std::string& liberty_path, const std::vector<std::
             }
             if (groups.size() == 3 && group.kind == "pin" && groups[1].kind == "cell" &&
                 wanted.count(groups[1].name)) {
-                pins[groups[1].name.substr(kPrefix.size())].push_back({group.name, "", false});
+                pins[groups[1].name.substr(kPrefix.size())].push_back({group.name, "", false, {}});
             }
+            if (CellPin* pin = current_timing_pin()) pin->timing.emplace_back();
         } else if (token == "}") {
             if (groups.empty()) scanner.fail("unbalanced '}'");
             if (CellPin* pin = current_pin(); pin && pin->direction.empty()) {
@@ -146,6 +155,11 @@ CellPins read_cell_pins(const std::string& liberty_path, const std::vector<std::
         } else if (CellPin* pin = current_pin(); pin && statement.size() == 3 && statement[1] == ":") {
             if (statement[0] == "direction") pin->direction = statement[2];
             if (statement[0] == "clock") pin->clock = statement[2] == "true";
+        } else if (CellPin* pin = current_timing_pin(); pin && statement.size() == 3 && statement[1] == ":") {
+            TimingArc& arc = pin->timing.back();
+            if (statement[0] == "related_pin") arc.related_pin = statement[2];
+            if (statement[0] == "timing_type") arc.type = statement[2];
+            if (statement[0] == "timing_sense") arc.sense = statement[2];
         }
         statement.clear();
     }

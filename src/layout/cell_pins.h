@@ -6,10 +6,18 @@
 
 namespace xtalk::layout {
 
+// a timing group of an output pin, as the Liberty file spells it
+struct TimingArc {
+    std::string related_pin;
+    std::string type;   // rising_edge, combinational, clear, ...
+    std::string sense;  // non_unate, positive_unate, ...
+};
+
 struct CellPin {
     std::string name;
     std::string direction;  // input, output, inout or internal, as in the Liberty file
     bool clock = false;
+    std::vector<TimingArc> timing;
 };
 
 // short cell name (dfrtp_4) to its signal pins in file order, power pins left out

@@ -34,6 +34,24 @@ const std::map<std::string, std::set<std::string>> kOutputs = {
     {"dfrtp_4", {"Q"}},    {"dlxtp_1", {"Q"}},     {"sdfxbp_1", {"Q", "Q_N"}},
     {"edfxtp_1", {"Q"}},   {"dlclkp_1", {"GCLK"}}, {"sdlclkp_4", {"GCLK"}}};
 
+const std::map<std::string, DriverCell> kDrivers = {
+    {"dfrtp_4",
+     {"dfrtp_4", DriverKind::flop, "Q", "CLK", "D", "RESET_B", {}, {}, {"CLK", "rising_edge", "non_unate"}}},
+    {"sdfxbp_1",
+     {"sdfxbp_1", DriverKind::flop, "Q", "CLK", "D", "", {{"SCD", false}, {"SCE", false}}, {"Q_N"},
+      {"CLK", "rising_edge", "non_unate"}}},
+    {"edfxtp_1",
+     {"edfxtp_1", DriverKind::flop, "Q", "CLK", "D", "", {{"DE", true}}, {}, {"CLK", "rising_edge", "non_unate"}}},
+    {"dlxtp_1",
+     {"dlxtp_1", DriverKind::latch, "Q", "GATE", "D", "", {}, {}, {"GATE", "rising_edge", "non_unate"}}},
+    {"dlclkp_1",
+     {"dlclkp_1", DriverKind::clock_gate, "GCLK", "CLK", "GATE", "", {}, {},
+      {"CLK", "combinational", "positive_unate"}}},
+    {"sdlclkp_4",
+     {"sdlclkp_4", DriverKind::clock_gate, "GCLK", "CLK", "GATE", "", {{"SCE", false}}, {},
+      {"CLK", "combinational", "positive_unate"}}},
+};
+
 // Levels of a receiver's other inputs (true for VPWR). A data pin is received
 // with the clock or gate held closed, so it reaches transistor gates only and
 // the output keeps its state. A clock or gate pin is received with data low,
@@ -164,10 +182,8 @@ std::string instance_line(const std::string& instance, const KitCell& cell,
 
 std::map<std::string, std::string> receiver_connections(const layout::Pin& pin, const std::string& node,
                                                         const std::string& instance) {
-    auto ties = kReceiverTies.find({pin.cell, pin.pin});
-    if (ties == kReceiverTies.end()) fail("no held state for a receiver at " + pin.cell + " " + pin.pin);
     std::map<std::string, std::string> connections = {{pin.pin, node}};
-    for (const auto& [port, high] : ties->second) connections[port] = high ? kRail : kGround;
+    for (const auto& [port, high] : receiver_ties(pin.cell, pin.pin)) connections[port] = high ? kRail : kGround;
     for (const auto& output : kOutputs.at(pin.cell)) connections[output] = "o_" + instance + "_" + output;
     return connections;
 }
@@ -183,19 +199,57 @@ struct NetRole {
 
 std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
-Schedule driver_schedule(double clock_slew, const stack::LibertyHeader& liberty) {
+const DriverCell& driver_cell(const std::string& cell) {
+    auto found = kDrivers.find(cell);
+    if (found == kDrivers.end()) fail("no deck launches a victim from cell " + cell);
+    return found->second;
+}
+
+const std::map<std::string, bool>& receiver_ties(const std::string& cell, const std::string& pin) {
+    auto ties = kReceiverTies.find({cell, pin});
+    if (ties == kReceiverTies.end()) fail("no held state for a receiver at " + cell + " " + pin);
+    return ties->second;
+}
+
+Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock_slew,
+                         const stack::LibertyHeader& liberty) {
+    const DriverCell& driver = driver_cell(cell);
     require_positive(clock_slew, "clock slew");
     const double rise = full_ramp(clock_slew, liberty.slew_lower_rise, liberty.slew_upper_rise);
     const double fall = full_ramp(clock_slew, liberty.slew_lower_fall, liberty.slew_upper_fall);
 
     Schedule schedule;
+    schedule.kind = driver.kind;
+    schedule.rise_ramp = rise;
+    schedule.fall_ramp = fall;
     schedule.clock_ramp = rise;
     schedule.reset_release = kResetLow + kEventRamp / 2;
+    schedule.rising.resize(3);
+    schedule.falling.resize(2);
+    schedule.data.resize(2);
     schedule.rising[0] = kResetLow + kEventRamp + kHold + rise / 2;
     for (std::size_t k = 0; k < 2; ++k) {
         schedule.data[k] = schedule.rising[k] + rise / 2 + kHold + kEventRamp / 2;
         schedule.falling[k] = schedule.rising[k] + rise / 2 + kSettle + fall / 2;
         schedule.rising[k + 1] = schedule.falling[k] + fall / 2 + kSettle + rise / 2;
+    }
+    if (driver.kind == DriverKind::flop) return schedule;
+
+    // the latch's D and a clock gate's GATE change while the clock pin is low
+    for (std::size_t k = 0; k < 2; ++k) schedule.data[k] = schedule.falling[k] + fall / 2 + kHold + kEventRamp / 2;
+    if (driver.kind == DriverKind::latch || victim_edge == Edge::rise) return schedule;
+
+    // a clock gate's falling launch, the whole clock moved by half a period
+    const double launch = schedule.rising[2];
+    const double period = rise + fall + 2 * kSettle;
+    schedule.launch_edge = Edge::fall;
+    schedule.clock_ramp = fall;
+    schedule.falling = {launch - period, launch};
+    schedule.rising.clear();
+    schedule.data.clear();
+    for (double edge : schedule.falling) {
+        schedule.rising.push_back(edge - fall / 2 - kSettle - rise / 2);
+        schedule.data.push_back(edge + fall / 2 + kHold + kEventRamp / 2);
     }
     return schedule;
 }
@@ -240,13 +294,16 @@ std::string aggressor_points(const AggressorEdge& edge, const stack::LibertyHead
 }
 
 std::string data_points(const Schedule& schedule, Edge victim_edge, bool held, double vdd) {
-    // D high for the first edge, then low and high again for a rising launch, or low for a falling one
     std::vector<std::pair<double, double>> data = {{0.0, vdd}};
     auto data_ramp = [&](double middle, double from, double to) {
         data.push_back({middle - kEventRamp / 2, from});
         data.push_back({middle + kEventRamp / 2, to});
     };
-    if (victim_edge == Edge::rise) {
+    if (schedule.kind == DriverKind::clock_gate) {
+        // GATE high throughout, or low from the last low clock before a held rising launch
+        if (held && victim_edge == Edge::rise) data_ramp(schedule.data[1], vdd, 0.0);
+    } else if (victim_edge == Edge::rise) {
+        // D high for the first edge, then low and high again for a rising launch, or low for a falling one
         data_ramp(schedule.data[0], vdd, 0.0);
         if (!held) data_ramp(schedule.data[1], 0.0, vdd);
     } else if (!held) {
@@ -257,7 +314,31 @@ std::string data_points(const Schedule& schedule, Edge victim_edge, bool held, d
 }
 
 std::string data_alter(const Schedule& schedule, Edge victim_edge, bool held, double vdd) {
-    return "alter @vdata[pwl] = [ " + data_points(schedule, victim_edge, held, vdd) + " ]";
+    const std::string source = schedule.kind == DriverKind::clock_gate ? "vgate" : "vdata";
+    return "alter @" + source + "[pwl] = [ " + data_points(schedule, victim_edge, held, vdd) + " ]";
+}
+
+std::string clock_points(const Schedule& schedule, bool held, double vdd) {
+    std::vector<std::pair<double, bool>> edges;  // 50% time, rising
+    for (double time : schedule.rising) edges.push_back({time, true});
+    for (double time : schedule.falling) edges.push_back({time, false});
+    std::sort(edges.begin(), edges.end());
+    if (held && schedule.kind != DriverKind::flop) edges.pop_back();
+
+    std::vector<std::pair<double, double>> clock = {{0.0, 0.0}};
+    for (const auto& [time, rising] : edges) {
+        const double ramp = rising ? schedule.rise_ramp : schedule.fall_ramp;
+        clock.push_back({time - ramp / 2, rising ? 0.0 : vdd});
+        clock.push_back({time + ramp / 2, rising ? vdd : 0.0});
+    }
+    return points(clock);
+}
+
+std::vector<std::string> stimulus_alters(const Schedule& schedule, Edge victim_edge, bool held, double vdd) {
+    std::vector<std::string> alters = {data_alter(schedule, victim_edge, held, vdd)};
+    if (schedule.kind != DriverKind::flop)
+        alters.push_back("alter @vclock[pwl] = [ " + clock_points(schedule, held, vdd) + " ]");
+    return alters;
 }
 
 std::string aggressor_alter(const AggressorEdge& edge, const stack::LibertyHeader& liberty) {
@@ -270,11 +351,12 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
     require_positive(inputs.stop, "stop time");
     require_positive(inputs.max_step, "maximum step");
     if (inputs.max_step >= inputs.stop) fail("maximum step " + number(inputs.max_step) + " s is not below the stop time");
-    if (inputs.victim.driver.cell != "dfrtp_4" || inputs.victim.driver.pin != "Q")
-        fail("victim " + inputs.victim.name + " is driven by " + inputs.victim.driver.cell + " " +
-             inputs.victim.driver.pin + ", and this deck launches dfrtp_4 Q only");
+    const DriverCell& launch = driver_cell(inputs.victim.driver.cell);
+    if (inputs.victim.driver.pin != launch.output)
+        fail("victim " + inputs.victim.name + " is driven by " + launch.cell + " " + inputs.victim.driver.pin +
+             ", and the deck launches " + launch.cell + " " + launch.output + " only");
 
-    const Schedule schedule = driver_schedule(inputs.clock_slew, liberty);
+    const Schedule schedule = driver_schedule(launch.cell, inputs.victim_edge, inputs.clock_slew, liberty);
     if (!(inputs.stop > schedule.launch()))
         fail("stop time " + number(inputs.stop) + " s is not after the launch at " + number(schedule.launch()) + " s");
     const double vdd = liberty.voltage;
@@ -423,9 +505,14 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
     const NetRole& aggressor = roles[1];
     layout::Net victim_net;
     victim_net.name = inputs.victim.name;
-    const std::string driver = instance_line(
-        layout::driver_instance(victim_net), kit_cells.at("dfrtp_4"),
-        {{"CLK", "clock"}, {"D", "data"}, {"RESET_B", "reset_b"}, {"Q", spice_node(victim.driver_node)}});
+    const std::string driver_name = layout::driver_instance(victim_net);
+    const std::string data_node = launch.kind == DriverKind::clock_gate ? "gate" : "data";
+    std::map<std::string, std::string> driver_connections = {
+        {launch.launch_pin, "clock"}, {launch.data_pin, data_node}, {launch.output, spice_node(victim.driver_node)}};
+    if (!launch.reset_pin.empty()) driver_connections[launch.reset_pin] = "reset_b";
+    for (const auto& [port, high] : launch.ties) driver_connections[port] = high ? kRail : kGround;
+    for (const auto& output : launch.unused) driver_connections[output] = "o_" + driver_name + "_" + output;
+    const std::string driver = instance_line(driver_name, kit_cells.at(launch.cell), driver_connections);
 
     std::string receivers;
     for (const auto& role : roles) {
@@ -438,7 +525,7 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
     }
 
     std::string held_sources;
-    std::set<std::string> source_names = {"vvpwr", "vreset", "vdata", "vclock", "vagg"};
+    std::set<std::string> source_names = {"vvpwr", "vreset", "vdata", "vgate", "vclock", "vagg"};
     for (std::size_t k = 2; k < roles.size(); ++k) {
         const std::string name = "vhold_" + roles[k].net->name;
         if (!source_names.insert(lower(name)).second) fail("source name " + name + " is taken");
@@ -453,18 +540,19 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
     }
 
     // stimulus
-    const double reset_points_end = kResetLow + kEventRamp;
-    const double rise = schedule.clock_ramp;
-    const double fall = full_ramp(inputs.clock_slew, liberty.slew_lower_fall, liberty.slew_upper_fall);
-    std::vector<std::pair<double, double>> clock = {{0.0, 0.0}};
-    for (std::size_t k = 0; k < 3; ++k) {
-        clock.push_back({schedule.rising[k] - rise / 2, 0.0});
-        clock.push_back({schedule.rising[k] + rise / 2, vdd});
-        if (k == 2) break;
-        clock.push_back({schedule.falling[k] - fall / 2, vdd});
-        clock.push_back({schedule.falling[k] + fall / 2, 0.0});
-    }
-
+    static const char* kOrdinals[] = {"first", "second", "third"};
+    const bool rising_launch = schedule.launch_edge == Edge::rise;
+    const std::size_t launch_count = rising_launch ? schedule.rising.size() : schedule.falling.size();
+    std::string launch_text = launch.reset_pin.empty() ? "" : "reset first, ";
+    launch_text += std::string("launched by the ") + kOrdinals[launch_count - 1] + (rising_launch ? " rising" : " falling");
+    launch_text += launch.launch_pin == "CLK" ? " clock edge" : " edge of " + launch.launch_pin;
+    std::string stimulus;
+    if (!launch.reset_pin.empty())
+        stimulus += "vreset reset_b 0 pwl(" + points({{0.0, 0.0}, {kResetLow, 0.0}, {kResetLow + kEventRamp, vdd}}) +
+                    ")\n";
+    stimulus += "v" + data_node + " " + data_node + " 0 pwl(" + data_points(schedule, inputs.victim_edge, false, vdd) +
+                ")\n";
+    stimulus += "vclock clock 0 pwl(" + clock_points(schedule, false, vdd) + ")";
 
     const std::string models = model_library(inputs.kit);
     if (models.find_first_of(" \t") != std::string::npos) fail(models + ": a model path with a space cannot be loaded");
@@ -478,9 +566,8 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
         {"temperature", number(liberty.temperature)},
         {"cells", cell_text},
         {"vdd", number(vdd)},
-        {"reset_points", points({{0.0, 0.0}, {kResetLow, 0.0}, {reset_points_end, vdd}})},
-        {"data_points", data_points(schedule, inputs.victim_edge, false, vdd)},
-        {"clock_points", points(clock)},
+        {"launch", launch_text},
+        {"stimulus", stimulus},
         {"victim_driver", driver},
         {"receivers", receivers},
         {"aggressor_near", spice_node(aggressor.driver_node)},

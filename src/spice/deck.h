@@ -1,6 +1,6 @@
 #pragma once
 
-#include <array>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -44,21 +44,62 @@ struct DeckInputs {
     double max_step = 0.0;  // s
 };
 
-// Clock and data events of the victim driver at 50%, in seconds. The third
-// rising clock edge launches the measured victim edge. Before it the victim
-// rises and falls once for a rising launch, and rises once for a falling one,
-// so that a receiver clocked by the victim has captured its tied data before
-// the launch and stays quiet at it.
-struct Schedule {
-    double reset_release = 0.0;
-    std::array<double, 3> rising{};   // CLK, the launch last
-    std::array<double, 2> falling{};  // CLK
-    std::array<double, 2> data{};     // D may change here, after each of the first two rising edges
-    double clock_ramp = 0.0;          // 0-100% of a rising clock edge
-    double launch() const { return rising[2]; }
+enum class DriverKind { flop, latch, clock_gate };
+
+// The arc of the kit's Liberty that a launch runs along, at the output pin.
+struct LaunchArc {
+    std::string related_pin;
+    std::string type;
+    std::string sense;
 };
 
-Schedule driver_schedule(double clock_slew, const stack::LibertyHeader& liberty);
+// A victim driver as the deck launches it. Node clock drives the launch pin
+// (CLK, or GATE of the latch) and node data the pin that sets the launched
+// value (D, or GATE of a clock gate). Every other input is tied.
+struct DriverCell {
+    std::string cell;
+    DriverKind kind = DriverKind::flop;
+    std::string output;
+    std::string launch_pin;
+    std::string data_pin;
+    std::string reset_pin;              // low, then released before the first clock edge
+    std::map<std::string, bool> ties;   // true for VPWR
+    std::vector<std::string> unused;    // outputs left open
+    LaunchArc arc;
+};
+
+// throws for a cell that no deck launches
+const DriverCell& driver_cell(const std::string& cell);
+
+// Other inputs of a receiver pin, true for VPWR; throws when the pin has no
+// held state.
+const std::map<std::string, bool>& receiver_ties(const std::string& cell, const std::string& pin);
+
+// Clock and data events of the victim driver at 50%, in seconds. The launch
+// falls at the same time for every cell and victim edge, so one stop time
+// serves both decks of a net. A flop or the latch is launched by the third
+// rising edge at its launch pin, and before it the victim rises and falls
+// once for a rising launch and rises once for a falling one, so that a
+// receiver clocked by the victim has captured its tied data before the
+// launch and stays quiet at it. A flop's D changes while CLK is high, the
+// latch's D while GATE is low. A clock gate follows its clock with GATE high,
+// so its rising victim is launched by the third rising clock edge and its
+// falling one by the second falling edge of a clock that starts later.
+struct Schedule {
+    DriverKind kind = DriverKind::flop;
+    Edge launch_edge = Edge::rise;
+    double reset_release = 0.0;
+    std::vector<double> rising;   // clock, in time order
+    std::vector<double> falling;
+    std::vector<double> data;     // the data pin may change here
+    double rise_ramp = 0.0;       // 0-100% of a clock edge
+    double fall_ramp = 0.0;
+    double clock_ramp = 0.0;      // 0-100% of the launching clock edge
+    double launch() const { return launch_edge == Edge::rise ? rising.back() : falling.back(); }
+};
+
+Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock_slew,
+                         const stack::LibertyHeader& liberty);
 
 // the SPICE node of a SPEF node such as drv_V:Q or V:3
 std::string spice_node(const std::string& spef_node);
@@ -69,11 +110,22 @@ std::string model_library(const stack::KitPaths& kit);
 // PWL points of the aggressor ramp, without the brackets or parentheses
 std::string aggressor_points(const AggressorEdge& edge, const stack::LibertyHeader& liberty);
 
-// PWL points of D. Held, D keeps the value the victim has before the launch
-// (low for a rising deck, high for a falling one), so the launch edge leaves
-// the victim where it is and an aggressor can only disturb it.
+// PWL points of the data pin. A flop's or the latch's held D keeps the value
+// the victim has before the launch (low for a rising deck, high for a falling
+// one), so the launch edge leaves the victim where it is and an aggressor can
+// only disturb it. A clock gate's GATE stays high, and falls while CLK is low
+// before the launch for a held rising deck, so GCLK stays low.
 std::string data_points(const Schedule& schedule, Edge victim_edge, bool held, double vdd);
 std::string data_alter(const Schedule& schedule, Edge victim_edge, bool held, double vdd);
+
+// PWL points of the launch pin. Held, the latch keeps GATE low and a clock
+// gate keeps CLK where it was before the launch, so both lack the launch edge.
+std::string clock_points(const Schedule& schedule, bool held, double vdd);
+
+// Alter commands that set the stimulus of one point, launching or held. A
+// flop's clock never changes, so only D is altered; the latch and the clock
+// gates alter both sources, so every point fixes them.
+std::vector<std::string> stimulus_alters(const Schedule& schedule, Edge victim_edge, bool held, double vdd);
 
 // the alter command that moves the aggressor ramp of a loaded driver deck
 std::string aggressor_alter(const AggressorEdge& edge, const stack::LibertyHeader& liberty);

@@ -59,6 +59,7 @@ nlohmann::json task_json(const WorkerTask& task) {
     return {{"deck", task.deck},
             {"liberty", task.liberty},
             {"cache", task.cache},
+            {"driver", task.driver},
             {"edge", spice::edge_name(task.edge)},
             {"direction", direction_name(task.direction)},
             {"glitch", task.glitch},
@@ -80,6 +81,8 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     task.deck = json.at("deck").get<std::string>();
     task.liberty = json.at("liberty").get<std::string>();
     task.cache = json.at("cache").get<std::string>();
+    task.driver = json.at("driver").get<std::string>();
+    spice::driver_cell(task.driver);
     std::string edge = json.at("edge").get<std::string>();
     if (edge != "rise" && edge != "fall") throw std::runtime_error("task edge " + edge + " is neither rise nor fall");
     task.edge = edge == "rise" ? spice::Edge::rise : spice::Edge::fall;
@@ -176,9 +179,10 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     const stack::LibertyHeader liberty = stack::read_liberty_header(task.liberty);
     const double vdd = liberty.voltage;
     const Edge victim = measure_edge(task.edge);
-    const Levels clock_levels = liberty_levels(liberty, Edge::rise);
     const Levels levels = liberty_levels(liberty, victim);
-    const spice::Schedule schedule = spice::driver_schedule(task.clock_slew, liberty);
+    const spice::Schedule schedule = spice::driver_schedule(task.driver, task.edge, task.clock_slew, liberty);
+    const Edge clock_edge = measure_edge(schedule.launch_edge);
+    const Levels clock_levels = liberty_levels(liberty, clock_edge);
     const double start = schedule.launch() - schedule.clock_ramp;
     const double stop = schedule.launch() + task.tail;
 
@@ -220,14 +224,14 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     };
 
     auto launch_time = [&]() {
-        return required(first_crossing(converted(session.vector(clock_name)), clock_levels.middle, Edge::rise, start),
+        return required(first_crossing(converted(session.vector(clock_name)), clock_levels.middle, clock_edge, start),
                         "launch clock crossing");
     };
 
     // quiet victim, the aggressor parked past the stop time at its low rail
     spice::AggressorEdge parked{stop + 1e-9, 0.1e-9, spice::Edge::rise};
-    std::vector<std::string> quiet_alters = {spice::data_alter(schedule, task.edge, false, vdd),
-                                             spice::aggressor_alter(parked, liberty)};
+    std::vector<std::string> quiet_alters = spice::stimulus_alters(schedule, task.edge, false, vdd);
+    quiet_alters.push_back(spice::aggressor_alter(parked, liberty));
     auto quiet = point(quiet_alters, [&]() {
         Waveform driver = converted(session.vector(driver_name));
         Waveform receiver = converted(session.vector(receiver_name));
@@ -251,8 +255,8 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         series.slew = slew;
         auto delay_at = [&](double alignment) {
             spice::AggressorEdge edge{result.quiet.driver_middle + alignment, slew, aggressor_edge};
-            std::vector<std::string> alters = {spice::data_alter(schedule, task.edge, false, vdd),
-                                               spice::aggressor_alter(edge, liberty)};
+            std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, false, vdd);
+            alters.push_back(spice::aggressor_alter(edge, liberty));
             auto values = point(alters, [&]() {
                 Waveform receiver = converted(session.vector(receiver_name));
                 auto arrival = task.direction == Direction::same
@@ -278,8 +282,8 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         spice::Edge toward = task.edge == spice::Edge::rise ? spice::Edge::rise : spice::Edge::fall;
         for (double slew : task.settings.glitch_slews) {
             spice::AggressorEdge edge{result.quiet.driver_middle, slew, toward};
-            std::vector<std::string> alters = {spice::data_alter(schedule, task.edge, true, vdd),
-                                               spice::aggressor_alter(edge, liberty)};
+            std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, true, vdd);
+            alters.push_back(spice::aggressor_alter(edge, liberty));
             auto values = point(alters, [&]() {
                 Waveform receiver = converted(session.vector(receiver_name));
                 return std::map<std::string, double>{{"peak", peak_excursion(receiver, rail, start)}};

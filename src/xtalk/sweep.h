@@ -38,6 +38,7 @@ struct WorkerTask {
     std::string deck;      // file of the loaded deck
     std::string liberty;   // Liberty file whose header gives thresholds and vdd
     std::string cache;     // run cache folder
+    std::string driver;    // victim driver cell
     spice::Edge edge = spice::Edge::rise;
     Direction direction = Direction::same;
     bool glitch = false;

@@ -12,8 +12,10 @@
 #include <iostream>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 
+#include "layout/cell_pins.h"
 #include "quasi3d/extract.h"
 #include "quasi3d/section_cache.h"
 #include "spice/deck.h"
@@ -62,7 +64,7 @@ spice::DeckInputs inputs() {
     result.aggressor = deck_net(made.layout_case, "A1");
     result.victim_edge = spice::Edge::rise;
     result.clock_slew = 0.1e-9;
-    const spice::Schedule schedule = spice::driver_schedule(result.clock_slew, made.stack.liberty);
+    const spice::Schedule schedule = spice::driver_schedule("dfrtp_4", spice::Edge::rise, result.clock_slew, made.stack.liberty);
     result.aggressor_edge = {schedule.launch() + 0.3e-9, 0.1e-9, spice::Edge::rise};
     result.stop = schedule.launch() + 1.5e-9;
     result.max_step = 5e-12;
@@ -284,7 +286,7 @@ TEST(Deck, TitleFirstOneTranNothingUnfilled) {
 TEST(Deck, ClockAndDataOfBothEdges) {
     spice::DeckInputs deck_inputs = inputs();
     const stack::LibertyHeader& liberty = prepared().stack.liberty;
-    const spice::Schedule schedule = spice::driver_schedule(deck_inputs.clock_slew, liberty);
+    const spice::Schedule schedule = spice::driver_schedule("dfrtp_4", spice::Edge::rise, deck_inputs.clock_slew, liberty);
     const std::vector<std::string> rising = spice::driver_deck(deck_inputs);
 
     const std::string clock = pwl_of(rising, "vclock");
@@ -437,8 +439,12 @@ TEST(Deck, GarbledSpefFails) {
 
 TEST(Deck, UnsupportedCellsFail) {
     spice::DeckInputs deck_inputs = small_inputs();
+    deck_inputs.victim.driver = {"nokit_1", "Q"};
+    EXPECT_NE(failure_of(deck_inputs).find("no deck launches a victim from cell nokit_1"), std::string::npos);
+    deck_inputs.victim.driver = {"dlclkp_1", "Q"};
+    EXPECT_NE(failure_of(deck_inputs).find("launches dlclkp_1 GCLK only"), std::string::npos);
     deck_inputs.victim.driver = {"dlxtp_1", "Q"};
-    EXPECT_NE(failure_of(deck_inputs).find("dfrtp_4 Q only"), std::string::npos);
+    EXPECT_EQ(failure_of(deck_inputs), "");
 
     deck_inputs = small_inputs();
     deck_inputs.victim.receiver = {"sdfxbp_1", "Q"};
@@ -449,7 +455,7 @@ TEST(Deck, UnsupportedCellsFail) {
 
 TEST(Deck, TimesOutOfOrderFail) {
     spice::DeckInputs deck_inputs = small_inputs();
-    const spice::Schedule schedule = spice::driver_schedule(deck_inputs.clock_slew, prepared().stack.liberty);
+    const spice::Schedule schedule = spice::driver_schedule("dfrtp_4", spice::Edge::rise, deck_inputs.clock_slew, prepared().stack.liberty);
     deck_inputs.stop = schedule.launch();
     EXPECT_NE(failure_of(deck_inputs).find("not after the launch"), std::string::npos);
     deck_inputs.stop = schedule.launch() * 1.001;
@@ -496,7 +502,7 @@ TEST(Deck, TemplatePlaceholdersMatchTheValues) {
 TEST(DeckNgspice, QRisesAtTheLaunchEdge) {
     const spice::DeckInputs deck_inputs = inputs();
     const stack::LibertyHeader& liberty = prepared().stack.liberty;
-    const spice::Schedule schedule = spice::driver_schedule(deck_inputs.clock_slew, liberty);
+    const spice::Schedule schedule = spice::driver_schedule("dfrtp_4", spice::Edge::rise, deck_inputs.clock_slew, liberty);
     std::vector<std::string> deck = spice::driver_deck(deck_inputs);
     ASSERT_EQ(deck.back(), ".end");
 
@@ -604,7 +610,7 @@ TEST(Deck, HeldDataKeepsTheVictimAtItsLaunchValue) {
     liberty.voltage = 1.8;
     liberty.slew_lower_rise = liberty.slew_lower_fall = 20.0;
     liberty.slew_upper_rise = liberty.slew_upper_fall = 80.0;
-    spice::Schedule schedule = spice::driver_schedule(0.1e-9, liberty);
+    spice::Schedule schedule = spice::driver_schedule("dfrtp_4", spice::Edge::rise, 0.1e-9, liberty);
     double launch = schedule.launch();
     EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::rise, false, 1.8), launch), 1.8, 1e-12);
     EXPECT_NEAR(pwl_at(spice::data_points(schedule, spice::Edge::rise, true, 1.8), launch), 0.0, 1e-12);
@@ -615,4 +621,310 @@ TEST(Deck, HeldDataKeepsTheVictimAtItsLaunchValue) {
         for (auto edge : {spice::Edge::rise, spice::Edge::fall})
             EXPECT_NEAR(pwl_at(spice::data_points(schedule, edge, held, 1.8), schedule.rising[0]), 1.8, 1e-12);
     EXPECT_EQ(spice::data_alter(schedule, spice::Edge::rise, true, 1.8).rfind("alter @vdata[pwl] = [ ", 0), 0u);
+}
+
+namespace {
+
+const std::vector<std::string> kDriverCells = {"dfrtp_4", "sdfxbp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1", "sdlclkp_4"};
+
+// empty when the output pin of cell holds a timing group of exactly this arc
+std::string launch_arc_failure(const std::string& liberty, const std::string& cell, const std::string& output,
+                               const spice::LaunchArc& arc) {
+    layout::CellPins pins;
+    try {
+        pins = layout::read_cell_pins(liberty, {cell});
+    } catch (const std::runtime_error& failure) {
+        return failure.what();
+    }
+    for (const auto& pin : pins.at(cell)) {
+        if (pin.name != output) continue;
+        for (const auto& timing : pin.timing)
+            if (timing.related_pin == arc.related_pin && timing.type == arc.type && timing.sense == arc.sense) return "";
+        return cell + " " + output + " has no timing group " + arc.related_pin + " " + arc.type + " " + arc.sense;
+    }
+    return cell + " has no pin " + output;
+}
+
+// the small design with its victim driven by the output of cell
+spice::DeckInputs cell_inputs(const std::string& cell, spice::Edge edge) {
+    spice::DeckInputs result = small_inputs();
+    const std::string output = spice::driver_cell(cell).output;
+    auto rename = [&](std::string& node) {
+        if (node == "drv_V:Q") node = "drv_V:" + output;
+    };
+    views::SpefNet& victim = result.spef.nets[0];
+    for (auto& connection : victim.connections) rename(connection.node);
+    for (auto& resistor : victim.resistors) {
+        rename(resistor.from);
+        rename(resistor.to);
+    }
+    for (auto& cap : victim.caps) rename(cap.node);
+    result.victim.driver = {cell, output};
+    result.victim_edge = edge;
+    // aggressor parked past the stop time
+    result.aggressor_edge = {result.stop + 1e-9, 0.1e-9, spice::Edge::rise};
+    return result;
+}
+
+// the deck with each altered source's PWL replaced, as a loaded deck would run it
+std::vector<std::string> altered(std::vector<std::string> deck, const std::vector<std::string>& alters) {
+    for (const auto& alter : alters) {
+        const std::size_t at = alter.find('@'), bracket = alter.find("[pwl]");
+        const std::size_t open = alter.find("= [ "), close = alter.rfind(" ]");
+        if (at == std::string::npos || bracket == std::string::npos || open == std::string::npos ||
+            close == std::string::npos)
+            throw std::runtime_error("unparsed alter " + alter);
+        const std::string source = alter.substr(at + 1, bracket - at - 1);
+        const std::string points = alter.substr(open + 4, close - open - 4);
+        int replaced = 0;
+        for (auto& line : deck) {
+            const std::vector<std::string> tokens = words(line);
+            if (tokens.size() < 4 || tokens[0] != source) continue;
+            line = tokens[0] + " " + tokens[1] + " " + tokens[2] + " pwl(" + points + ")";
+            ++replaced;
+        }
+        if (replaced != 1) throw std::runtime_error("source " + source + " found " + std::to_string(replaced) + " times");
+    }
+    return deck;
+}
+
+// Runs ngspice -b on the deck in a fresh folder with the kit's start-up
+// settings and one thread, and returns every .meas result; a failed run, an
+// error line or a missing measurement fails the test.
+std::map<std::string, double> batch_run(const std::vector<std::string>& deck, const std::vector<std::string>& names) {
+    const fs::path folder = fs::temp_directory_path() / ("xtalk-batch-" + std::to_string(::getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    {
+        std::ofstream file(folder / "deck.sp");
+        for (const auto& line : deck) file << line << "\n";
+        std::ofstream(folder / ".spiceinit") << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+    }
+    const std::string command = "cd '" + folder.string() + "' && ngspice -b deck.sp 2>&1";
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot start ngspice");
+    std::string output;
+    char block[4096];
+    while (std::size_t count = std::fread(block, 1, sizeof block, pipe)) output.append(block, count);
+    const int status = ::pclose(pipe);
+    fs::remove_all(folder);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("ngspice failed:\n" + output);
+
+    const std::regex bad("error|timestep too small|aborted|failed", std::regex::icase);
+    const std::regex result("^\\s*(\\w+)\\s*=\\s*([-+0-9.eE]+)");
+    std::map<std::string, double> measured;
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (std::regex_search(line, bad)) throw std::runtime_error("ngspice reports: " + line);
+        std::smatch match;
+        if (std::regex_search(line, match, result)) measured[match[1]] = std::stod(match[2]);
+    }
+    for (const auto& name : names)
+        if (!measured.count(name)) throw std::runtime_error("no measurement " + name + " in\n" + output);
+    return measured;
+}
+
+std::vector<std::string> with_measures(std::vector<std::string> deck, const std::vector<std::string>& measures) {
+    deck.insert(deck.end() - 1, measures.begin(), measures.end());
+    return deck;
+}
+
+std::string text_of(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.15g", value);
+    return text;
+}
+
+struct Launched {
+    double stage = 0.0;   // launch pin to receiver pin at 50%, s
+    double driver = 0.0;  // launch pin to driver pin
+};
+
+// One cell as the victim's driver on the small design: in the launching deck
+// the victim crosses once more, after the launch edge, and ends at its new
+// rail; in the held deck without an aggressor both ends of the victim stay
+// within 1% of the supply of their rail from the launch to the stop.
+Launched check_cell(const std::string& cell, spice::Edge edge) {
+    const stack::LibertyHeader& liberty = prepared().stack.liberty;
+    const double vdd = liberty.voltage;
+    const spice::DeckInputs deck_inputs = cell_inputs(cell, edge);
+    const spice::Schedule schedule = spice::driver_schedule(cell, edge, deck_inputs.clock_slew, liberty);
+    const std::vector<std::string> deck = spice::driver_deck(deck_inputs);
+    const std::string driver = "v(n_drv_V_" + spice::driver_cell(cell).output + ")";
+    const std::string receiver = "v(n_rcv_V_D)";
+    const std::string middle = text_of(liberty.input_threshold_rise / 100 * vdd);
+    const bool rising_clock = schedule.launch_edge == spice::Edge::rise;
+    const std::string clock_count = rising_clock ? "rise=" + std::to_string(schedule.rising.size())
+                                                 : "fall=" + std::to_string(schedule.falling.size());
+    const std::string victim_count = edge == spice::Edge::rise ? "rise=LAST" : "fall=LAST";
+    const double start = schedule.launch() - schedule.clock_ramp;
+    const std::string window = "from=" + text_of(start) + " to=" + text_of(deck_inputs.stop);
+    const double before = edge == spice::Edge::rise ? 0.0 : vdd;
+    const double after = vdd - before;
+
+    const auto launched = batch_run(
+        with_measures(deck, {".meas tran clock_launch when v(clock)=" + middle + " " + clock_count,
+                             ".meas tran driver_cross when " + driver + "=" + middle + " " + victim_count,
+                             ".meas tran receiver_cross when " + receiver + "=" + middle + " " + victim_count,
+                             ".meas tran driver_before find " + driver + " at=" + text_of(start),
+                             ".meas tran receiver_end find " + receiver + " at=" + text_of(deck_inputs.stop)}),
+        {"clock_launch", "driver_cross", "receiver_cross", "driver_before", "receiver_end"});
+    EXPECT_NEAR(launched.at("clock_launch"), schedule.launch(), 1e-13) << cell;
+    EXPECT_GT(launched.at("driver_cross"), schedule.launch()) << cell;
+    EXPECT_GT(launched.at("receiver_cross"), launched.at("driver_cross")) << cell;
+    EXPECT_LT(launched.at("receiver_cross"), deck_inputs.stop) << cell;
+    EXPECT_NEAR(launched.at("driver_before"), before, 0.01 * vdd) << cell;
+    EXPECT_NEAR(launched.at("receiver_end"), after, 0.01 * vdd) << cell;
+
+    const auto held = batch_run(
+        with_measures(altered(deck, spice::stimulus_alters(schedule, edge, true, vdd)),
+                      {".meas tran driver_high max " + driver + " " + window,
+                       ".meas tran driver_low min " + driver + " " + window,
+                       ".meas tran receiver_high max " + receiver + " " + window,
+                       ".meas tran receiver_low min " + receiver + " " + window}),
+        {"driver_high", "driver_low", "receiver_high", "receiver_low"});
+    for (const char* name : {"driver_high", "driver_low", "receiver_high", "receiver_low"})
+        EXPECT_NEAR(held.at(name), before, 0.01 * vdd) << cell << " " << spice::edge_name(edge) << " held " << name;
+
+    Launched result;
+    result.stage = launched.at("receiver_cross") - launched.at("clock_launch");
+    result.driver = launched.at("driver_cross") - launched.at("clock_launch");
+    std::printf("%s %s: quiet stage %.2f ps, driver %.2f ps; held at %.0f mV, driver %.2f to %.2f mV, receiver "
+                "%.2f to %.2f mV\n",
+                cell.c_str(), spice::edge_name(edge).c_str(), 1e12 * result.stage, 1e12 * result.driver, 1e3 * before,
+                1e3 * held.at("driver_low"), 1e3 * held.at("driver_high"), 1e3 * held.at("receiver_low"),
+                1e3 * held.at("receiver_high"));
+    return result;
+}
+
+}  // namespace
+
+TEST(DriverCells, LaunchArcInTheKitLiberty) {
+    const std::string liberty = prepared().stack.sources.liberty;
+    ASSERT_EQ(fs::path(liberty).filename(), "sky130_fd_sc_hd__tt_025C_1v80.lib");
+    for (const auto& cell : kDriverCells) {
+        const spice::DriverCell& driver = spice::driver_cell(cell);
+        EXPECT_EQ(driver.arc.related_pin, driver.launch_pin) << cell;
+        EXPECT_EQ(launch_arc_failure(liberty, cell, driver.output, driver.arc), "") << cell;
+    }
+}
+
+TEST(DriverCells, MissingLaunchArcFails) {
+    const std::string liberty = prepared().stack.sources.liberty;
+    EXPECT_NE(launch_arc_failure(liberty, "nokit_1", "Q", {"CLK", "rising_edge", "non_unate"}), "");
+    EXPECT_THROW(spice::driver_cell("nokit_1"), std::runtime_error);
+    EXPECT_NE(launch_arc_failure(liberty, "dfrtp_4", "Q", {"CLK", "falling_edge", "non_unate"}), "");
+    EXPECT_NE(launch_arc_failure(liberty, "dfrtp_4", "Q", {"CLK", "rising_edge", "positive_unate"}), "");
+    EXPECT_NE(launch_arc_failure(liberty, "dlclkp_1", "GCLK", {"GATE", "combinational", "positive_unate"}), "");
+    EXPECT_NE(launch_arc_failure(liberty, "dlxtp_1", "Q", {"D", "rising_edge", "non_unate"}), "");
+    EXPECT_NE(launch_arc_failure(liberty, "dlxtp_1", "Q_N", {"GATE", "rising_edge", "non_unate"}), "");
+    EXPECT_NE(launch_arc_failure(kSource + "/tests/cases/nokit.lib", "dfrtp_4", "Q", {"CLK", "rising_edge", "non_unate"}),
+              "");
+}
+
+// Every receiver pin of every case holds its state with all of its cell's
+// other inputs tied, and every driver of a case can be launched.
+TEST(DriverCells, EveryCasePinHasItsTies) {
+    const std::string liberty = prepared().stack.sources.liberty;
+    const layout::CellPins pins = layout::read_cell_pins(liberty, kDriverCells);
+    int nets = 0;
+    for (const auto& entry : fs::directory_iterator(kSource + "/tests/cases")) {
+        if (entry.path().extension() != ".case") continue;
+        const layout::Case layout_case = layout::read_case(entry.path().string());
+        for (const auto& net : layout_case.nets) {
+            if (net.supply) continue;
+            ++nets;
+            EXPECT_EQ(spice::driver_cell(net.driver.cell).output, net.driver.pin) << layout_case.name << " " << net.name;
+            std::set<std::string> inputs, tied = {net.receiver.pin};
+            for (const auto& pin : pins.at(net.receiver.cell))
+                if (pin.direction == "input") inputs.insert(pin.name);
+            for (const auto& [port, high] : spice::receiver_ties(net.receiver.cell, net.receiver.pin)) tied.insert(port);
+            EXPECT_EQ(tied, inputs) << layout_case.name << " " << net.name << " " << net.receiver.cell << " "
+                                    << net.receiver.pin;
+        }
+    }
+    EXPECT_GT(nets, 100);
+    EXPECT_THROW(spice::receiver_ties("dlclkp_1", "SCE"), std::runtime_error);
+    EXPECT_THROW(spice::receiver_ties("nokit_1", "D"), std::runtime_error);
+}
+
+// Every cell and edge launches at one time, a flop's D changes while CLK is
+// high, the latch's D and a clock gate's GATE while it is low, and only the
+// held latch and clock gates lose the launch edge.
+TEST(DriverCells, ScheduleOfEveryCell) {
+    const stack::LibertyHeader& liberty = prepared().stack.liberty;
+    const double launch = spice::driver_schedule("dfrtp_4", spice::Edge::rise, 0.1e-9, liberty).launch();
+    for (const auto& cell : kDriverCells)
+        for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+            const spice::Schedule schedule = spice::driver_schedule(cell, edge, 0.1e-9, liberty);
+            const spice::DriverKind kind = spice::driver_cell(cell).kind;
+            const std::string name = cell + " " + spice::edge_name(edge);
+            EXPECT_NEAR(schedule.launch(), launch, 1e-18) << name;
+            const bool falling = kind == spice::DriverKind::clock_gate && edge == spice::Edge::fall;
+            EXPECT_EQ(schedule.launch_edge, falling ? spice::Edge::fall : spice::Edge::rise) << name;
+            EXPECT_GT(schedule.rising.front() - schedule.rise_ramp / 2, 0.0) << name;
+            for (std::size_t k = 0; k < 2 && !falling; ++k) {
+                if (kind == spice::DriverKind::flop) {
+                    EXPECT_GT(schedule.data[k], schedule.rising[k]) << name;
+                    EXPECT_LT(schedule.data[k], schedule.falling[k]) << name;
+                } else {
+                    EXPECT_GT(schedule.data[k], schedule.falling[k]) << name;
+                    EXPECT_LT(schedule.data[k], schedule.rising[k + 1]) << name;
+                }
+            }
+            const double vdd = liberty.voltage;
+            const std::size_t launching = pwl_crossings(spice::clock_points(schedule, false, vdd), vdd / 2).size();
+            const std::size_t held = pwl_crossings(spice::clock_points(schedule, true, vdd), vdd / 2).size();
+            EXPECT_EQ(launching, schedule.rising.size() + schedule.falling.size()) << name;
+            EXPECT_EQ(held, kind == spice::DriverKind::flop ? launching : launching - 1) << name;
+            EXPECT_EQ(spice::stimulus_alters(schedule, edge, true, vdd).size(),
+                      kind == spice::DriverKind::flop ? 1u : 2u) << name;
+        }
+    EXPECT_THROW(spice::driver_schedule("nokit_1", spice::Edge::rise, 0.1e-9, liberty), std::runtime_error);
+}
+
+// The dfrtp_4 stimulus reads as it always has, so cached runs of its decks stay valid.
+TEST(DriverCells, FlopDeckKeepsItsStimulus) {
+    const std::vector<std::string> deck = spice::driver_deck(inputs());
+    std::string text;
+    for (const auto& line : deck) text += line + "\n";
+    EXPECT_NE(text.find("\n* victim driver, reset first, launched by the third rising clock edge\n"
+                        "vreset reset_b 0 pwl(0 0 1e-10 0 1.5e-10 1.8)\nvdata data 0 pwl("),
+              std::string::npos);
+    EXPECT_EQ(text.find("vgate"), std::string::npos);
+}
+
+class DriverCellNgspice : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(DriverCellNgspice, LaunchesAndHolds) {
+    for (auto edge : {spice::Edge::rise, spice::Edge::fall}) check_cell(GetParam(), edge);
+}
+
+INSTANTIATE_TEST_SUITE_P(DeckNgspice, DriverCellNgspice, ::testing::ValuesIn(kDriverCells));
+
+// A deck written by hand for dlxtp_1 on the small design gives the quiet
+// rising stage delay of the deck writer within 0.5 ps.
+TEST(DeckNgspice, HandDeckMatchesTheLatchQuietDelay) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_NE(root, nullptr);
+    const Launched ours = check_cell("dlxtp_1", spice::Edge::rise);
+
+    std::ifstream input(kSource + "/decks/quiet_batch_dlxtp_1.sp");
+    ASSERT_TRUE(input.good());
+    std::vector<std::string> deck;
+    std::string line;
+    int paths = 0;
+    while (std::getline(input, line)) {
+        for (std::size_t at = line.find("$PDK_ROOT"); at != std::string::npos; at = line.find("$PDK_ROOT")) {
+            line.replace(at, 9, root);
+            ++paths;
+        }
+        deck.push_back(line);
+    }
+    EXPECT_EQ(paths, 2);
+    const auto measured = batch_run(deck, {"stage_rise"});
+    std::printf("dlxtp_1 rise quiet stage: hand deck %.3f ps, deck writer %.3f ps\n", 1e12 * measured.at("stage_rise"),
+                1e12 * ours.stage);
+    EXPECT_NEAR(measured.at("stage_rise"), ours.stage, 0.5e-12);
 }

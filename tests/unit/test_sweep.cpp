@@ -14,6 +14,7 @@ crosstalk::WorkerTask task() {
     task.deck = "/tmp/deck-rise.sp";
     task.liberty = "/tmp/tt.lib";
     task.cache = "/tmp/cache";
+    task.driver = "dlclkp_1";
     task.edge = spice::Edge::fall;
     task.direction = crosstalk::Direction::opposite;
     task.glitch = true;
@@ -44,6 +45,7 @@ WorkerResult result(double first_glitch, double second_glitch) {
 TEST(Sweep, TaskRoundTrip) {
     crosstalk::WorkerTask back = crosstalk::task_from_json(crosstalk::task_json(task()));
     EXPECT_EQ(back.deck, "/tmp/deck-rise.sp");
+    EXPECT_EQ(back.driver, "dlclkp_1");
     EXPECT_EQ(back.edge, spice::Edge::fall);
     EXPECT_EQ(back.direction, crosstalk::Direction::opposite);
     EXPECT_TRUE(back.glitch);
@@ -58,6 +60,12 @@ TEST(Sweep, GarbledTaskFails) {
     json = crosstalk::task_json(task());
     json.erase("deck");
     EXPECT_ANY_THROW(crosstalk::task_from_json(json));
+    json = crosstalk::task_json(task());
+    json.erase("driver");
+    EXPECT_ANY_THROW(crosstalk::task_from_json(json));
+    json = crosstalk::task_json(task());
+    json["driver"] = "nokit_1";
+    EXPECT_THROW(crosstalk::task_from_json(json), std::runtime_error);
     json = crosstalk::task_json(task());
     json["alignments"] = 1;
     EXPECT_THROW(crosstalk::task_from_json(json), std::runtime_error);
