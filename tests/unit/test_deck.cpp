@@ -759,7 +759,9 @@ Launched check_cell(const std::string& cell, spice::Edge edge) {
                                                  : "fall=" + std::to_string(schedule.falling.size());
     const std::string victim_count = edge == spice::Edge::rise ? "rise=LAST" : "fall=LAST";
     const double start = schedule.launch() - schedule.clock_ramp;
-    const std::string window = "from=" + text_of(start) + " to=" + text_of(deck_inputs.stop);
+    // ngspice's last point can fall short of the stop by rounding
+    const double end = deck_inputs.stop - 1e-12;
+    const std::string window = "from=" + text_of(start) + " to=" + text_of(end);
     const double before = edge == spice::Edge::rise ? 0.0 : vdd;
     const double after = vdd - before;
 
@@ -768,7 +770,7 @@ Launched check_cell(const std::string& cell, spice::Edge edge) {
                              ".meas tran driver_cross when " + driver + "=" + middle + " " + victim_count,
                              ".meas tran receiver_cross when " + receiver + "=" + middle + " " + victim_count,
                              ".meas tran driver_before find " + driver + " at=" + text_of(start),
-                             ".meas tran receiver_end find " + receiver + " at=" + text_of(deck_inputs.stop)}),
+                             ".meas tran receiver_end find " + receiver + " at=" + text_of(end)}),
         {"clock_launch", "driver_cross", "receiver_cross", "driver_before", "receiver_end"});
     EXPECT_NEAR(launched.at("clock_launch"), schedule.launch(), 1e-13) << cell;
     EXPECT_GT(launched.at("driver_cross"), schedule.launch()) << cell;
