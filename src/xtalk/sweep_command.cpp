@@ -1,0 +1,244 @@
+#include "xtalk/sweep_command.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+#include "quasi3d/extract.h"
+#include "stack/calibration_cache.h"
+#include "xtalk/delay_table.h"
+#include "xtalk/workers.h"
+
+namespace xtalk::crosstalk {
+
+namespace fs = std::filesystem;
+
+std::vector<CrosstalkNet> crosstalk_nets(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error(path + ": cannot open the case list");
+    std::vector<CrosstalkNet> nets;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::string keyword;
+        if (!(words >> keyword) || keyword != "crosstalk") continue;
+        CrosstalkNet net;
+        std::string extra;
+        if (!(words >> net.case_name >> net.victim >> net.aggressor) || (words >> extra))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": not 'crosstalk CASE VICTIM AGGRESSOR'");
+        nets.push_back(net);
+    }
+    if (nets.empty()) throw std::runtime_error(path + ": no crosstalk net is listed");
+    return nets;
+}
+
+std::string self_path() {
+    std::error_code error;
+    fs::path self = fs::read_symlink("/proc/self/exe", error);
+    if (error) throw std::runtime_error("cannot find the xtalk binary for the workers");
+    return self.string();
+}
+
+namespace {
+
+spice::DeckNet deck_net(const layout::Case& layout_case, const std::string& name) {
+    const layout::Net* net = layout_case.find_net(name);
+    if (!net || net->supply) throw std::runtime_error(layout_case.name + ": no signal net " + name);
+    return {net->name, net->driver, net->receiver};
+}
+
+}  // namespace
+
+spice::DeckInputs net_deck_inputs(const Tool& tool, const stack::Stack& stack,
+                                  const quasi3d::CrossingTable& crossings, const layout::Case& layout_case,
+                                  const CrosstalkNet& entry, const SweepSettings& settings) {
+    quasi3d::SectionCache cache;
+    quasi3d::ExtractOptions options;
+    options.crossings = &crossings;
+    quasi3d::Extraction extraction = quasi3d::extract(layout_case, stack, cache, options);
+
+    spice::DeckInputs inputs;
+    inputs.template_path = tool.file("decks/driver.sp");
+    inputs.kit = stack.sources;
+    inputs.spef = quasi3d::assemble_spef(layout_case, stack, extraction);
+    inputs.victim = deck_net(layout_case, entry.victim);
+    inputs.aggressor = deck_net(layout_case, entry.aggressor);
+    for (const auto& net : layout_case.nets)
+        if (!net.supply && net.name != entry.victim && net.name != entry.aggressor)
+            inputs.held.push_back(deck_net(layout_case, net.name));
+    inputs.clock_slew = settings.clock_slew;
+    inputs.max_step = settings.max_step;
+    spice::Schedule schedule = spice::driver_schedule(settings.clock_slew, stack.liberty);
+    inputs.stop = schedule.launch() + settings.tail;
+    inputs.aggressor_edge = {inputs.stop + 1e-9, 0.1e-9, spice::Edge::rise};
+    return inputs;
+}
+
+int run_sweep(const Tool& tool, const std::string& list, const std::string& out, int workers,
+              const std::string& run_folder, const std::string& report, const std::string& command) {
+    auto started = std::chrono::steady_clock::now();
+    // inputs found before the calibration
+    std::vector<CrosstalkNet> nets = crosstalk_nets(list);
+    std::string table = tool.file(tool.crossing_table);
+    tool.file("decks/driver.sp");
+    const stack::Stack stack = tool.stack();
+    quasi3d::CrossingTable crossings = tool.crossings(stack, table);
+    SweepSettings settings;
+    fs::path folder = fs::path(list).parent_path();
+
+    int total_runs = 0, total_hits = 0, noise_failures = 0;
+    double load_seconds = 0.0, run_seconds = 0.0, peak = 0.0, worst_glitch = 0.0;
+    int loads = 0;
+    std::string summary, glitches;
+    std::size_t number = 0;
+    for (const auto& entry : nets) {
+        std::cerr << "net " + std::to_string(++number) + " of " + std::to_string(nets.size()) + ": " + entry.case_name +
+                         "/" + entry.victim + ", four sweeps in ngspice, " + std::to_string(workers) + " at once\n";
+        layout::Case layout_case = layout::read_case((folder / (entry.case_name + ".case")).string());
+        spice::DeckInputs inputs = net_deck_inputs(tool, stack, crossings, layout_case, entry, settings);
+
+        fs::path net_folder = fs::absolute(fs::path(out) / (entry.case_name + "_" + entry.victim));
+        stack::make_folder(net_folder.string(),
+                           "decks, tasks and tables of net " + entry.case_name + "/" + entry.victim);
+        std::vector<WorkerJob> jobs;
+        std::vector<std::string> results;
+        for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+            inputs.victim_edge = edge;
+            std::string deck_path = (net_folder / ("deck-" + spice::edge_name(edge) + ".sp")).string();
+            std::ofstream deck(deck_path);
+            for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
+            if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
+            deck.close();
+
+            for (auto direction : {Direction::same, Direction::opposite}) {
+                WorkerTask task;
+                task.deck = deck_path;
+                task.liberty = fs::absolute(stack.sources.liberty).string();
+                task.cache = fs::absolute(fs::path(tool.cache) / "ngspice").string();
+                task.edge = edge;
+                task.direction = direction;
+                task.glitch = direction == Direction::same;
+                task.clock_slew = settings.clock_slew;
+                task.tail = settings.tail;
+                task.settings = settings;
+                task.victim_driver = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.victim)) + ":" +
+                                                       inputs.victim.driver.pin);
+                task.victim_receiver = spice::spice_node(
+                    layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" + inputs.victim.receiver.pin);
+                task.aggressor_near = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.aggressor)) +
+                                                        ":" + inputs.aggressor.driver.pin);
+                std::string name = spice::edge_name(edge) + "-" + direction_name(direction);
+                std::string task_path = (net_folder / ("task-" + name + ".json")).string();
+                std::string result_path = (net_folder / ("result-" + name + ".json")).string();
+                fs::remove(result_path);
+                stack::write_atomically(task_path, task_json(task).dump(2) + "\n", "sweep task");
+                jobs.push_back({{self_path(), "sweep-worker", "--task", task_path, "--result", result_path},
+                                fs::absolute(fs::path(run_folder) / (entry.case_name + "_" + entry.victim + "-" + name))
+                                    .string()});
+                results.push_back(result_path);
+            }
+        }
+        run_workers(jobs, workers);
+
+        std::vector<WorkerResult> outcome;
+        for (const auto& path : results) {
+            std::ifstream input(path);
+            if (!input) throw std::runtime_error(path + ": the worker left no result");
+            outcome.push_back(result_from_json(nlohmann::json::parse(input)));
+        }
+        double glitch = 0.0;
+        bool noisy = noise_failure(outcome, stack.liberty.voltage, &glitch);
+        worst_glitch = std::max(worst_glitch, glitch);
+        noise_failures += noisy ? 1 : 0;
+        stack::write_atomically((net_folder / "tables.csv").string(), tables_csv(outcome), "delay tables");
+
+        std::string net = entry.case_name + "/" + entry.victim;
+        for (const auto& result : outcome) {
+            total_runs += result.runs;
+            total_hits += result.cache_hits;
+            load_seconds += result.load_seconds;
+            run_seconds += result.run_seconds;
+            peak = std::max(peak, result.peak_megabytes);
+            ++loads;
+            if (noisy) continue;
+            DelayTable table = table_of(result);
+            std::string name = spice::edge_name(result.edge) + "_" + direction_name(result.direction);
+            std::fprintf(stderr, "%s %s: quiet %.2f ps", net.c_str(), name.c_str(), 1e12 * result.quiet.stage());
+            for (std::size_t k = 0; k < table.slews.size(); ++k) {
+                bool greatest = result.direction == Direction::opposite;
+                Sample worst = worst_sample(table, table.slews[k], greatest);
+                std::fprintf(stderr, ", slew %.0f ps worst %.2f ps with %zu breaks", 1e12 * table.slews[k],
+                             1e12 * worst.delay, table.breaks[k].size());
+                std::string breaks;
+                for (double position : table.breaks[k])
+                    breaks += (breaks.empty() ? "" : ", ") + std::to_string(std::lround(1e12 * position));
+                char line[300];
+                std::snprintf(line, sizeof line, "| %s | %s | %s | %.0f | %.2f | %.2f | %+.1f | %s |\n", net.c_str(),
+                              spice::edge_name(result.edge).c_str(), direction_name(result.direction).c_str(),
+                              1e12 * table.slews[k], 1e12 * result.quiet.stage(), 1e12 * worst.delay,
+                              1e12 * worst.alignment, breaks.empty() ? "none" : breaks.c_str());
+                summary += line;
+            }
+            std::fprintf(stderr, "\n");
+        }
+        char glitch_line[200];
+        std::snprintf(glitch_line, sizeof glitch_line, "| %s | %.1f | %s |\n", net.c_str(), 1e3 * glitch,
+                      noisy ? "noise failure, no delay table" : "under half the supply");
+        glitches += glitch_line;
+        if (noisy)
+            std::fprintf(stderr, "%s: noise failure, held-victim glitch %.1f mV\n", net.c_str(), 1e3 * glitch);
+    }
+
+    if (!report.empty()) {
+        std::ofstream output(report);
+        output << "# Crosstalk delay\n\nGenerated by `" << command << "` at commit " << tool.commit()
+               << ". Stage delay from the launch clock at 50% to the receiver pin at 50% of each listed net, quiet and "
+                  "at the worst alignment of an aggressor switching the same way (least delay, first crossing) or the "
+                  "opposite way (greatest delay, last crossing). Alignment is the aggressor's 50% time less the quiet "
+                  "victim's 50% time at the driver pin; breaks are where the last crossing jumps.\n\n"
+               << "| net | victim edge | aggressor | slew (ps) | quiet (ps) | worst (ps) | at alignment (ps) | breaks (ps) |\n"
+                  "|---|---|---|---|---|---|---|---|\n"
+               << summary << "\n| net | largest held-victim glitch (mV) | |\n|---|---|---|\n" << glitches << "\n"
+               << total_runs << " runs and " << total_hits << " cached points, " << loads << " deck loads.\n";
+        if (!output) throw std::runtime_error(report + ": cannot write the report");
+    }
+    std::printf("runs = %d\n", total_runs);
+    std::printf("cache_hits = %d\n", total_hits);
+    std::printf("seconds_per_run = %.3f\n", total_runs > 0 ? run_seconds / total_runs : 0.0);
+    std::printf("seconds_per_load = %.3f\n", loads > 0 ? load_seconds / loads : 0.0);
+    std::printf("worker_peak_megabytes = %.1f\n", peak);
+    std::printf("worst_glitch_mv = %.2f\n", 1e3 * worst_glitch);
+    std::printf("noise_failures = %d\n", noise_failures);
+    std::printf("wall_seconds = %.1f\n",
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count());
+    return 0;
+}
+
+int run_sweep_worker(const std::string& task_path, const std::string& result_path) {
+    std::ifstream input(task_path);
+    if (!input) throw std::runtime_error(task_path + ": cannot open the task");
+    WorkerTask task = task_from_json(nlohmann::json::parse(input));
+    WorkerResult result = run_worker_task(task);
+    std::string temporary = result_path + ".part";
+    {
+        std::ofstream output(temporary);
+        output << result_json(result).dump(2) << "\n";
+        if (!output) throw std::runtime_error(temporary + ": cannot write the result");
+    }
+    fs::rename(temporary, result_path);
+    return 0;
+}
+
+}  // namespace xtalk::crosstalk
