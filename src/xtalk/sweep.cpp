@@ -329,6 +329,16 @@ DelayTable table_of(const WorkerResult& result) {
     return table;
 }
 
+GlitchTable glitch_table_of(const WorkerResult& result) {
+    GlitchTable table;
+    for (const auto& glitch : result.glitches) {
+        table.slews.push_back(glitch.slew);
+        table.peaks.push_back(glitch.peak);
+    }
+    check_glitch_table(table);
+    return table;
+}
+
 std::string tables_csv(const std::vector<WorkerResult>& results) {
     std::ostringstream text;
     text << "edge,direction,kind,slew_ps,alignment_ps,value\n";

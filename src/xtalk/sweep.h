@@ -8,6 +8,7 @@
 
 #include "spice/deck.h"
 #include "xtalk/delay_table.h"
+#include "xtalk/glitch_table.h"
 #include "xtalk/measure.h"
 
 namespace xtalk::crosstalk {
@@ -21,7 +22,7 @@ std::string direction_name(Direction direction);
 // its neighbours.
 struct SweepSettings {
     std::vector<double> slews = {0.06e-9, 0.3e-9};
-    std::vector<double> glitch_slews = {0.06e-9, 0.3e-9, 1.0e-9};
+    std::vector<double> glitch_slews = {0.06e-9, 0.1e-9, 0.15e-9, 0.2e-9, 0.3e-9, 0.6e-9, 1.0e-9};
     int alignments = 7;
     int bisection_steps = 5;
     int worst_steps = 4;  // halvings of the bracket round the worst sample
@@ -104,6 +105,10 @@ bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double*
 
 // Tables of one edge and direction in the form of delay_table.h, delays in s.
 DelayTable table_of(const WorkerResult& result);
+
+// Held-victim glitch of one victim edge against aggressor slew, checked.
+// The rising edge's worker holds the victim low, the falling edge's high.
+GlitchTable glitch_table_of(const WorkerResult& result);
 
 // CSV of every sample, break and glitch point of a net, times in ps.
 std::string tables_csv(const std::vector<WorkerResult>& results);

@@ -127,3 +127,13 @@ TEST(Sweep, CsvCarriesEveryKindOfRow) {
     EXPECT_NE(csv.find("rise,same,break,60.000,105.0000,"), std::string::npos) << csv;
     EXPECT_NE(csv.find("rise,same,glitch_mv,300.000,,100.0000"), std::string::npos) << csv;
 }
+
+TEST(Sweep, GlitchTableOfAWorker) {
+    crosstalk::GlitchTable table = crosstalk::glitch_table_of(result(0.3, 0.1));
+    EXPECT_EQ(table.slews, (std::vector<double>{0.06e-9, 0.3e-9}));
+    EXPECT_NEAR(crosstalk::glitch_at(table, 0.15e-9), 0.3 * std::pow(1.0 / 3.0, std::log(2.5) / std::log(5.0)), 1e-12);
+    EXPECT_THROW(crosstalk::glitch_table_of(result(0.3, 0.0)), std::invalid_argument);
+    WorkerResult none = result(0.3, 0.1);
+    none.glitches.clear();
+    EXPECT_THROW(crosstalk::glitch_table_of(none), std::invalid_argument);
+}
