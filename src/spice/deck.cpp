@@ -172,6 +172,28 @@ std::map<std::string, std::string> receiver_connections(const layout::Pin& pin, 
     return connections;
 }
 
+// coupling caps by their two nodes, ordered, and each side's value
+using CouplingCaps = std::map<std::pair<std::string, std::string>, std::map<std::string, double>>;
+
+// The coupling block of the deck, each cap once. The opposite direction's
+// block opens with its marker, so that deck's text is its own.
+std::string coupling_block(const CouplingCaps& coupling, double farads, Direction direction) {
+    std::string text;
+    if (direction == Direction::opposite) text = "* aggressor switches opposite to the victim edge";
+    int count = 0;
+    for (const auto& [pair, sides] : coupling) {
+        const double first = sides.begin()->second;
+        for (const auto& [net, value] : sides)
+            if (std::abs(value - first) > 1e-9 * std::max(std::abs(value), std::abs(first)))
+                fail("coupling cap " + pair.first + " " + pair.second + " is " + number(first) + " on one net and " +
+                     number(value) + " on " + net);
+        if (!text.empty()) text += "\n";
+        text += "cc" + std::to_string(++count) + " " + spice_node(pair.first) + " " + spice_node(pair.second) + " " +
+                number(first * farads);
+    }
+    return text;
+}
+
 struct NetRole {
     const DeckNet* net = nullptr;
     const views::SpefNet* spef = nullptr;
@@ -182,6 +204,8 @@ struct NetRole {
 }  // namespace
 
 std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
+std::string direction_name(Direction direction) { return direction == Direction::same ? "same" : "opposite"; }
 
 Schedule driver_schedule(double clock_slew, const stack::LibertyHeader& liberty) {
     require_positive(clock_slew, "clock slew");
@@ -361,7 +385,7 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
 
     // RC of each net, coupling caps once for both sides
     std::vector<std::string> rc(roles.size());
-    std::map<std::pair<std::string, std::string>, std::map<std::string, double>> coupling;  // by side
+    CouplingCaps coupling;
     int resistor_count = 0;
     int ground_count = 0;
     for (std::size_t k = 0; k < roles.size(); ++k) {
@@ -391,18 +415,7 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
         if (!text.empty()) text.pop_back();
     }
 
-    std::string coupling_text;
-    int coupling_count = 0;
-    for (const auto& [pair, sides] : coupling) {
-        const double first = sides.begin()->second;
-        for (const auto& [net, value] : sides)
-            if (std::abs(value - first) > 1e-9 * std::max(std::abs(value), std::abs(first)))
-                fail("coupling cap " + pair.first + " " + pair.second + " is " + number(first) + " on one net and " +
-                     number(value) + " on " + net);
-        if (!coupling_text.empty()) coupling_text += "\n";
-        coupling_text += "cc" + std::to_string(++coupling_count) + " " + spice_node(pair.first) + " " +
-                         spice_node(pair.second) + " " + number(first * farads);
-    }
+    const std::string coupling_text = coupling_block(coupling, farads, inputs.direction);
 
     // cells
     std::vector<std::string> wanted = {inputs.victim.driver.cell};

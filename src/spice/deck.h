@@ -30,6 +30,13 @@ struct AggressorEdge {
     Edge direction = Edge::rise;
 };
 
+// Aggressor switching with or against the victim edge. The opposite
+// direction loads a deck of its own, whose coupling block opens with a
+// marker line, so its runs are cached under keys of their own.
+enum class Direction { same, opposite };
+
+std::string direction_name(Direction direction);
+
 struct DeckInputs {
     std::string template_path;  // decks/driver.sp
     stack::KitPaths kit;
@@ -38,6 +45,7 @@ struct DeckInputs {
     DeckNet aggressor;
     std::vector<DeckNet> held;  // every other SPEF net, held at ground at its driver pin
     Edge victim_edge = Edge::rise;
+    Direction direction = Direction::same;  // of the aggressor's swept edges
     double clock_slew = 0.0;  // 20-80% of the ramp at the driver's CLK, s
     AggressorEdge aggressor_edge;
     double stop = 0.0;      // s

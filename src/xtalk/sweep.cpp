@@ -53,8 +53,6 @@ double required(const std::optional<double>& value, const std::string& what) {
 
 }  // namespace
 
-std::string direction_name(Direction direction) { return direction == Direction::same ? "same" : "opposite"; }
-
 nlohmann::json task_json(const WorkerTask& task) {
     return {{"deck", task.deck},
             {"liberty", task.liberty},

@@ -13,8 +13,8 @@
 
 namespace xtalk::crosstalk {
 
-enum class Direction { same, opposite };
-std::string direction_name(Direction direction);
+using Direction = spice::Direction;
+using spice::direction_name;
 
 // Counts and slews of one net's sweep, in seconds. The alignment grid spans
 // the window of alignment_window, each jump of more than jump between

@@ -116,13 +116,16 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
         std::vector<std::string> results;
         for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
             inputs.victim_edge = edge;
-            std::string deck_path = (net_folder / ("deck-" + spice::edge_name(edge) + ".sp")).string();
-            std::ofstream deck(deck_path);
-            for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
-            if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
-            deck.close();
-
             for (auto direction : {Direction::same, Direction::opposite}) {
+                // each direction its own deck, so a change to one leaves the other's runs cached
+                inputs.direction = direction;
+                std::string name = spice::edge_name(edge) + "-" + direction_name(direction);
+                std::string deck_path = (net_folder / ("deck-" + name + ".sp")).string();
+                std::ofstream deck(deck_path);
+                for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
+                if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
+                deck.close();
+
                 WorkerTask task;
                 task.deck = deck_path;
                 task.liberty = fs::absolute(stack.sources.liberty).string();
@@ -139,7 +142,6 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
                     layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" + inputs.victim.receiver.pin);
                 task.aggressor_near = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.aggressor)) +
                                                         ":" + inputs.aggressor.driver.pin);
-                std::string name = spice::edge_name(edge) + "-" + direction_name(direction);
                 std::string task_path = (net_folder / ("task-" + name + ".json")).string();
                 std::string result_path = (net_folder / ("result-" + name + ".json")).string();
                 fs::remove(result_path);

@@ -17,6 +17,7 @@
 #include "quasi3d/extract.h"
 #include "quasi3d/section_cache.h"
 #include "spice/deck.h"
+#include "spice/run_cache.h"
 
 using namespace xtalk;
 namespace fs = std::filesystem;
@@ -615,4 +616,42 @@ TEST(Deck, HeldDataKeepsTheVictimAtItsLaunchValue) {
         for (auto edge : {spice::Edge::rise, spice::Edge::fall})
             EXPECT_NEAR(pwl_at(spice::data_points(schedule, edge, held, 1.8), schedule.rising[0]), 1.8, 1e-12);
     EXPECT_EQ(spice::data_alter(schedule, spice::Edge::rise, true, 1.8).rfind("alter @vdata[pwl] = [ ", 0), 0u);
+}
+
+// The opposite direction's deck is the same-direction deck with one marker
+// line opening its coupling block, so only a change aimed at it reaches it.
+TEST(Deck, OppositeDirectionLoadsItsOwnDeck) {
+    const std::string marker = "* aggressor switches opposite to the victim edge";
+    for (auto edge : {spice::Edge::rise, spice::Edge::fall}) {
+        spice::DeckInputs same = inputs();
+        same.victim_edge = edge;
+        spice::DeckInputs opposite = same;
+        opposite.direction = spice::Direction::opposite;
+        spice::DeckInputs named = same;
+        named.direction = spice::Direction::same;
+
+        const std::vector<std::string> same_deck = spice::driver_deck(same);
+        const std::vector<std::string> opposite_deck = spice::driver_deck(opposite);
+        EXPECT_EQ(spice::driver_deck(named), same_deck);
+        EXPECT_EQ(std::count(same_deck.begin(), same_deck.end(), marker), 0);
+        ASSERT_EQ(std::count(opposite_deck.begin(), opposite_deck.end(), marker), 1);
+        ASSERT_EQ(opposite_deck.size(), same_deck.size() + 1);
+
+        auto at = std::find(opposite_deck.begin(), opposite_deck.end(), marker);
+        ASSERT_NE(at, opposite_deck.begin());
+        EXPECT_EQ(*(at - 1), "* coupling");
+        EXPECT_EQ(at[1].rfind("cc1 ", 0), 0u);
+        std::vector<std::string> unmarked = opposite_deck;
+        unmarked.erase(unmarked.begin() + (at - opposite_deck.begin()));
+        EXPECT_EQ(unmarked, same_deck);
+
+        // the run cache keys of one point differ between the two decks
+        const std::vector<std::string> alters = {"alter @vagg[pwl] = [ 0 0 1e-9 1.8 ]"};
+        EXPECT_NE(spice::run_key(spice::deck_digest(same_deck), alters, "ngspice-test"),
+                  spice::run_key(spice::deck_digest(opposite_deck), alters, "ngspice-test"));
+        EXPECT_EQ(spice::run_key(spice::deck_digest(same_deck), alters, "ngspice-test"),
+                  spice::run_key(spice::deck_digest(spice::driver_deck(named)), alters, "ngspice-test"));
+    }
+    EXPECT_EQ(spice::direction_name(spice::Direction::same), "same");
+    EXPECT_EQ(spice::direction_name(spice::Direction::opposite), "opposite");
 }
