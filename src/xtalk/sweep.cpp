@@ -289,6 +289,24 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     return result;
 }
 
+WindowPlace window_place(const std::vector<double>& grid, double alignment) {
+    if (grid.size() < 2) throw std::invalid_argument("an alignment grid needs at least two points");
+    for (std::size_t k = 0; k < grid.size(); ++k)
+        if (!std::isfinite(grid[k]) || (k > 0 && !(grid[k] > grid[k - 1])))
+            throw std::invalid_argument("alignment grid does not increase strictly at point " + std::to_string(k));
+    if (!std::isfinite(alignment) || alignment < grid.front() || alignment > grid.back())
+        throw std::invalid_argument("alignment " + std::to_string(1e12 * alignment) + " ps lies outside its grid");
+    if (alignment == grid.front()) return WindowPlace::first;
+    if (alignment == grid.back()) return WindowPlace::last;
+    return WindowPlace::inside;
+}
+
+std::string window_place_name(WindowPlace place) {
+    if (place == WindowPlace::first) return "edge, first alignment";
+    if (place == WindowPlace::last) return "edge, last alignment";
+    return "inside";
+}
+
 bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst) {
     double largest = 0.0;
     bool any = false;

@@ -100,6 +100,14 @@ WorkerResult run_worker_task(const WorkerTask& task);
 // Alignment grid over the window of the quiet edge, evenly spaced.
 std::vector<double> alignment_grid(const Quiet& quiet, double slew, int count);
 
+// Where a worst point lies in its alignment grid. On the first or last
+// alignment it stands on the window's edge, so the window's definition sets
+// its figure. Throws for a grid of fewer than two increasing alignments or a
+// point outside it.
+enum class WindowPlace { first, inside, last };
+WindowPlace window_place(const std::vector<double>& grid, double alignment);
+std::string window_place_name(WindowPlace place);
+
 // A net whose held-victim glitch reaches half the supply is a noise failure.
 bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst = nullptr);
 

@@ -181,16 +181,18 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
             for (std::size_t k = 0; k < table.slews.size(); ++k) {
                 bool greatest = result.direction == Direction::opposite;
                 Sample worst = worst_sample(table, table.slews[k], greatest);
-                std::fprintf(stderr, ", slew %.0f ps worst %.2f ps with %zu breaks", 1e12 * table.slews[k],
-                             1e12 * worst.delay, table.breaks[k].size());
+                std::string place = window_place_name(window_place(table.alignments, worst.alignment));
+                std::fprintf(stderr, ", slew %.0f ps worst %.2f ps (%s) with %zu breaks", 1e12 * table.slews[k],
+                             1e12 * worst.delay, place.c_str(), table.breaks[k].size());
                 std::string breaks;
                 for (double position : table.breaks[k])
                     breaks += (breaks.empty() ? "" : ", ") + std::to_string(std::lround(1e12 * position));
                 char line[300];
-                std::snprintf(line, sizeof line, "| %s | %s | %s | %.0f | %.2f | %.2f | %+.1f | %s |\n", net.c_str(),
-                              spice::edge_name(result.edge).c_str(), direction_name(result.direction).c_str(),
-                              1e12 * table.slews[k], 1e12 * result.quiet.stage(), 1e12 * worst.delay,
-                              1e12 * worst.alignment, breaks.empty() ? "none" : breaks.c_str());
+                std::snprintf(line, sizeof line, "| %s | %s | %s | %.0f | %.2f | %.2f | %+.1f | %s | %s |\n",
+                              net.c_str(), spice::edge_name(result.edge).c_str(),
+                              direction_name(result.direction).c_str(), 1e12 * table.slews[k],
+                              1e12 * result.quiet.stage(), 1e12 * worst.delay, 1e12 * worst.alignment, place.c_str(),
+                              breaks.empty() ? "none" : breaks.c_str());
                 summary += line;
             }
             std::fprintf(stderr, "\n");
@@ -232,9 +234,13 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
                << ". Stage delay from the launch clock at 50% to the receiver pin at 50% of each listed net, quiet and "
                   "at the worst alignment of an aggressor switching the same way (least delay, first crossing) or the "
                   "opposite way (greatest delay, last crossing). Alignment is the aggressor's 50% time less the quiet "
-                  "victim's 50% time at the driver pin; breaks are where the last crossing jumps.\n\n"
-               << "| net | victim edge | aggressor | slew (ps) | quiet (ps) | worst (ps) | at alignment (ps) | breaks (ps) |\n"
-                  "|---|---|---|---|---|---|---|---|\n"
+                  "victim's 50% time at the driver pin; breaks are where the last crossing jumps. The alignment grid spans the window from 1.5 slews "
+                  "before the victim's earlier 20% or 80% crossing at the driver pin to 1.5 slews after the later "
+                  "one, at the widest swept slew. A "
+                  "worst point on the grid's first or last alignment lies on the window's edge, so the window's "
+                  "definition sets that figure, and the reference must use the same window.\n\n"
+               << "| net | victim edge | aggressor | slew (ps) | quiet (ps) | worst (ps) | at alignment (ps) | in window "
+                  "| breaks (ps) |\n|---|---|---|---|---|---|---|---|---|\n"
                << summary << "\n| net | largest held-victim glitch (mV) | |\n|---|---|---|\n" << glitches
                << "\nHeld-victim glitch (mV) at the receiver pin against the aggressor's slew. Between slews it is "
                   "read linearly in log glitch against log slew, and never outside the table.\n\n"

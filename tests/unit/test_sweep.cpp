@@ -137,3 +137,54 @@ TEST(Sweep, GlitchTableOfAWorker) {
     none.glitches.clear();
     EXPECT_THROW(crosstalk::glitch_table_of(none), std::invalid_argument);
 }
+
+namespace {
+
+// one slew on alignments -0.2 to 0.2 ns, the given delays on the grid
+crosstalk::DelayTable table_with(const std::vector<double>& delays) {
+    crosstalk::DelayTable table;
+    table.slews = {0.06e-9};
+    table.alignments = {-0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9};
+    table.delay = {delays};
+    return table;
+}
+
+crosstalk::WindowPlace worst_place(const std::vector<double>& delays, bool greatest) {
+    crosstalk::DelayTable table = table_with(delays);
+    return crosstalk::window_place(table.alignments, crosstalk::worst_sample(table, 0.06e-9, greatest).alignment);
+}
+
+}  // namespace
+
+TEST(Sweep, WorstPointOnEachEdgeOfTheWindowAndInside) {
+    using crosstalk::WindowPlace;
+    // least delay (same direction) first, last and inside, in both orders of the edge values
+    EXPECT_EQ(worst_place({250e-12, 260e-12, 300e-12, 350e-12, 380e-12}, false), WindowPlace::first);
+    EXPECT_EQ(worst_place({380e-12, 350e-12, 300e-12, 260e-12, 250e-12}, false), WindowPlace::last);
+    EXPECT_EQ(worst_place({380e-12, 300e-12, 240e-12, 260e-12, 250e-12}, false), WindowPlace::inside);
+    // greatest delay (opposite direction)
+    EXPECT_EQ(worst_place({545e-12, 500e-12, 450e-12, 400e-12, 390e-12}, true), WindowPlace::first);
+    EXPECT_EQ(worst_place({390e-12, 400e-12, 450e-12, 500e-12, 545e-12}, true), WindowPlace::last);
+    EXPECT_EQ(worst_place({390e-12, 500e-12, 546e-12, 545e-12, 400e-12}, true), WindowPlace::inside);
+
+    // a refined worst point just inside the first alignment is inside
+    crosstalk::DelayTable refined = table_with({260e-12, 270e-12, 300e-12, 350e-12, 380e-12});
+    refined.refined = {{{-0.19e-9, 255e-12}}};
+    crosstalk::Sample worst = crosstalk::worst_sample(refined, 0.06e-9, false);
+    EXPECT_DOUBLE_EQ(worst.alignment, -0.19e-9);
+    EXPECT_EQ(crosstalk::window_place(refined.alignments, worst.alignment), WindowPlace::inside);
+
+    EXPECT_EQ(crosstalk::window_place_name(WindowPlace::first), "edge, first alignment");
+    EXPECT_EQ(crosstalk::window_place_name(WindowPlace::last), "edge, last alignment");
+    EXPECT_EQ(crosstalk::window_place_name(WindowPlace::inside), "inside");
+}
+
+TEST(Sweep, WindowPlaceRefusesPointsOffItsGridAndGarbledGrids) {
+    std::vector<double> grid = {-0.2e-9, 0.0, 0.2e-9};
+    EXPECT_THROW(crosstalk::window_place(grid, -0.2001e-9), std::invalid_argument);
+    EXPECT_THROW(crosstalk::window_place(grid, 0.2001e-9), std::invalid_argument);
+    EXPECT_THROW(crosstalk::window_place(grid, std::nan("")), std::invalid_argument);
+    EXPECT_THROW(crosstalk::window_place({0.2e-9, 0.0, -0.2e-9}, 0.0), std::invalid_argument);
+    EXPECT_THROW(crosstalk::window_place({0.0, 0.0, 0.2e-9}, 0.1e-9), std::invalid_argument);
+    EXPECT_THROW(crosstalk::window_place({0.0}, 0.0), std::invalid_argument);
+}
