@@ -53,8 +53,6 @@ double required(const std::optional<double>& value, const std::string& what) {
 
 }  // namespace
 
-std::string direction_name(Direction direction) { return direction == Direction::same ? "same" : "opposite"; }
-
 nlohmann::json task_json(const WorkerTask& task) {
     return {{"deck", task.deck},
             {"liberty", task.liberty},
@@ -295,6 +293,24 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     return result;
 }
 
+WindowPlace window_place(const std::vector<double>& grid, double alignment) {
+    if (grid.size() < 2) throw std::invalid_argument("an alignment grid needs at least two points");
+    for (std::size_t k = 0; k < grid.size(); ++k)
+        if (!std::isfinite(grid[k]) || (k > 0 && !(grid[k] > grid[k - 1])))
+            throw std::invalid_argument("alignment grid does not increase strictly at point " + std::to_string(k));
+    if (!std::isfinite(alignment) || alignment < grid.front() || alignment > grid.back())
+        throw std::invalid_argument("alignment " + std::to_string(1e12 * alignment) + " ps lies outside its grid");
+    if (alignment == grid.front()) return WindowPlace::first;
+    if (alignment == grid.back()) return WindowPlace::last;
+    return WindowPlace::inside;
+}
+
+std::string window_place_name(WindowPlace place) {
+    if (place == WindowPlace::first) return "edge, first alignment";
+    if (place == WindowPlace::last) return "edge, last alignment";
+    return "inside";
+}
+
 bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst) {
     double largest = 0.0;
     bool any = false;
@@ -330,6 +346,16 @@ DelayTable table_of(const WorkerResult& result) {
         table.refined.push_back(refined);
     }
     check_table(table);
+    return table;
+}
+
+GlitchTable glitch_table_of(const WorkerResult& result) {
+    GlitchTable table;
+    for (const auto& glitch : result.glitches) {
+        table.slews.push_back(glitch.slew);
+        table.peaks.push_back(glitch.peak);
+    }
+    check_glitch_table(table);
     return table;
 }
 

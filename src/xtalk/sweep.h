@@ -8,12 +8,13 @@
 
 #include "spice/deck.h"
 #include "xtalk/delay_table.h"
+#include "xtalk/glitch_table.h"
 #include "xtalk/measure.h"
 
 namespace xtalk::crosstalk {
 
-enum class Direction { same, opposite };
-std::string direction_name(Direction direction);
+using Direction = spice::Direction;
+using spice::direction_name;
 
 // Counts and slews of one net's sweep, in seconds. The alignment grid spans
 // the window of alignment_window, each jump of more than jump between
@@ -21,7 +22,7 @@ std::string direction_name(Direction direction);
 // its neighbours.
 struct SweepSettings {
     std::vector<double> slews = {0.06e-9, 0.3e-9};
-    std::vector<double> glitch_slews = {0.06e-9, 0.3e-9, 1.0e-9};
+    std::vector<double> glitch_slews = {0.06e-9, 0.1e-9, 0.15e-9, 0.2e-9, 0.3e-9, 0.6e-9, 1.0e-9};
     int alignments = 7;
     int bisection_steps = 5;
     int worst_steps = 4;  // halvings of the bracket round the worst sample
@@ -100,11 +101,23 @@ WorkerResult run_worker_task(const WorkerTask& task);
 // Alignment grid over the window of the quiet edge, evenly spaced.
 std::vector<double> alignment_grid(const Quiet& quiet, double slew, int count);
 
+// Where a worst point lies in its alignment grid. On the first or last
+// alignment it stands on the window's edge, so the window's definition sets
+// its figure. Throws for a grid of fewer than two increasing alignments or a
+// point outside it.
+enum class WindowPlace { first, inside, last };
+WindowPlace window_place(const std::vector<double>& grid, double alignment);
+std::string window_place_name(WindowPlace place);
+
 // A net whose held-victim glitch reaches half the supply is a noise failure.
 bool noise_failure(const std::vector<WorkerResult>& results, double vdd, double* worst = nullptr);
 
 // Tables of one edge and direction in the form of delay_table.h, delays in s.
 DelayTable table_of(const WorkerResult& result);
+
+// Held-victim glitch of one victim edge against aggressor slew, checked.
+// The rising edge's worker holds the victim low, the falling edge's high.
+GlitchTable glitch_table_of(const WorkerResult& result);
 
 // CSV of every sample, break and glitch point of a net, times in ps.
 std::string tables_csv(const std::vector<WorkerResult>& results);
