@@ -269,8 +269,10 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         series.grid = alignment_grid(result.quiet, widest, task.settings.alignments);
         for (double alignment : series.grid) series.samples.push_back({alignment, delay_at(alignment)});
         series.breaks = find_breaks(series.samples, task.settings.jump, task.settings.bisection_steps, delay_at);
-        refine_worst(series.samples, series.breaks, task.direction == Direction::opposite, task.settings.worst_steps,
-                     delay_at);
+        // the SDF is written at the fastest slew, so only its worst point is refined
+        if (slew == *std::min_element(task.settings.slews.begin(), task.settings.slews.end()))
+            refine_worst(series.samples, series.breaks, task.direction == Direction::opposite,
+                         task.settings.worst_steps, delay_at);
         result.series.push_back(series);
     }
 
