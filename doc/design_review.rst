@@ -475,6 +475,38 @@ is still on ``signoff/pending``.
      - ``SpefReciprocal.*``, ``SpefCheck.*``, and
        ``SpefReciprocal.CiSample``, which runs ``xtalk sheets`` and
        ``xtalk spef-check`` on every case of ``tests/cases/ci.list``
+   * - T2
+     - Three glitch slews cannot meet 25 mV between them: held high on the
+       CI net a run at 150 ps gives 315.9 mV where linear interpolation
+       between 60, 300 and 1000 ps gives 433.2 mV.
+     - high
+     - Glitch is tabled at 60, 100, 150, 200, 300, 600 and 1000 ps and read
+       linearly in log glitch against log slew, never outside the table.
+       The CI sweep reproduces 315.9 mV at 150 ps on its own grid point.
+     - ``GlitchTable.*``, ``Sweep.GlitchTableOfAWorker``; the glitch table
+       of every CI net in the sweep's report; ``glitch_magic`` not built yet
+   * - T3
+     - Quiet, same and opposite points shared one deck per victim edge, so
+       a patch that grounds the coupling for the opposite case moved the
+       same-direction worst too.
+     - medium
+     - Each victim edge and aggressor direction loads a deck of its own.
+       The opposite deck carries one marker line in its coupling block,
+       written by a function a patch can reach for that direction alone,
+       and the run cache keys follow the deck text.
+     - ``Deck.OppositeDirectionLoadsItsOwnDeck``; the CI sweep, where the
+       same-direction workers took every point from the cache after the
+       change; fault ``miller_factor_one`` not built yet
+   * - T4
+     - The CI budget missed work the plan requires: about 204 runs a net,
+       and a cold build of 5.5 minutes on 2 cores.
+     - medium
+     - Worst alignments are refined at the SDF's slew only, and the six CI
+       nets take 1,193 runs in all (about 200 a net, 24 deck loads). The
+       whole of CI is timed on 2 pinned cores in each closing note against
+       the 45 minutes.
+     - the sweep's run and deck-load counts; CI wall time in the closing
+       note
    * - T5
      - Magic cannot judge how a multi-layer route splits its charge: its
        totals run 25 to 52% high at the median on lines with a full plane

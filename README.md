@@ -67,13 +67,28 @@ Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports
 
 ## Crosstalk delay in ngspice
 
-`xtalk sweep` measures the crosstalk delay of each net named on a `crosstalk CASE VICTIM AGGRESSOR` line of a case list. CI sweeps V of par_met1_s2_l400_a1 (400 um of met1, a dfrtp_4 driver, one aggressor at twice the minimum spacing) and writes its tables to `build/sweeps/`. The deck (`decks/driver.sp`) holds the kit's transistor netlists of the driver and every receiver, both nets' RC and coupling from our SPEF, and a PWL source at the aggressor's near end, so the aggressor's 20-80% time is exactly the swept slew. The third clock edge launches the measured edge, after the victim has pulsed once so that every receiver starts from a captured state.
+`xtalk sweep` measures the crosstalk delay of each net named on a `crosstalk CASE VICTIM AGGRESSOR` line of a case list. CI sweeps one net per driver cell, six in all, and writes their tables to `build/sweeps/`. The dfrtp_4 net is V of par_met1_s2_l400_a1 (400 um of met1, one aggressor at twice the minimum spacing), kept from the first release. For each other cell the net is the first 100 um met1 case of minimum width in `all.list` where that cell drives a net, with its neighbour as the aggressor.
+
+| driver | launch arc in the kit's Liberty | CI net | aggressor |
+|---|---|---|---|
+| dfrtp_4 | CLK rising_edge to Q | V of par_met1_s2_l400_a1 | A1 |
+| sdfxbp_1 | CLK rising_edge to Q (SCE low) | A1 of par_met1_s1_l100_a1 | V |
+| edfxtp_1 | CLK rising_edge to Q (DE high) | A1 of par_met1_s1_l100_a2 | V |
+| dlxtp_1 | GATE rising_edge to Q | V of par_met1_s1_l100_a2 | A1 |
+| dlclkp_1 | CLK to GCLK, positive_unate | V of par_met1_s2_l100_a1 | A1 |
+| sdlclkp_4 | CLK to GCLK, positive_unate (SCE low) | A2 of par_met1_s1_l100_a2 | V |
+
+`tests/cases/crosstalk.list` names every signal net of the minimum-width parallel family as a victim, 90 in all, for `make full`. The deck (`decks/driver.sp`) holds the kit's transistor netlists of the driver and every receiver, both nets' RC and coupling from our SPEF, and a PWL source at the aggressor's near end, so the aggressor's 20-80% time is exactly the swept slew. The flops are launched by the third rising clock edge, after the victim has pulsed once so that every receiver starts from a captured state. The latch is launched by GATE with D changed while GATE is low, and a clock gate's GCLK follows CLK with GATE open, its falling edge launched by a falling CLK. In the held decks the latch keeps GATE low and a clock gate keeps GATE low (GCLK held low) or CLK high (GCLK held high). Each victim edge and aggressor direction loads a deck of its own, so a change aimed at the opposite-direction points reaches nothing else.
+
+Every figure stands on the kit's `libs.tech/combined/sky130.lib.spice` at tt. The older `libs.tech/ngspice` library gives the quiet rising stage delay of dlxtp_1 on the small net of `decks/quiet_batch_dlxtp_1.sp` as 231.6 ps against 246.4 ps (6.0% shorter), from `ngspice -b` of that deck with each library.
 
 ngspice runs through libngspice, one instance per worker process and one thread per run, each worker in its own folder under `build/runs/`. A worker loads its deck once (6 to 11 s, almost all of it the kit's models) and reaches every point by `alter` on the aggressor and data sources (0.2 to 0.9 s a run). A run that prints an error, "Timestep too small" or an aborted analysis, or whose plot stops short of its stop time, fails the worker and the sweep, and is never measured or cached. Measured points are cached under `build/cache/ngspice`, keyed by the SHA-256 of the deck, every file it includes, the point's alters and the ngspice version.
 
 The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.4 times faster than a fresh load per point.
 
-Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. The worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail; a net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. At the fastest swept slew (60 ps), at which the SDF will be written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+
+The six CI nets take 1,001 runs and 24 deck loads in all, about 167 runs a net (the sweep at commit 650748b, counted from its run cache). None is a noise failure: the largest glitch is 740.5 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
 
 ## Repository
 
