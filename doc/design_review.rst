@@ -502,7 +502,7 @@ is still on ``signoff/pending``.
        and a cold build of 5.5 minutes on 2 cores.
      - medium
      - Worst alignments are refined at the SDF's slew only, and the six CI
-       nets take 1,193 runs in all (about 200 a net, 24 deck loads). The
+       nets take 1,001 runs in all (about 167 a net, 24 deck loads). The
        whole of CI is timed on 2 pinned cores in each closing note against
        the 45 minutes.
      - the sweep's run and deck-load counts; CI wall time in the closing
