@@ -498,7 +498,7 @@ is still on ``signoff/pending``.
        same-direction workers took every point from the cache after the
        change; fault ``miller_factor_one`` not built yet
    * - T4
-     - The CI budget missed work the plan requires: about 204 runs a net,
+     - The CI budget missed work the design requires: about 204 runs a net,
        and a cold build of 5.5 minutes on 2 cores.
      - medium
      - Worst alignments are refined at the SDF's slew only, and the six CI

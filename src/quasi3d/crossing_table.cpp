@@ -394,7 +394,7 @@ CrossingTable read_crossing_table(const std::string& path) {
         if (!has_isolated(table.geometries[k].second))
             reader.fail_at(first_line[k], "geometry " + table.geometries[k].first.name() + " has no isolated point");
 
-    // rows that pass every check above may still have been edited by hand
+    // rows that pass every check above may still have been edited since they were generated
     std::string actual = digest.hex();
     if (actual != table.rows_sha256)
         reader.fail_file("the data rows differ from the header's hash (header " + table.rows_sha256 + ", rows " +

@@ -906,9 +906,10 @@ TEST_P(DriverCellNgspice, LaunchesAndHolds) {
 
 INSTANTIATE_TEST_SUITE_P(DeckNgspice, DriverCellNgspice, ::testing::ValuesIn(kDriverCells));
 
-// A deck written by hand for dlxtp_1 on the small design gives the quiet
-// rising stage delay of the deck writer within 0.5 ps.
-TEST(DeckNgspice, HandDeckMatchesTheLatchQuietDelay) {
+// A batch deck of dlxtp_1 on the small design, which the deck writer does
+// not produce, gives the quiet rising stage delay of the deck writer within
+// 0.5 ps.
+TEST(DeckNgspice, BatchDeckMatchesTheLatchQuietDelay) {
     const char* root = std::getenv("PDK_ROOT");
     ASSERT_NE(root, nullptr);
     const Launched ours = check_cell("dlxtp_1", spice::Edge::rise);
@@ -927,7 +928,7 @@ TEST(DeckNgspice, HandDeckMatchesTheLatchQuietDelay) {
     }
     EXPECT_EQ(paths, 2);
     const auto measured = batch_run(deck, {"stage_rise"});
-    std::printf("dlxtp_1 rise quiet stage: hand deck %.3f ps, deck writer %.3f ps\n", 1e12 * measured.at("stage_rise"),
+    std::printf("dlxtp_1 rise quiet stage: batch deck %.3f ps, deck writer %.3f ps\n", 1e12 * measured.at("stage_rise"),
                 1e12 * ours.stage);
     EXPECT_NEAR(measured.at("stage_rise"), ours.stage, 0.5e-12);
 }
