@@ -12,6 +12,7 @@
 
 #include "bench/second_solver.h"
 #include "kit_stack.h"
+#include "script_output.h"
 
 using namespace xtalk;
 namespace fs = std::filesystem;
@@ -46,21 +47,6 @@ const std::string kOutput =
     "panels = 13688\n"
     "change_pct = 0.27\n"
     "seconds = 56.7\n";
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    if (at == std::string::npos) throw std::logic_error("no " + from + " in the sample output");
-    return text.replace(at, from.size(), to);
-}
-
-std::string failure_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 // A stand-in interpreter: a shell script that ignores its arguments.
 std::string fake_python(const std::string& name, const std::string& body) {

@@ -12,6 +12,7 @@
 
 #include "bench/width_check.h"
 #include "kit_stack.h"
+#include "script_output.h"
 
 using namespace xtalk;
 namespace fs = std::filesystem;
@@ -63,21 +64,6 @@ const std::string kOutput =
     "change_pct = 0.0333\n"
     "seconds = 31.71\n"
     "end_change_pct = 0.2161\n";
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    if (at == std::string::npos) throw std::logic_error("no " + from + " in the sample output");
-    return text.replace(at, from.size(), to);
-}
-
-std::string failure_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 fs::path scratch() {
     fs::path folder = fs::temp_directory_path() / ("xtalk_width_check_" + std::to_string(getpid()));
