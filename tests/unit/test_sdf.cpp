@@ -353,6 +353,15 @@ TEST(SdfOpenSta, FixtureArcsAreAnnotated) {
     EXPECT_TRUE(result.passed());
 }
 
+TEST(SdfOpenSta, TenPicosecondTimescaleReadsTheSame) {
+    auto sdf = sdf_path("fixture_10ps.sdf", {net_v(), net_a1()}, 1e-11);
+    auto result = run_fixture(sdf, "fixture_10ps.log");
+
+    EXPECT_EQ(result.annotated_arcs.size(), 4u);
+    EXPECT_TRUE(result.value_mismatches.empty()) << joined(result.value_mismatches);
+    EXPECT_TRUE(result.passed()) << joined(result.problems) << joined(result.missing_arcs);
+}
+
 TEST(SdfOpenSta, UnknownPinFails) {
     SdfNet net = net_v();
     net.launch_pin = "CLK_X";
