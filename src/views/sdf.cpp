@@ -23,10 +23,9 @@ struct Timescale {
 };
 
 const Timescale kTimescales[] = {
-    {1.0, "1s"},       {10.0, "10s"},       {100.0, "100s"},       {1e-3, "1ms"},  {1e-2, "10ms"},
-    {1e-1, "100ms"},   {1e-6, "1us"},       {1e-5, "10us"},        {1e-4, "100us"}, {1e-9, "1ns"},
-    {1e-8, "10ns"},    {1e-7, "100ns"},     {1e-12, "1ps"},        {1e-11, "10ps"}, {1e-10, "100ps"},
-    {1e-15, "1fs"},    {1e-14, "10fs"},     {1e-13, "100fs"},
+    {1.0, "1s"},      {10.0, "10s"},    {100.0, "100s"},  {1e-3, "1ms"},  {1e-2, "10ms"},  {1e-1, "100ms"},
+    {1e-6, "1us"},    {1e-5, "10us"},   {1e-4, "100us"},  {1e-9, "1ns"},  {1e-8, "10ns"},  {1e-7, "100ns"},
+    {1e-12, "1ps"},   {1e-11, "10ps"},  {1e-10, "100ps"}, {1e-15, "1fs"}, {1e-14, "10fs"}, {1e-13, "100fs"},
 };
 
 // The two parts of a stage come from a subtraction, so an equal stage can come
