@@ -16,12 +16,12 @@ fastcap:
 	scripts/install_fastcap.sh
 
 sheets: build
-	$(XTALK) sheets --list tests/cases/ci.list --out build/sheets
+	$(XTALK) sweep --list tests/cases/ci.list --out build/sweeps --workers $(JOBS)
+	$(XTALK) sheets --list tests/cases/ci.list --out build/sheets --sweeps build/sweeps
 
 test: build fastcap
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
-	$(XTALK) sweep --list tests/cases/ci.list --out build/sweeps --workers $(JOBS)
-	signoff run signoff/xtalk.toml
+	signoff run signoff/xtalk.toml -D jobs=$(JOBS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(XTALK) pending-check --config signoff/xtalk.toml --pending signoff/pending

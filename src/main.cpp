@@ -19,6 +19,7 @@
 
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
+#include "bench/delay_fit.h"
 #include "bench/second_solver.h"
 #include "bench/unequal_density.h"
 #include "bench/width_check.h"
@@ -336,7 +337,36 @@ int run_generate(const std::string& kit, const std::string& out) {
     return 0;
 }
 
-int run_sheets(const std::string& kit, const std::string& list, const std::string& out) {
+std::string file_text(const fs::path& path) {
+    std::ifstream input(path, std::ios::binary);
+    if (!input) throw std::runtime_error(path.string() + ": cannot open");
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+// The SDF of each crosstalk case as the sweep wrote it, put beside the SPEF
+// it was made with, which must equal the one just written.
+void place_sdf(const std::string& case_name, const fs::path& sweeps, const CaseViews& views) {
+    fs::path swept = sweeps / "views" / case_name;
+    if (file_text(swept / (case_name + ".spef")) != file_text(views.spef))
+        throw std::runtime_error(case_name + ": the sweep's SPEF differs from this extraction's, so run the sweep again");
+    fs::path sdf = swept / (case_name + ".sdf");
+    fs::path placed = fs::path(views.spef).parent_path() / (case_name + ".sdf");
+    fs::remove(placed);
+    if (!fs::exists(sdf)) {
+        std::cout << case_name << ": no SDF, every net of the case is left out (see the sweep's output)\n";
+        return;
+    }
+    fs::copy_file(sdf, placed.string() + ".part");
+    fs::rename(placed.string() + ".part", placed);
+    std::cout << case_name << ": " << placed.string() << "\n";
+}
+
+int run_sheets(const std::string& kit, const std::string& list, const std::string& out, const std::string& sweeps) {
+    std::set<std::string> crosstalk_cases;
+    if (!sweeps.empty())
+        for (const auto& net : crosstalk::crosstalk_nets(list)) crosstalk_cases.insert(net.case_name);
     auto pins = layout::read_cell_pins(xtalk::views::kit_liberty(), kCells);
     std::vector<ListedCase> cases = checked_cases(list, pins, out);
     std::string table = tree_file(kCrossingTable);
@@ -354,6 +384,7 @@ int run_sheets(const std::string& kit, const std::string& list, const std::strin
         case_progress.start(k);
         CaseViews views = write_views(cases[k], setup, crossings, cache, out);
         std::cout << views.layout_case.name << ": " << views.spef << "\n";
+        if (crosstalk_cases.count(views.layout_case.name)) place_sdf(views.layout_case.name, sweeps, views);
         for (const auto& shift : views.ground_shifts) {
             double share = shift.ground > 0.0 ? std::abs(shift.difference) / shift.ground : 0.0;
             char text[200];
@@ -723,6 +754,7 @@ crosstalk::Tool crosstalk_tool(const std::string& kit) {
         return load_crossings({stack, {}}, path);
     };
     tool.commit = commit_name;
+    tool.cell_pins = []() { return layout::read_cell_pins(xtalk::views::kit_liberty(), kCells); };
     return tool;
 }
 
@@ -811,9 +843,11 @@ int main(int argc, char** argv) {
 
     std::string list = "tests/cases/ci.list";
     std::string sheets_out = "build/sheets";
-    auto* sheets_command = app.add_subcommand("sheets", "write SPEF and Verilog for every listed case");
+    std::string sheets_sweeps;
+    auto* sheets_command = app.add_subcommand("sheets", "write SPEF and Verilog for every listed case, and SDF for its crosstalk cases");
     sheets_command->add_option("--list", list, "case list");
     sheets_command->add_option("--out", sheets_out, "output folder");
+    sheets_command->add_option("--sweeps", sheets_sweeps, "folder written by xtalk sweep, whose SDF goes beside each crosstalk case's SPEF");
 
     std::string check_folder = "build/sheets";
     auto* spef_check_command =
@@ -870,6 +904,24 @@ int main(int argc, char** argv) {
     sweep_command->add_option("--workers", workers, "worker processes at once, one ngspice each");
     std::string sweep_report;
     sweep_command->add_option("--report", sweep_report, "short report of the worst delays and glitches");
+    std::string sweep_pending = "signoff/pending";
+    sweep_command->add_option("--pending", sweep_pending, "pending list, whose miss:noise and miss:views rows leave nets out of the SDF");
+
+    bench::DelayFitOptions fit;
+    fit.list = "tests/cases/ci.list";
+    fit.sweeps = "build/sweeps";
+    fit.work = "build/delay-fit";
+    fit.pending = "signoff/pending";
+    fit.report = "reports/delay-fit.md";
+    fit.sta_script = "sta/read_sdf.tcl";
+    auto* fit_command = app.add_subcommand(
+        "delay-fit", "hold the sweep's tables and SDF to direct ngspice runs at alignments the tables never saw");
+    fit_command->add_option("--list", fit.list, "case list whose crosstalk nets were swept");
+    fit_command->add_option("--sweeps", fit.sweeps, "folder written by xtalk sweep");
+    fit_command->add_option("--work", fit.work, "folder of the direct runs and their run cache");
+    fit_command->add_option("--pending", fit.pending, "pending list, whose miss:noise and miss:views rows leave nets out");
+    fit_command->add_option("--report", fit.report, "report file");
+    fit_command->add_option("--workers", fit.workers, "worker processes at once, one ngspice each");
 
     std::string cost_report = "reports/ngspice-cost.md";
     auto* cost_command = app.add_subcommand("ngspice-cost", "measure deck loads, runs and the maximum step");
@@ -937,7 +989,13 @@ int main(int argc, char** argv) {
         {sweep_command->get_option("--list"), &list},
         {sweep_command->get_option("--out"), &sweep_out},
         {sweep_command->get_option("--runs"), &run_folder},
+        {sweep_command->get_option("--pending"), &sweep_pending},
         {cost_command->get_option("--list"), &list},
+        {fit_command->get_option("--list"), &fit.list},
+        {fit_command->get_option("--sweeps"), &fit.sweeps},
+        {fit_command->get_option("--work"), &fit.work},
+        {fit_command->get_option("--pending"), &fit.pending},
+        {fit_command->get_option("--report"), &fit.report},
         {cost_command->get_option("--report"), &cost_report},
         {pending_command->get_option("--config"), &config},
         {pending_command->get_option("--pending"), &pending},
@@ -954,7 +1012,7 @@ int main(int argc, char** argv) {
     try {
         if (*stack_command) return run_stack(kit, report);
         if (*generate_command) return run_generate(kit, out);
-        if (*sheets_command) return run_sheets(kit, list, sheets_out);
+        if (*sheets_command) return run_sheets(kit, list, sheets_out, sheets_sweeps);
         if (*spef_check_command) return run_spef_check(list, check_folder);
         if (*capacitance_command)
             return run_capacitance(kit, list, capacitance_report, work, fastcap_python, command_line);
@@ -963,8 +1021,15 @@ int main(int argc, char** argv) {
             return run_unequal_density(kit, unequal_case, unequal_victim, unequal_report, unequal_work, command_line);
         if (*sweep_command)
             return crosstalk::run_sweep(crosstalk_tool(kit), list, sweep_out, workers, run_folder, sweep_report,
-                                        command_line);
+                                        sweep_pending, command_line);
         if (*worker_command) return crosstalk::run_sweep_worker(task_path, result_path);
+        if (*fit_command) {
+            fit.sta_script = tree_file("sta/read_sdf.tcl");
+            fit.liberty = xtalk::views::kit_liberty();
+            fit.command = command_line;
+            fit.commit = commit_name();
+            return bench::run_delay_fit(fit);
+        }
         if (*cost_command)
             return crosstalk::run_ngspice_cost(crosstalk_tool(kit), list, cost_report, command_line, workers, run_folder);
         if (*cost_worker_command) return crosstalk::run_cost_worker(cost_task, cost_result);

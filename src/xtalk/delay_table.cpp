@@ -41,7 +41,8 @@ bool by_alignment(const Sample& left, const Sample& right) { return left.alignme
 std::vector<Sample> samples_at(const DelayTable& table, std::size_t slew) {
     std::vector<Sample> samples;
     for (std::size_t index = 0; index < table.alignments.size(); ++index)
-        samples.push_back({table.alignments[index], table.delay[slew][index]});
+        samples.push_back({table.alignments[index], table.delay[slew][index],
+                           table.driver.empty() ? Sample{}.driver : table.driver[slew][index]});
     if (!table.refined.empty()) samples.insert(samples.end(), table.refined[slew].begin(), table.refined[slew].end());
     std::sort(samples.begin(), samples.end(), by_alignment);
     return samples;
@@ -95,33 +96,44 @@ std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int s
     if (steps < 0) fail("break search step count " + std::to_string(steps) + " is negative");
     if (!delay_at) fail("break search has no delay function");
 
-    std::vector<Sample> evaluated;
-    std::vector<double> breaks;
-    for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
-        Sample left = samples[index];
-        Sample right = samples[index + 1];
-        if (!(std::abs(right.delay - left.delay) > jump)) continue;
+    // A jump can hide a second one in the half that bisection left behind, so
+    // every pass looks again at all neighbours not yet bisected to the end.
+    std::vector<std::pair<double, double>> bracketed;
+    for (int pass = 0; pass < kBreakPasses; ++pass) {
+        std::vector<Sample> evaluated;
+        for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
+            Sample left = samples[index];
+            Sample right = samples[index + 1];
+            if (!(std::abs(right.delay - left.delay) > jump)) continue;
+            if (std::find(bracketed.begin(), bracketed.end(), std::make_pair(left.alignment, right.alignment)) !=
+                bracketed.end())
+                continue;
 
-        for (int step = 0; step < steps; ++step) {
-            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
-            if (!(middle > left.alignment && middle < right.alignment))
-                fail("alignments " + number(left.alignment) + " and " + number(right.alignment) +
-                     " can no longer be halved at step " + std::to_string(step + 1));
-            Sample point{middle, delay_at(middle)};
-            if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
-            evaluated.push_back(point);
-            if (std::abs(point.delay - left.delay) >= std::abs(right.delay - point.delay))
-                right = point;
-            else
-                left = point;
+            for (int step = 0; step < steps; ++step) {
+                double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
+                if (!(middle > left.alignment && middle < right.alignment))
+                    fail("alignments " + number(left.alignment) + " and " + number(right.alignment) +
+                         " can no longer be halved at step " + std::to_string(step + 1));
+                Sample point{middle, delay_at(middle)};
+                if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
+                evaluated.push_back(point);
+                if (std::abs(point.delay - left.delay) >= std::abs(right.delay - point.delay))
+                    right = point;
+                else
+                    left = point;
+            }
+            bracketed.push_back({left.alignment, right.alignment});
         }
-
-        if (std::abs(right.delay - left.delay) > jump)
-            breaks.push_back(left.alignment + 0.5 * (right.alignment - left.alignment));
+        if (evaluated.empty()) break;
+        samples.insert(samples.end(), evaluated.begin(), evaluated.end());
+        std::sort(samples.begin(), samples.end(), by_alignment);
     }
 
-    samples.insert(samples.end(), evaluated.begin(), evaluated.end());
-    std::sort(samples.begin(), samples.end(), by_alignment);
+    // every neighbouring pair still apart by more than the jump is a break, bracketed to the end or not
+    std::vector<double> breaks;
+    for (std::size_t index = 0; index + 1 < samples.size(); ++index)
+        if (std::abs(samples[index + 1].delay - samples[index].delay) > jump)
+            breaks.push_back(samples[index].alignment + 0.5 * (samples[index + 1].alignment - samples[index].alignment));
     return breaks;
 }
 
@@ -137,12 +149,22 @@ void check_table(const DelayTable& table) {
         fail("delay table has a break list count unequal to its slew count");
     if (!table.refined.empty() && table.refined.size() != count)
         fail("delay table has a refined list count unequal to its slew count");
+    if (!table.driver.empty() && table.driver.size() != count)
+        fail("delay table has a driver row count unequal to its slew count");
 
     for (std::size_t slew = 0; slew < count; ++slew) {
         std::string where = "delay table at slew " + number(table.slews[slew]);
         if (table.delay[slew].size() != table.alignments.size()) fail(where + " has a delay count unequal to its alignments");
         for (double delay : table.delay[slew])
             if (!std::isfinite(delay)) fail(where + " holds a delay that is not finite");
+        if (!table.driver.empty()) {
+            if (table.driver[slew].size() != table.alignments.size())
+                fail(where + " has a driver delay count unequal to its alignments");
+            for (double delay : table.driver[slew])
+                if (!std::isfinite(delay)) fail(where + " holds a driver delay that is not finite");
+            for (const Sample& sample : table.refined.empty() ? std::vector<Sample>{} : table.refined[slew])
+                if (!std::isfinite(sample.driver)) fail(where + " holds a refined point without its driver delay");
+        }
         if (!table.refined.empty())
             for (const Sample& sample : table.refined[slew])
                 if (sample.alignment < table.alignments.front() || sample.alignment > table.alignments.back())
@@ -164,33 +186,63 @@ void check_table(const DelayTable& table) {
 
 double interpolate(const DelayTable& table, double slew, double alignment) {
     check_table(table);
-    if (!std::isfinite(slew) || slew < table.slews.front() || slew > table.slews.back())
-        fail("slew " + number(slew) + " is outside the delay table");
+    auto found = std::find(table.slews.begin(), table.slews.end(), slew);
+    if (found == table.slews.end())
+        fail("slew " + number(slew) + " is not a slew of the delay table, and delay is never read between slews");
     if (!std::isfinite(alignment) || alignment < table.alignments.front() || alignment > table.alignments.back())
         fail("alignment " + number(alignment) + " is outside the delay table");
+    std::size_t index = static_cast<std::size_t>(found - table.slews.begin());
+    return delay_on_side(table, index, side_of(breaks_at(table, index), alignment), alignment);
+}
 
-    std::size_t lower = static_cast<std::size_t>(
-        std::upper_bound(table.slews.begin(), table.slews.end(), slew) - table.slews.begin() - 1);
-    if (table.slews[lower] == slew)
-        return delay_on_side(table, lower, side_of(breaks_at(table, lower), alignment), alignment);
+int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
+                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at) {
+    if (samples.size() < 2) fail("curve refinement needs at least two samples");
+    check_samples(samples, "sample");
+    if (passes < 0) fail("curve refinement pass count " + std::to_string(passes) + " is negative");
+    if (!delay_at || !tolerance) fail("curve refinement has no delay or tolerance function");
+    auto divided = [&](double left, double right) {
+        for (double position : breaks)
+            if (position > left && position <= right) return true;
+        return false;
+    };
+    // parabola through three samples, read at x
+    auto parabola = [](const Sample& p, const Sample& q, const Sample& r, double x) {
+        return p.delay * (x - q.alignment) * (x - r.alignment) / ((p.alignment - q.alignment) * (p.alignment - r.alignment)) +
+               q.delay * (x - p.alignment) * (x - r.alignment) / ((q.alignment - p.alignment) * (q.alignment - r.alignment)) +
+               r.delay * (x - p.alignment) * (x - q.alignment) / ((r.alignment - p.alignment) * (r.alignment - q.alignment));
+    };
 
-    std::size_t upper = lower + 1;
-    const std::vector<double>& lower_breaks = breaks_at(table, lower);
-    const std::vector<double>& upper_breaks = breaks_at(table, upper);
-    if (lower_breaks.size() != upper_breaks.size())
-        fail("slews " + number(table.slews[lower]) + " and " + number(table.slews[upper]) +
-             " hold different counts of breaks, so no delay lies between them");
-
-    // break positions move with slew, and the point is placed against them at its own slew
-    double fraction = (slew - table.slews[lower]) / (table.slews[upper] - table.slews[lower]);
-    std::vector<double> breaks;
-    for (std::size_t index = 0; index < lower_breaks.size(); ++index)
-        breaks.push_back(lower_breaks[index] + fraction * (upper_breaks[index] - lower_breaks[index]));
-    std::size_t side = side_of(breaks, alignment);
-
-    double low = delay_on_side(table, lower, side, alignment);
-    double high = delay_on_side(table, upper, side, alignment);
-    return low + fraction * (high - low);
+    int runs = 0;
+    for (int pass = 0; pass < passes; ++pass) {
+        std::vector<double> middles;
+        for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
+            const Sample& left = samples[index];
+            const Sample& right = samples[index + 1];
+            if (divided(left.alignment, right.alignment)) continue;
+            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
+            if (!(middle > left.alignment && middle < right.alignment)) continue;
+            double line = 0.5 * (left.delay + right.delay);
+            double bend = 0.0;
+            if (index > 0 && !divided(samples[index - 1].alignment, left.alignment))
+                bend = std::max(bend, std::abs(parabola(samples[index - 1], left, right, middle) - line));
+            if (index + 2 < samples.size() && !divided(right.alignment, samples[index + 2].alignment))
+                bend = std::max(bend, std::abs(parabola(left, right, samples[index + 2], middle) - line));
+            double allowed = tolerance(line);
+            if (!(allowed > 0.0)) fail("curve tolerance at alignment " + number(middle) + " is not positive");
+            if (bend > allowed) middles.push_back(middle);
+        }
+        if (middles.empty()) break;
+        for (double middle : middles) {
+            Sample point{middle, delay_at(middle)};
+            if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
+            samples.push_back(point);
+            ++runs;
+        }
+        std::sort(samples.begin(), samples.end(), by_alignment);
+        check_samples(samples, "refined sample");
+    }
+    return runs;
 }
 
 Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,

@@ -1,22 +1,30 @@
 #pragma once
 
 #include <functional>
+#include <limits>
 #include <vector>
 
 namespace xtalk::crosstalk {
 
+// The driver delay of a sample comes from the same run as its stage delay,
+// and stays NaN where it was not measured.
 struct Sample {
     double alignment = 0.0;
     double delay = 0.0;
+    double driver = std::numeric_limits<double>::quiet_NaN();
 };
 
 // Samples must be at least two, in strictly increasing alignment. Between
-// neighbours of the original grid whose delays differ by more than `jump`, the
-// pair is bisected exactly `steps` times, each step keeping the half with the
-// larger change in delay. A break stands where the final pair still differs by
-// more than `jump`, and its position is the midpoint of that pair. Every point
-// evaluated is added to the samples in alignment order, so the last sample left
-// of each break and the first one right of it are both evaluated points.
+// neighbours whose delays differ by more than `jump`, the pair is bisected
+// exactly `steps` times, each step keeping the half with the larger change in
+// delay. The search then looks again at every neighbouring pair, the points it
+// added included, and bisects each new pair that still differs by more than
+// `jump`, for at most kBreakPasses passes. A break stands between every pair
+// of neighbours left differing by more than `jump`, at the pair's midpoint.
+// Every point evaluated is added to the samples in alignment order, so the
+// last sample left of each break and the first one right of it are both
+// evaluated points.
+constexpr int kBreakPasses = 3;
 std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int steps,
                                 const std::function<double(double)>& delay_at);
 
@@ -29,12 +37,23 @@ std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int s
 Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,
                     const std::function<double(double)>& delay_at);
 
+// Bends of the delay curve are sampled more densely. For each pair of
+// neighbouring samples, the parabolas through the pair and the sample beyond
+// either end (on the same side of every break) are read at the pair's
+// midpoint, and where one of them departs from the straight line by more
+// than tolerance(delay), the midpoint is run and kept. Each pass halves the
+// pairs found, and `passes` bounds the count, so no pair is halved more
+// often. Returns the count of runs.
+int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
+                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at);
+
 // `refined` holds, per slew, the points that the break search evaluated off the
-// grid. It may be left empty when there are none.
+// grid. It may be left empty when there are none, and so may `driver`.
 struct DelayTable {
     std::vector<double> slews;
     std::vector<double> alignments;
     std::vector<std::vector<double>> delay;  // [slew][alignment]
+    std::vector<std::vector<double>> driver;  // [slew][alignment], from the same runs
     std::vector<std::vector<double>> breaks;  // per slew, alignments of breaks
     std::vector<std::vector<Sample>> refined;
 };
@@ -42,10 +61,10 @@ struct DelayTable {
 void check_table(const DelayTable& table);
 
 // Linear in alignment over the samples of the point's own side of every break,
-// flat from the nearest sample of that side beyond its last one, then linear in
-// slew. A point on a break belongs to its right side. Between two slews, break
-// positions are interpolated in slew to place the point, so both slews must hold
-// the same count of breaks. Throws outside the table.
+// flat from the nearest sample of that side beyond its last one. A point on a
+// break belongs to its right side. Delay is never read between slews, because
+// a break can appear, move or vanish from one slew to the next, so the slew
+// must be one of the table's own. Throws outside the table.
 double interpolate(const DelayTable& table, double slew, double alignment);
 
 // Greatest or least delay over every sample of a slew of the table, the lowest

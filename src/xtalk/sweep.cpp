@@ -53,6 +53,16 @@ double required(const std::optional<double>& value, const std::string& what) {
 
 }  // namespace
 
+namespace {
+
+nlohmann::json probes_json(const std::vector<Probe>& probes) {
+    nlohmann::json list = nlohmann::json::array();
+    for (const auto& probe : probes) list.push_back({probe.slew, probe.alignment});
+    return list;
+}
+
+}  // namespace
+
 nlohmann::json task_json(const WorkerTask& task) {
     return {{"deck", task.deck},
             {"liberty", task.liberty},
@@ -68,10 +78,14 @@ nlohmann::json task_json(const WorkerTask& task) {
             {"alignments", task.settings.alignments},
             {"bisection_steps", task.settings.bisection_steps},
             {"worst_steps", task.settings.worst_steps},
+            {"curve_passes", task.settings.curve_passes},
+            {"curve_share", task.settings.curve_share},
+            {"curve_floor", task.settings.curve_floor},
             {"jump", task.settings.jump},
             {"victim_driver", task.victim_driver},
             {"victim_receiver", task.victim_receiver},
-            {"aggressor_near", task.aggressor_near}};
+            {"aggressor_near", task.aggressor_near},
+            {"probes", probes_json(task.probes)}};
 }
 
 WorkerTask task_from_json(const nlohmann::json& json) {
@@ -96,12 +110,22 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     task.settings.alignments = json.at("alignments").get<int>();
     task.settings.bisection_steps = json.at("bisection_steps").get<int>();
     task.settings.worst_steps = json.at("worst_steps").get<int>();
+    task.settings.curve_passes = json.at("curve_passes").get<int>();
+    task.settings.curve_share = json.at("curve_share").get<double>();
+    task.settings.curve_floor = json.at("curve_floor").get<double>();
     task.settings.jump = json.at("jump").get<double>();
     task.victim_driver = json.at("victim_driver").get<std::string>();
     task.victim_receiver = json.at("victim_receiver").get<std::string>();
     task.aggressor_near = json.at("aggressor_near").get<std::string>();
+    for (const auto& probe : json.at("probes")) {
+        if (!probe.is_array() || probe.size() != 2) throw std::runtime_error("task probe is not [slew, alignment]");
+        task.probes.push_back({probe.at(0).get<double>(), probe.at(1).get<double>()});
+        if (!(task.probes.back().slew > 0.0) || !std::isfinite(task.probes.back().alignment))
+            throw std::runtime_error("task probe has a slew that is not positive or an alignment that is not finite");
+    }
     if (task.settings.slews.empty() || task.settings.alignments < 2 || task.settings.bisection_steps < 0 ||
-        task.settings.worst_steps < 0 ||
+        task.settings.worst_steps < 0 || task.settings.curve_passes < 0 || !(task.settings.curve_share > 0.0) ||
+        !(task.settings.curve_floor > 0.0) ||
         !(task.settings.jump > 0.0) || !(task.clock_slew > 0.0) || !(task.tail > 0.0))
         throw std::runtime_error("task has no slew, fewer than two alignments, or a count or time that is not positive");
     return task;
@@ -111,11 +135,14 @@ nlohmann::json result_json(const WorkerResult& result) {
     nlohmann::json series = nlohmann::json::array();
     for (const auto& entry : result.series) {
         nlohmann::json samples = nlohmann::json::array();
-        for (const auto& sample : entry.samples) samples.push_back({sample.alignment, sample.delay});
+        for (const auto& sample : entry.samples) samples.push_back({sample.alignment, sample.delay, sample.driver});
         series.push_back({{"slew", entry.slew}, {"samples", samples}, {"breaks", entry.breaks}, {"grid", entry.grid}});
     }
     nlohmann::json glitches = nlohmann::json::array();
     for (const auto& glitch : result.glitches) glitches.push_back({{"slew", glitch.slew}, {"peak", glitch.peak}});
+    nlohmann::json probes = nlohmann::json::array();
+    for (const auto& probe : result.probes)
+        probes.push_back({probe.probe.slew, probe.probe.alignment, probe.sample.delay, probe.sample.driver});
     const Quiet& quiet = result.quiet;
     return {{"edge", spice::edge_name(result.edge)},
             {"direction", direction_name(result.direction)},
@@ -124,10 +151,12 @@ nlohmann::json result_json(const WorkerResult& result) {
               {"driver_low", quiet.driver_low},
               {"driver_middle", quiet.driver_middle},
               {"driver_high", quiet.driver_high},
+              {"driver_last", quiet.driver_last},
               {"receiver_first", quiet.receiver_first},
               {"receiver_last", quiet.receiver_last}}},
             {"series", series},
             {"glitches", glitches},
+            {"probes", probes},
             {"runs", result.runs},
             {"cache_hits", result.cache_hits},
             {"load_seconds", result.load_seconds},
@@ -144,19 +173,30 @@ WorkerResult result_from_json(const nlohmann::json& json) {
     result.quiet.driver_low = quiet.at("driver_low").get<double>();
     result.quiet.driver_middle = quiet.at("driver_middle").get<double>();
     result.quiet.driver_high = quiet.at("driver_high").get<double>();
+    result.quiet.driver_last = quiet.at("driver_last").get<double>();
     result.quiet.receiver_first = quiet.at("receiver_first").get<double>();
     result.quiet.receiver_last = quiet.at("receiver_last").get<double>();
     for (const auto& entry : json.at("series")) {
         Series series;
         series.slew = entry.at("slew").get<double>();
-        for (const auto& sample : entry.at("samples"))
-            series.samples.push_back({sample.at(0).get<double>(), sample.at(1).get<double>()});
+        for (const auto& sample : entry.at("samples")) {
+            if (!sample.is_array() || sample.size() != 3)
+                throw std::runtime_error("result sample is not [alignment, delay, driver delay]");
+            series.samples.push_back({sample.at(0).get<double>(), sample.at(1).get<double>(), sample.at(2).get<double>()});
+        }
         series.breaks = entry.at("breaks").get<std::vector<double>>();
         series.grid = entry.at("grid").get<std::vector<double>>();
         result.series.push_back(series);
     }
     for (const auto& entry : json.at("glitches"))
         result.glitches.push_back({entry.at("slew").get<double>(), entry.at("peak").get<double>()});
+    for (const auto& entry : json.at("probes")) {
+        if (!entry.is_array() || entry.size() != 4)
+            throw std::runtime_error("result probe is not [slew, alignment, delay, driver delay]");
+        double alignment = entry.at(1).get<double>();
+        result.probes.push_back({{entry.at(0).get<double>(), alignment},
+                                 {alignment, entry.at(2).get<double>(), entry.at(3).get<double>()}});
+    }
     result.runs = json.at("runs").get<int>();
     result.cache_hits = json.at("cache_hits").get<int>();
     result.load_seconds = json.at("load_seconds").get<double>();
@@ -192,23 +232,30 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     const std::string digest = spice::deck_digest(deck);
     const std::string version = spice::Session::version();
     spice::Session session;
-    auto loaded = Clock::now();
-    session.load(deck);
-    result.load_seconds = seconds_since(loaded);
+    bool loaded = false;
 
     std::string clock_name = "v(clock)";
     std::string driver_name = "v(" + task.victim_driver + ")";
     std::string receiver_name = "v(" + task.victim_receiver + ")";
     std::string aggressor_name = "v(" + task.aggressor_near + ")";
 
-    // every point sets both sources, so its alters alone fix the circuit it runs
-    auto point = [&](const std::vector<std::string>& alters,
+    // Every point sets both sources, so its alters alone fix the circuit it
+    // runs. A cached point that lacks a value now measured is run again.
+    auto point = [&](const std::vector<std::string>& alters, const std::vector<std::string>& names,
                      const std::function<std::map<std::string, double>()>& measure) {
         std::string key = spice::run_key(digest, alters, version);
         spice::RunLookup lookup = spice::load_run(task.cache, key);
-        if (lookup.outcome == stack::CacheOutcome::hit) {
+        bool complete = lookup.outcome == stack::CacheOutcome::hit;
+        for (const auto& name : names) complete = complete && lookup.values.count(name) > 0;
+        if (complete) {
             ++result.cache_hits;
             return lookup.values;
+        }
+        if (!loaded) {
+            auto started = Clock::now();
+            session.load(deck);
+            result.load_seconds = seconds_since(started);
+            loaded = true;
         }
         for (const auto& alter : alters) session.command(alter);
         auto ran = Clock::now();
@@ -216,6 +263,8 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         result.run_seconds += seconds_since(ran);
         ++result.runs;
         std::map<std::string, double> values = measure();
+        for (const auto& name : names)
+            if (!values.count(name)) throw std::logic_error("point measured no " + name);
         session.destroy_plots();
         spice::store_run(task.cache, key, {true, "", values});
         return values;
@@ -230,7 +279,10 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     spice::AggressorEdge parked{stop + 1e-9, 0.1e-9, spice::Edge::rise};
     std::vector<std::string> quiet_alters = spice::stimulus_alters(schedule, task.edge, false, vdd);
     quiet_alters.push_back(spice::aggressor_alter(parked, liberty));
-    auto quiet = point(quiet_alters, [&]() {
+    auto quiet = point(quiet_alters,
+                       {"clock", "driver_low", "driver_middle", "driver_high", "driver_last", "receiver_first",
+                        "receiver_last"},
+                       [&]() {
         Waveform driver = converted(session.vector(driver_name));
         Waveform receiver = converted(session.vector(receiver_name));
         double first_level = victim == Edge::rise ? levels.low : levels.high;
@@ -240,39 +292,65 @@ WorkerResult run_worker_task(const WorkerTask& task) {
             {"driver_low", required(first_crossing(driver, first_level, victim, start), "driver first threshold")},
             {"driver_middle", required(first_crossing(driver, levels.middle, victim, start), "driver middle")},
             {"driver_high", required(first_crossing(driver, second_level, victim, start), "driver second threshold")},
+            {"driver_last", required(last_crossing(driver, levels.middle, victim, start), "driver middle")},
             {"receiver_first", required(first_crossing(receiver, levels.middle, victim, start), "receiver crossing")},
             {"receiver_last", required(last_crossing(receiver, levels.middle, victim, start), "receiver crossing")}};
     });
-    result.quiet = {quiet.at("clock"),          quiet.at("driver_low"),     quiet.at("driver_middle"),
-                    quiet.at("driver_high"),    quiet.at("receiver_first"), quiet.at("receiver_last")};
+    result.quiet = {quiet.at("clock"),       quiet.at("driver_low"),     quiet.at("driver_middle"),
+                    quiet.at("driver_high"), quiet.at("driver_last"),    quiet.at("receiver_first"),
+                    quiet.at("receiver_last")};
 
-    // delay against alignment; min takes the first receiver crossing, max the last
+    // delay against alignment; min takes the first crossing at both pins, max the last
     spice::Edge aggressor_edge = task.direction == Direction::same ? task.edge : other(task.edge);
+    auto measure_at = [&](double slew, double alignment) {
+        spice::AggressorEdge edge{result.quiet.driver_middle + alignment, slew, aggressor_edge};
+        std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, false, vdd);
+        alters.push_back(spice::aggressor_alter(edge, liberty));
+        auto values = point(alters, {"delay", "driver"}, [&]() {
+            Waveform driver = converted(session.vector(driver_name));
+            Waveform receiver = converted(session.vector(receiver_name));
+            bool first = task.direction == Direction::same;
+            auto arrival = first ? first_crossing(receiver, levels.middle, victim, start)
+                                 : last_crossing(receiver, levels.middle, victim, start);
+            auto output = first ? first_crossing(driver, levels.middle, victim, start)
+                                : last_crossing(driver, levels.middle, victim, start);
+            double launch = launch_time();
+            return std::map<std::string, double>{{"delay", required(arrival, "receiver crossing") - launch},
+                                                 {"driver", required(output, "driver crossing") - launch}};
+        });
+        return Sample{alignment, values.at("delay"), values.at("driver")};
+    };
+
+    if (!task.probes.empty()) {
+        for (const auto& probe : task.probes) result.probes.push_back({probe, measure_at(probe.slew, probe.alignment)});
+        result.peak_megabytes = peak_megabytes();
+        return result;
+    }
+
     for (double slew : task.settings.slews) {
         Series series;
         series.slew = slew;
+        // the searches see the stage delay, and each sample takes its driver delay from the same run
+        std::map<double, double> drivers;
         auto delay_at = [&](double alignment) {
-            spice::AggressorEdge edge{result.quiet.driver_middle + alignment, slew, aggressor_edge};
-            std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, false, vdd);
-            alters.push_back(spice::aggressor_alter(edge, liberty));
-            auto values = point(alters, [&]() {
-                Waveform receiver = converted(session.vector(receiver_name));
-                auto arrival = task.direction == Direction::same
-                                   ? first_crossing(receiver, levels.middle, victim, start)
-                                   : last_crossing(receiver, levels.middle, victim, start);
-                return std::map<std::string, double>{{"delay", required(arrival, "receiver crossing") - launch_time()}};
-            });
-            return values.at("delay");
+            Sample sample = measure_at(slew, alignment);
+            drivers[alignment] = sample.driver;
+            return sample.delay;
         };
         // one grid for every slew, wide enough for the slowest, so the table shares its alignments
         double widest = *std::max_element(task.settings.slews.begin(), task.settings.slews.end());
         series.grid = alignment_grid(result.quiet, widest, task.settings.alignments);
         for (double alignment : series.grid) series.samples.push_back({alignment, delay_at(alignment)});
         series.breaks = find_breaks(series.samples, task.settings.jump, task.settings.bisection_steps, delay_at);
+        auto tolerance = [&](double delay) {
+            return std::max(task.settings.curve_share * std::abs(delay), task.settings.curve_floor);
+        };
+        refine_curve(series.samples, series.breaks, task.settings.curve_passes, tolerance, delay_at);
         // the SDF is written at the fastest slew, so only its worst point is refined
         if (slew == *std::min_element(task.settings.slews.begin(), task.settings.slews.end()))
             refine_worst(series.samples, series.breaks, task.direction == Direction::opposite,
                          task.settings.worst_steps, delay_at);
+        for (auto& sample : series.samples) sample.driver = drivers.at(sample.alignment);
         result.series.push_back(series);
     }
 
@@ -284,7 +362,7 @@ WorkerResult run_worker_task(const WorkerTask& task) {
             spice::AggressorEdge edge{result.quiet.driver_middle, slew, toward};
             std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, true, vdd);
             alters.push_back(spice::aggressor_alter(edge, liberty));
-            auto values = point(alters, [&]() {
+            auto values = point(alters, {"peak"}, [&]() {
                 Waveform receiver = converted(session.vector(receiver_name));
                 return std::map<std::string, double>{{"peak", peak_excursion(receiver, rail, start)}};
             });
@@ -334,16 +412,19 @@ DelayTable table_of(const WorkerResult& result) {
         if (series.grid != table.alignments)
             throw std::runtime_error("the slews of one edge and direction were swept on different grids");
         table.slews.push_back(series.slew);
-        std::vector<double> row;
+        std::vector<double> row, drivers;
         std::vector<Sample> refined;
         for (const auto& sample : series.samples) {
             bool on_grid = std::find(series.grid.begin(), series.grid.end(), sample.alignment) != series.grid.end();
-            if (on_grid)
+            if (on_grid) {
                 row.push_back(sample.delay);
-            else
+                drivers.push_back(sample.driver);
+            } else {
                 refined.push_back(sample);
+            }
         }
         table.delay.push_back(row);
+        table.driver.push_back(drivers);
         table.breaks.push_back(series.breaks);
         table.refined.push_back(refined);
     }
@@ -376,6 +457,9 @@ std::string tables_csv(const std::vector<WorkerResult>& results) {
                 bool on_grid = std::find(series.grid.begin(), series.grid.end(), sample.alignment) != series.grid.end();
                 std::snprintf(line, sizeof line, "%s,%s,%.3f,%.4f,%.4f\n", head.c_str(), on_grid ? "delay_ps" : "refined_ps",
                               1e12 * series.slew, 1e12 * sample.alignment, 1e12 * sample.delay);
+                text << line;
+                std::snprintf(line, sizeof line, "%s,driver_ps,%.3f,%.4f,%.4f\n", head.c_str(), 1e12 * series.slew,
+                              1e12 * sample.alignment, 1e12 * sample.driver);
                 text << line;
             }
             for (double position : series.breaks) {

@@ -26,15 +26,27 @@ struct SweepSettings {
     int alignments = 7;
     int bisection_steps = 5;
     int worst_steps = 4;  // halvings of the bracket round the worst sample
+    // A bend is sampled where a parabola departs from the straight line by
+    // more than a quarter of the delay_fit bound (5% or 2 ps).
+    int curve_passes = 4;
+    double curve_share = 0.0125;
+    double curve_floor = 0.5e-12;
     double jump = 25e-12;
     double clock_slew = 0.1e-9;
     double max_step = 5e-12;
     double tail = 1.5e-9;  // stop time past the launch
 };
 
+// An aggressor edge at one slew and alignment, run alone with no search.
+struct Probe {
+    double slew = 0.0;
+    double alignment = 0.0;
+};
+
 // One worker's share of a net: one victim edge and one aggressor direction
 // over every slew, with the quiet run that sets the window, and the glitch
-// runs of the held victim when glitch is set.
+// runs of the held victim when glitch is set. A task with probes runs the
+// quiet point and the probes alone.
 struct WorkerTask {
     std::string deck;      // file of the loaded deck
     std::string liberty;   // Liberty file whose header gives thresholds and vdd
@@ -49,6 +61,7 @@ struct WorkerTask {
     std::string victim_driver;    // SPICE nodes as saved by the deck
     std::string victim_receiver;
     std::string aggressor_near;
+    std::vector<Probe> probes;
 };
 
 nlohmann::json task_json(const WorkerTask& task);
@@ -60,10 +73,17 @@ struct Quiet {
     double driver_low = 0.0;     // driver pin at the edge's first threshold (20% for a rise)
     double driver_middle = 0.0;
     double driver_high = 0.0;
+    double driver_last = 0.0;     // driver pin at 50%, last crossing
     double receiver_first = 0.0;  // receiver pin at 50%, first crossing
     double receiver_last = 0.0;
+    // typ takes the last crossing at both pins
     double stage() const { return receiver_last - clock; }
-    double driver() const { return driver_middle - clock; }
+    double driver() const { return driver_last - clock; }
+};
+
+struct ProbeResult {
+    Probe probe;
+    Sample sample;
 };
 
 struct Series {
@@ -84,6 +104,7 @@ struct WorkerResult {
     Quiet quiet;
     std::vector<Series> series;
     std::vector<Glitch> glitches;
+    std::vector<ProbeResult> probes;
     int runs = 0;
     int cache_hits = 0;
     double load_seconds = 0.0;
@@ -94,8 +115,9 @@ struct WorkerResult {
 nlohmann::json result_json(const WorkerResult& result);
 WorkerResult result_from_json(const nlohmann::json& json);
 
-// Body of `xtalk sweep-worker`: one ngspice session, the deck loaded once, every
-// point an alter and a run, each measured point cached and its plot destroyed.
+// Body of `xtalk sweep-worker`: one ngspice session, the deck loaded at the
+// first point that the cache does not hold, every point an alter and a run,
+// each measured point cached and its plot destroyed.
 WorkerResult run_worker_task(const WorkerTask& task);
 
 // Alignment grid over the window of the quiet edge, evenly spaced.

@@ -12,9 +12,14 @@
 
 #include <nlohmann/json.hpp>
 
+#include "layout/verilog.h"
+#include "project/pending.h"
 #include "quasi3d/extract.h"
 #include "stack/calibration_cache.h"
+#include "views/sdf.h"
+#include "views/spef.h"
 #include "xtalk/delay_table.h"
+#include "xtalk/sdf_triples.h"
 #include "xtalk/workers.h"
 
 namespace xtalk::crosstalk {
@@ -87,13 +92,92 @@ spice::DeckInputs net_deck_inputs(const Tool& tool, const stack::Stack& stack,
     return inputs;
 }
 
+namespace {
+
+// a swept net, kept for the views of its case
+struct SweptNet {
+    CrosstalkNet entry;
+    layout::Case layout_case;
+    views::SpefDesign spef;
+    std::vector<WorkerResult> results;
+    bool noisy = false;
+    double glitch = 0.0;
+};
+
+std::string kit_relative(const std::string& path) {
+    auto at = path.find("/sky130A/");
+    return at == std::string::npos ? path : "$PDK_ROOT" + path.substr(at);
+}
+
+// Per case, the SPEF and Verilog of the sweep's own extraction and the SDF of
+// its nets at the fastest slew. Returns the count of nets written.
+int write_case_views(const Tool& tool, const stack::Stack& stack, const std::vector<SweptNet>& swept,
+                     const std::map<std::string, project::PendingRow>& left_out, double slew, const fs::path& out,
+                     const std::string& command) {
+    const layout::CellPins pins = tool.cell_pins();
+    std::vector<std::string> order;
+    for (const auto& net : swept)
+        if (std::find(order.begin(), order.end(), net.entry.case_name) == order.end())
+            order.push_back(net.entry.case_name);
+
+    int written = 0;
+    for (const auto& name : order) {
+        std::vector<views::SdfNet> entries;
+        const SweptNet* first = nullptr;
+        for (const auto& net : swept) {
+            if (net.entry.case_name != name) continue;
+            if (!first) first = &net;
+            std::string key = name + "/" + net.entry.victim;
+            if (net.noisy || left_out.count(key)) {
+                std::cerr << key << ": left out of the SDF (" << (net.noisy ? "noise failure" : left_out.at(key).key)
+                          << ")\n";
+                continue;
+            }
+            entries.push_back(sdf_net(net.layout_case, net.entry.victim, net.results, slew));
+        }
+        fs::path folder = out / "views" / name;
+        stack::make_folder(folder.string(), "SPEF, Verilog and SDF of case " + name);
+        views::write_spef(first->spef, (folder / (name + ".spef")).string());
+        layout::write_verilog(first->layout_case, pins, (folder / (name + ".v")).string());
+        fs::path sdf = folder / (name + ".sdf");
+        fs::remove(sdf);
+        if (entries.empty()) continue;
+
+        views::SdfHeader header;
+        header.design = name;
+        header.program = "xtalk sweep";
+        header.version = tool.commit();
+        header.time_unit = stack.liberty.time_unit_ns * 1e-9;
+        header.process = stack.liberty.corner.substr(0, stack.liberty.corner.find('_'));
+        header.voltage = stack.liberty.voltage;
+        header.temperature = stack.liberty.temperature;
+        char slew_note[200];
+        std::snprintf(slew_note, sizeof slew_note,
+                      "aggressor slew %.0f ps, the fastest swept; delay is written at no other slew", 1e12 * slew);
+        header.notes = {slew_note,
+                        "(min:typ:max) = (aggressor switching the same way, quiet, switching the opposite way), each "
+                        "at the alignment worst for the whole stage; IOPATH plus INTERCONNECT is the stage delay of "
+                        "one run",
+                        "corner " + stack.liberty.corner + " from " + fs::path(stack.sources.liberty).filename().string(),
+                        "models " + kit_relative(spice::model_library(stack.sources)),
+                        "run: " + command + " at commit " + tool.commit()};
+        views::write_sdf((folder / (name + ".sdf")).string(), header, entries);
+        written += static_cast<int>(entries.size());
+    }
+    return written;
+}
+
+}  // namespace
+
 int run_sweep(const Tool& tool, const std::string& list, const std::string& out, int workers,
-              const std::string& run_folder, const std::string& report, const std::string& command) {
+              const std::string& run_folder, const std::string& report, const std::string& pending,
+              const std::string& command) {
     auto started = std::chrono::steady_clock::now();
     // inputs found before the calibration
     std::vector<CrosstalkNet> nets = crosstalk_nets(list);
     std::string table = tool.file(tool.crossing_table);
     tool.file("decks/driver.sp");
+    const std::map<std::string, project::PendingRow> left_out = left_out_nets(project::read_pending(pending));
     const stack::Stack stack = tool.stack();
     quasi3d::CrossingTable crossings = tool.crossings(stack, table);
     SweepSettings settings;
@@ -103,6 +187,7 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
     double load_seconds = 0.0, run_seconds = 0.0, peak = 0.0, worst_glitch = 0.0;
     int loads = 0;
     std::string summary, glitches, glitch_tables;
+    std::vector<SweptNet> swept;
     std::size_t number = 0;
     for (const auto& entry : nets) {
         std::cerr << "net " + std::to_string(++number) + " of " + std::to_string(nets.size()) + ": " + entry.case_name +
@@ -169,6 +254,7 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
         stack::write_atomically((net_folder / "tables.csv").string(), tables_csv(outcome), "delay tables");
 
         std::string net = entry.case_name + "/" + entry.victim;
+        swept.push_back({entry, layout_case, inputs.spef, outcome, noisy, glitch});
         for (const auto& result : outcome) {
             total_runs += result.runs;
             total_hits += result.cache_hits;
@@ -224,6 +310,19 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
             std::fprintf(stderr, "%s: noise failure, held-victim glitch %.1f mV\n", net.c_str(), 1e3 * glitch);
     }
 
+    // every noise failure stands on the pending list, and no row stands there for a net that passes
+    std::vector<std::string> unlisted;
+    for (const auto& net : swept) {
+        std::string key = net.entry.case_name + "/" + net.entry.victim;
+        auto row = left_out.find(key);
+        bool noise_row = row != left_out.end() && row->second.key.rfind("miss:noise:", 0) == 0;
+        if (net.noisy && !noise_row) unlisted.push_back(key + " is a noise failure without a miss:noise row");
+        if (!net.noisy && noise_row)
+            unlisted.push_back(key + " is no noise failure, so its row " + row->second.key + " must go");
+    }
+    double sdf_slew = *std::min_element(settings.slews.begin(), settings.slews.end());
+    int written = write_case_views(tool, stack, swept, left_out, sdf_slew, fs::path(out), command);
+
     std::string glitch_header = "| net | victim held |", glitch_rule = "|---|---|";
     for (double slew : settings.glitch_slews) {
         glitch_header += " " + std::to_string(std::lround(1e12 * slew)) + " ps |";
@@ -257,9 +356,11 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
     std::printf("worker_peak_megabytes = %.1f\n", peak);
     std::printf("worst_glitch_mv = %.2f\n", 1e3 * worst_glitch);
     std::printf("noise_failures = %d\n", noise_failures);
+    std::printf("sdf_nets = %d\n", written);
     std::printf("wall_seconds = %.1f\n",
                 std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count());
-    return 0;
+    for (const auto& line : unlisted) std::cerr << "xtalk sweep: " << line << "\n";
+    return unlisted.empty() ? 0 : 1;
 }
 
 int run_sweep_worker(const std::string& task_path, const std::string& result_path) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "layout/case.h"
+#include "layout/cell_pins.h"
 #include "quasi3d/crossing_table.h"
 #include "spice/deck.h"
 #include "stack/stack.h"
@@ -23,6 +24,7 @@ struct Tool {
     std::function<stack::Stack()> stack;
     std::function<quasi3d::CrossingTable(const stack::Stack&, const std::string&)> crossings;
     std::function<std::string()> commit;
+    std::function<layout::CellPins()> cell_pins;  // pins of the six cells in the kit's Liberty
 };
 
 // A crosstalk line of a case list: "crosstalk CASE VICTIM AGGRESSOR".
@@ -42,9 +44,12 @@ spice::DeckInputs net_deck_inputs(const Tool& tool, const stack::Stack& stack,
                                   const quasi3d::CrossingTable& crossings, const layout::Case& layout_case,
                                   const CrosstalkNet& entry, const SweepSettings& settings);
 
-// `xtalk sweep` and `xtalk sweep-worker`
+// `xtalk sweep` and `xtalk sweep-worker`. The sweep also writes, in
+// OUT/views/CASE/, each case's SPEF, Verilog and SDF, the SDF holding every
+// swept net of the case that the pending list does not leave out.
 int run_sweep(const Tool& tool, const std::string& list, const std::string& out, int workers,
-              const std::string& run_folder, const std::string& report, const std::string& command);
+              const std::string& run_folder, const std::string& report, const std::string& pending,
+              const std::string& command);
 int run_sweep_worker(const std::string& task_path, const std::string& result_path);
 
 }  // namespace xtalk::crosstalk

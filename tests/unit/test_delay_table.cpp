@@ -229,24 +229,34 @@ TEST(Interpolate, CornersAreTheSamples) {
     EXPECT_DOUBLE_EQ(interpolate(table, 0.15, 0.2), 5.0);
 }
 
-TEST(Interpolate, OffTheGridInBothAxes) {
-    // slew 0.1 is halfway: 1.5 at the low slew, 5.0 at the high one
-    EXPECT_NEAR(interpolate(plain_table(), 0.1, 0.05), 3.25, 1e-12);
+TEST(Interpolate, OffTheGridAtEachSlew) {
+    DelayTable table = plain_table();
+    EXPECT_NEAR(interpolate(table, 0.05, 0.05), 1.5, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.15, 0.05), 5.0, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.05, 0.125), 2.5, 1e-12);
 }
 
-TEST(Interpolate, LastIntervalInBothAxes) {
-    // alignment 0.15: 3.0 at the low slew, 6.0 at the high one; slew 0.125 is three quarters up
-    EXPECT_NEAR(interpolate(plain_table(), 0.125, 0.15), 5.25, 1e-12);
+TEST(Interpolate, LastInterval) {
+    DelayTable table = plain_table();
+    EXPECT_NEAR(interpolate(table, 0.05, 0.15), 3.0, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.15, 0.175), 5.5, 1e-12);
+}
+
+TEST(Interpolate, NeverBetweenSlews) {
+    DelayTable table = plain_table();
+    EXPECT_THROW(interpolate(table, 0.1, 0.05), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.05 + 1e-12, 0.05), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.15 - 1e-12, 0.0), std::invalid_argument);
 }
 
 TEST(Interpolate, OutsideTheTableFails) {
     DelayTable table = plain_table();
     EXPECT_THROW(interpolate(table, 0.05 - 1e-9, 0.1), std::invalid_argument);
     EXPECT_THROW(interpolate(table, 0.15 + 1e-9, 0.1), std::invalid_argument);
-    EXPECT_THROW(interpolate(table, 0.1, -1e-9), std::invalid_argument);
-    EXPECT_THROW(interpolate(table, 0.1, 0.2 + 1e-9), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.05, -1e-9), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.15, 0.2 + 1e-9), std::invalid_argument);
     EXPECT_THROW(interpolate(table, kNaN, 0.1), std::invalid_argument);
-    EXPECT_THROW(interpolate(table, 0.1, kNaN), std::invalid_argument);
+    EXPECT_THROW(interpolate(table, 0.05, kNaN), std::invalid_argument);
 }
 
 TEST(Interpolate, NeverAcrossABreak) {
@@ -259,7 +269,7 @@ TEST(Interpolate, NeverAcrossABreak) {
     EXPECT_NEAR(interpolate(table, 0.1, 0.25), 10.5, 1e-12);
 }
 
-TEST(Interpolate, SweptBreaksBetweenSlews) {
+TEST(Interpolate, SweptBreaksAtEachSlew) {
     int calls = 0;
     DelayTable table = swept_table(calls);
     EXPECT_EQ(calls, 12);
@@ -271,19 +281,37 @@ TEST(Interpolate, SweptBreaksBetweenSlews) {
     EXPECT_NEAR(interpolate(table, 0.05, table.breaks[0][0] - 1e-9), 0.30 + 0.1 * left_edge, 1e-12);
     EXPECT_NEAR(interpolate(table, 0.05, table.breaks[0][0] + 1e-9), -0.015 + 0.05 * (left_edge + 0.02 / 64), 1e-12);
 
-    // halfway in slew the break sits near 0.123: 0.12 is left at both slews, 0.126 right at both
-    EXPECT_NEAR(interpolate(table, 0.1, 0.12), 0.5 * (0.30 + 0.1 * left_edge) + 0.5 * (0.32 + 0.1 * 0.12), 1e-12);
-    double right_edge = table.breaks[1][0] + 0.02 / 64 / 2;
-    EXPECT_NEAR(interpolate(table, 0.1, 0.126),
-                0.5 * (-0.015 + 0.05 * 0.126) + 0.5 * (-0.010 + 0.05 * right_edge), 1e-12);
+    // 0.126 lies right of the break at the fast slew and left of it at the slow one
+    EXPECT_NEAR(interpolate(table, 0.05, 0.126), -0.015 + 0.05 * 0.126, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.15, 0.126), 0.32 + 0.1 * 0.126, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.15, 0.17), -0.010 + 0.05 * 0.17, 1e-12);
+    EXPECT_THROW(interpolate(table, 0.1, 0.12), std::invalid_argument);
 }
 
-TEST(Interpolate, UnequalBreakCountsBetweenSlewsFail) {
+TEST(Interpolate, UnequalBreakCountsAtEachSlew) {
     DelayTable table = plain_table();
     table.breaks = {{0.15}, {}};
-    EXPECT_NO_THROW(interpolate(table, 0.05, 0.1));
-    EXPECT_NO_THROW(interpolate(table, 0.15, 0.1));
+    EXPECT_NEAR(interpolate(table, 0.05, 0.12), 2.0, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.05, 0.16), 4.0, 1e-12);
+    EXPECT_NEAR(interpolate(table, 0.15, 0.15), 6.0, 1e-12);
     EXPECT_THROW(interpolate(table, 0.1, 0.1), std::invalid_argument);
+}
+
+TEST(Interpolate, DriverRowsMustMatch) {
+    DelayTable table = plain_table();
+    table.driver = {{0.5, 0.6, 0.7}, {0.8, 0.9, 1.0}};
+    EXPECT_NO_THROW(interpolate(table, 0.05, 0.1));
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.15, true).driver, 0.9);
+    EXPECT_DOUBLE_EQ(worst_sample(table, 0.05, false).driver, 0.5);
+    DelayTable short_driver = table;
+    short_driver.driver[1].pop_back();
+    EXPECT_THROW(interpolate(short_driver, 0.05, 0.1), std::invalid_argument);
+    DelayTable missing_driver = table;
+    missing_driver.driver.pop_back();
+    EXPECT_THROW(interpolate(missing_driver, 0.05, 0.1), std::invalid_argument);
+    DelayTable not_a_number = table;
+    not_a_number.driver[0][1] = kNaN;
+    EXPECT_THROW(worst(not_a_number, 0.05, true), std::invalid_argument);
 }
 
 TEST(Interpolate, GarbledTableFails) {
@@ -427,4 +455,90 @@ TEST(RefineWorst, NoStepsKeepsTheSampleAndGarbledInputFails) {
     std::vector<Sample> none;
     EXPECT_THROW(refine_worst(none, {}, true, 2, [](double) { return 0.0; }), std::invalid_argument);
     EXPECT_THROW(refine_worst(samples, {}, true, 2, [](double) { return std::nan(""); }), std::invalid_argument);
+}
+
+TEST(FindBreaks, SecondJumpInTheHalfLeftBehind) {
+    // two drops inside one grid interval, 80 then 36 ps apart from 0.100 to 0.104 ns
+    auto staircase = [](double alignment) {
+        if (alignment < 0.1) return 0.45;
+        if (alignment < 0.104) return 0.40;
+        return 0.3647;
+    };
+    std::vector<Sample> samples = sampled(staircase);
+    std::vector<double> breaks = find_breaks(samples, 0.025, 5, staircase);
+    ASSERT_EQ(breaks.size(), 2u);
+    EXPECT_NEAR(breaks[0], 0.1, 0.02 / 32);
+    EXPECT_NEAR(breaks[1], 0.104, 0.02 / 32);
+    // no neighbouring pair is left apart by more than the jump without a break between
+    for (std::size_t k = 0; k + 1 < samples.size(); ++k)
+        if (std::abs(samples[k + 1].delay - samples[k].delay) > 0.025)
+            EXPECT_TRUE(std::any_of(breaks.begin(), breaks.end(), [&](double b) {
+                return b > samples[k].alignment && b < samples[k + 1].alignment;
+            }));
+}
+
+TEST(RefineCurve, StraightLineTakesNoRun) {
+    auto line = [](double alignment) { return 0.3 + 0.5 * alignment; };
+    std::vector<Sample> samples = sampled(line);
+    int calls = 0;
+    int runs = refine_curve(samples, {}, 4, [](double) { return 1e-4; }, [&](double x) {
+        ++calls;
+        return line(x);
+    });
+    EXPECT_EQ(runs, 0);
+    EXPECT_EQ(calls, 0);
+    EXPECT_EQ(samples.size(), 11u);
+}
+
+TEST(RefineCurve, BendIsSampledAndTheFitTightens) {
+    // a knee at 0.09 ns: flat, then falling 4 ps per ps
+    auto knee = [](double alignment) { return alignment < 0.09 ? 0.45 : 0.45 - 4.0 * (alignment - 0.09); };
+    std::vector<Sample> samples = sampled(knee);
+    int runs = refine_curve(samples, {}, 4, [](double) { return 0.002; }, knee);
+    EXPECT_GT(runs, 0);
+    EXPECT_LE(runs, 4 * 10);
+    EXPECT_TRUE(sorted(samples));
+    DelayTable table;
+    table.slews = {0.06};
+    table.alignments = grid();
+    table.delay = {std::vector<double>{}};
+    for (double alignment : grid()) table.delay[0].push_back(knee(alignment));
+    std::vector<Sample> refined;
+    for (const Sample& sample : samples)
+        if (std::abs(std::round(sample.alignment / 0.02) * 0.02 - sample.alignment) > 1e-12) refined.push_back(sample);
+    table.refined = {refined};
+    // off the grid in the last refined interval before the knee and after it
+    EXPECT_NEAR(interpolate(table, 0.06, 0.0893), knee(0.0893), 0.003);
+    EXPECT_NEAR(interpolate(table, 0.06, 0.0951), knee(0.0951), 0.003);
+}
+
+TEST(RefineCurve, NeverAcrossABreakAndBoundedByPasses) {
+    auto cliffs = cliff(0.113, 0.30, -0.015);
+    std::vector<Sample> samples = sampled(cliffs);
+    std::vector<double> seen;
+    int runs = refine_curve(samples, {0.113}, 2, [](double) { return 1e-6; }, [&](double x) {
+        seen.push_back(x);
+        return cliffs(x);
+    });
+    for (double x : seen) EXPECT_FALSE(x > 0.10 && x < 0.12) << x;
+    EXPECT_EQ(runs, static_cast<int>(seen.size()));
+
+    // a parabola wants more than two passes; the count stops it
+    auto bowl = [](double x) { return 10.0 * (x - 0.1) * (x - 0.1); };
+    std::vector<Sample> curved = sampled(bowl);
+    int curved_runs = refine_curve(curved, {}, 2, [](double) { return 1e-9; }, bowl);
+    EXPECT_EQ(curved_runs, 10 + 20);
+}
+
+TEST(RefineCurve, GarbledInputFails) {
+    auto flat = [](double) { return 0.1; };
+    std::vector<Sample> one{{0.0, 0.1}};
+    EXPECT_THROW(refine_curve(one, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
+    std::vector<Sample> good = sampled(cliff(0.113, 0.30, -0.015));
+    EXPECT_THROW(refine_curve(good, {}, -1, [](double) { return 1e-3; }, flat), std::invalid_argument);
+    EXPECT_THROW(refine_curve(good, {}, 2, [](double) { return 0.0; }, flat), std::invalid_argument);
+    EXPECT_THROW(refine_curve(good, {}, 2, [](double) { return 1e-9; }, [](double) { return kNaN; }),
+                 std::invalid_argument);
+    std::vector<Sample> unordered{{0.0, 0.1}, {0.04, 0.2}, {0.02, 0.1}};
+    EXPECT_THROW(refine_curve(unordered, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
 }

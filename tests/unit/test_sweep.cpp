@@ -28,11 +28,15 @@ crosstalk::WorkerTask task() {
 
 WorkerResult result(double first_glitch, double second_glitch) {
     WorkerResult result;
-    result.quiet = {3.15e-9, 3.4e-9, 3.5e-9, 3.6e-9, 3.52e-9, 3.54e-9};
+    result.quiet = {3.15e-9, 3.4e-9, 3.5e-9, 3.6e-9, 3.51e-9, 3.52e-9, 3.54e-9};
     crosstalk::Series series;
     series.slew = 0.06e-9;
     series.grid = {-0.2e-9, 0.0, 0.2e-9};
-    series.samples = {{-0.2e-9, 390e-12}, {0.0, 450e-12}, {0.1e-9, 540e-12}, {0.11e-9, 390e-12}, {0.2e-9, 390e-12}};
+    series.samples = {{-0.2e-9, 390e-12, 370e-12},
+                      {0.0, 450e-12, 420e-12},
+                      {0.1e-9, 540e-12, 510e-12},
+                      {0.11e-9, 390e-12, 371e-12},
+                      {0.2e-9, 390e-12, 372e-12}};
     series.breaks = {0.105e-9};
     result.series.push_back(series);
     result.glitches = {{0.06e-9, first_glitch}, {0.3e-9, second_glitch}};
@@ -51,6 +55,14 @@ TEST(Sweep, TaskRoundTrip) {
     EXPECT_TRUE(back.glitch);
     EXPECT_EQ(back.settings.slews, task().settings.slews);
     EXPECT_EQ(back.aggressor_near, "n_drv_a1_q");
+    EXPECT_TRUE(back.probes.empty());
+
+    crosstalk::WorkerTask probing = task();
+    probing.probes = {{0.06e-9, -0.12e-9}, {0.3e-9, 0.05e-9}};
+    back = crosstalk::task_from_json(crosstalk::task_json(probing));
+    ASSERT_EQ(back.probes.size(), 2u);
+    EXPECT_DOUBLE_EQ(back.probes[0].alignment, -0.12e-9);
+    EXPECT_DOUBLE_EQ(back.probes[1].slew, 0.3e-9);
 }
 
 TEST(Sweep, GarbledTaskFails) {
@@ -72,6 +84,13 @@ TEST(Sweep, GarbledTaskFails) {
     json = crosstalk::task_json(task());
     json["slews"] = std::vector<double>{};
     EXPECT_THROW(crosstalk::task_from_json(json), std::runtime_error);
+    json = crosstalk::task_json(task());
+    json["probes"] = nlohmann::json::array({nlohmann::json::array({0.06e-9})});
+    EXPECT_THROW(crosstalk::task_from_json(json), std::runtime_error);
+    json["probes"] = nlohmann::json::array({nlohmann::json::array({-0.06e-9, 0.0})});
+    EXPECT_THROW(crosstalk::task_from_json(json), std::runtime_error);
+    json.erase("probes");
+    EXPECT_ANY_THROW(crosstalk::task_from_json(json));
 }
 
 TEST(Sweep, ResultRoundTrip) {
@@ -82,11 +101,26 @@ TEST(Sweep, ResultRoundTrip) {
     EXPECT_EQ(back.series[0].breaks, std::vector<double>{0.105e-9});
     EXPECT_DOUBLE_EQ(back.glitches[1].peak, 0.1);
     EXPECT_EQ(back.runs, 9);
+    EXPECT_DOUBLE_EQ(back.series[0].samples[2].driver, 510e-12);
+    EXPECT_DOUBLE_EQ(back.quiet.driver(), 3.51e-9 - 3.15e-9);
+
+    WorkerResult probed = result(0.3, 0.1);
+    probed.probes = {{{0.06e-9, -0.05e-9}, {-0.05e-9, 400e-12, 380e-12}}};
+    back = crosstalk::result_from_json(crosstalk::result_json(probed));
+    ASSERT_EQ(back.probes.size(), 1u);
+    EXPECT_DOUBLE_EQ(back.probes[0].probe.alignment, -0.05e-9);
+    EXPECT_DOUBLE_EQ(back.probes[0].sample.delay, 400e-12);
+    EXPECT_DOUBLE_EQ(back.probes[0].sample.driver, 380e-12);
+
+    // a sample without its driver delay is refused
+    nlohmann::json garbled = crosstalk::result_json(result(0.3, 0.1));
+    garbled["series"][0]["samples"][1] = nlohmann::json::array({0.0, 450e-12});
+    EXPECT_THROW(crosstalk::result_from_json(garbled), std::runtime_error);
 }
 
 // window from the victim's 20% and 80% times at the driver, 1.5 slews either side
 TEST(Sweep, GridSpansTheWindow) {
-    crosstalk::Quiet quiet{3.15e-9, 3.4e-9, 3.5e-9, 3.6e-9, 3.52e-9, 3.54e-9};
+    crosstalk::Quiet quiet{3.15e-9, 3.4e-9, 3.5e-9, 3.6e-9, 3.51e-9, 3.52e-9, 3.54e-9};
     auto grid = crosstalk::alignment_grid(quiet, 0.1e-9, 5);
     ASSERT_EQ(grid.size(), 5u);
     EXPECT_NEAR(grid.front(), -0.1e-9 - 0.15e-9, 1e-18);
@@ -116,6 +150,8 @@ TEST(Sweep, TableKeepsGridAndRefinedPointsApart) {
     EXPECT_EQ(table.refined[0].size(), 2u);
     EXPECT_NEAR(crosstalk::worst(table, 0.06e-9, true), 540e-12, 1e-18);
     EXPECT_NEAR(crosstalk::worst(table, 0.06e-9, false), 390e-12, 1e-18);
+    EXPECT_NEAR(crosstalk::worst_sample(table, 0.06e-9, true).driver, 510e-12, 1e-18);
+    EXPECT_NEAR(crosstalk::worst_sample(table, 0.06e-9, false).driver, 370e-12, 1e-18);
     // just left of the break the table keeps the late side's value
     EXPECT_NEAR(crosstalk::interpolate(table, 0.06e-9, 0.104e-9), 540e-12, 1e-15);
     EXPECT_NEAR(crosstalk::interpolate(table, 0.06e-9, 0.106e-9), 390e-12, 1e-15);
@@ -132,6 +168,8 @@ TEST(Sweep, CsvCarriesEveryKindOfRow) {
     EXPECT_NE(csv.find("rise,same,quiet_stage_ps,,,390.0000"), std::string::npos) << csv;
     EXPECT_NE(csv.find("rise,same,delay_ps,60.000,0.0000,450.0000"), std::string::npos) << csv;
     EXPECT_NE(csv.find("rise,same,refined_ps,60.000,100.0000,540.0000"), std::string::npos) << csv;
+    EXPECT_NE(csv.find("rise,same,driver_ps,60.000,100.0000,510.0000"), std::string::npos) << csv;
+    EXPECT_NE(csv.find("rise,same,quiet_driver_ps,,,360.0000"), std::string::npos) << csv;
     EXPECT_NE(csv.find("rise,same,break,60.000,105.0000,"), std::string::npos) << csv;
     EXPECT_NE(csv.find("rise,same,glitch_mv,300.000,,100.0000"), std::string::npos) << csv;
 }
