@@ -303,14 +303,17 @@ is still on ``signoff/pending``.
      - ``FindBreaks.*``, ``Interpolate.NeverAcrossABreak``,
        ``Sweep.TableKeepsGridAndRefinedPointsApart``; the CI sweep, which
        finds the rising victim of par_met1_s2_l400_a1 pulled back at +112.5
-       ps (544.9 ps to 390.3 ps) against a falling aggressor of 60 ps
+       ps (544.9 ps to 390.3 ps) against a falling aggressor of 60 ps; row
+       ``delay_fit``, whose first run found a second drop of 36 ps that one
+       bisection had left behind (now ``FindBreaks.SecondJumpInTheHalfLeftBehind``)
    * - R5
      - The 10% capacitance median cannot carry a 5% delay bound against
        Magic's RC.
      - high
      - Two delay rows, and the prediction run once on Magic's capacitance.
        The coupling error of every crosstalk net is reported.
-     - not built yet
+     - row ``delay_fit``; ``delay_magic`` and the run on Magic's
+       capacitance not built yet
    * - R6
      - Doubling every transistor length crashes ngspice on the
        special_nfet_01v8 bins, and a crash is no catch.
@@ -321,7 +324,8 @@ is still on ``signoff/pending``.
      - Fault copies run the unpatched binary through a copied build folder.
      - high
      - Each fault configures CMake afresh in a new folder of the copy.
-     - not built yet (no fault in this release)
+     - faults ``eta_swapped`` and ``sdf_min_max_swapped``, each caught in
+       ``signoff run``
    * - R8
      - The CI budget was three times too small.
      - high
@@ -333,7 +337,9 @@ is still on ``signoff/pending``.
      - The SDF min/max swap is invisible to a row that reads only tables.
      - high
      - The delay rows read the SDF back at its stated aggressor slew.
-     - not built yet
+     - fault ``sdf_min_max_swapped`` on row ``delay_fit``, which reads the
+       slew from the SDF's header; ``Sdf.*`` round trips with every member
+       different; ``delay_magic`` not built yet
    * - R10
      - An aggressor driven through a flop cannot be swept in slew.
      - medium
@@ -475,6 +481,18 @@ is still on ``signoff/pending``.
      - ``SpefReciprocal.*``, ``SpefCheck.*``, and
        ``SpefReciprocal.CiSample``, which runs ``xtalk sheets`` and
        ``xtalk spef-check`` on every case of ``tests/cases/ci.list``
+   * - T1
+     - Delay cannot be read between slews: the rising opposite-direction
+       break of the CI net sits at +112.5 ps for a 60 ps aggressor and is
+       gone by 150 ps, so a blend of the 60 and 300 ps tables missed a run
+       at 100 ps by 134.7 ps.
+     - high
+     - Delay is tabled at the swept slews only, and ``interpolate`` refuses
+       any other slew. The SDF is written at 60 ps, which its header states.
+       ``delay_fit`` judges alignments the tables never saw at every swept
+       slew, and no point between slews.
+     - ``Interpolate.NeverBetweenSlews``, ``Interpolate.SweptBreaksAtEachSlew``,
+       ``DelayFit.*``; row ``delay_fit``
    * - T2
      - Three glitch slews cannot meet 25 mV between them: held high on the
        CI net a run at 150 ps gives 315.9 mV where linear interpolation

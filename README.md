@@ -6,9 +6,9 @@
 
 | Command | What it does |
 |---|---|
-| `make sheets` | builds `xtalk`, then writes the SPEF and the Verilog netlist of every case in `tests/cases/ci.list` into `build/sheets/` |
+| `make sheets` | builds `xtalk`, sweeps the crosstalk nets of `tests/cases/ci.list` in ngspice, then writes the SPEF and the Verilog netlist of every case of the list into `build/sheets/`, and the SDF beside them for each crosstalk case |
 | `make fastcap` | installs FastCap2 (`fastcap2==2.1` from PyPI) into `build/venv-fastcap` with `/usr/bin/python3`, and does nothing when it is there |
-| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, sweeps the crosstalk net of `tests/cases/ci.list` in ngspice, runs `signoff run signoff/xtalk.toml`, prints `signoff/pending` and fails if an accuracy row stands on it |
+| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml` (whose `delay_fit` bench sweeps the crosstalk nets of `tests/cases/ci.list`), prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, the random parallel draw of `tests/fixtures/random-parallel-7741/` into `reports/random-parallel-7741/capacitance.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 13 core-minutes) |
 
@@ -86,9 +86,17 @@ ngspice runs through libngspice, one instance per worker process and one thread 
 
 The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.4 times faster than a fresh load per point.
 
-Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. At the fastest swept slew (60 ps), at which the SDF will be written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most), and every pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
 
 The six CI nets take 1,001 runs and 24 deck loads in all, about 167 runs a net (the sweep at commit 650748b, counted from its run cache). None is a noise failure: the largest glitch is 740.5 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
+
+## SDF and the delay fit
+
+The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the corner, the model library and the run. On the rising victims of dfrtp_4, sdfxbp_1 and dlxtp_1 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (165, 233 and 189 ps) sits on the net (`reports/delay-fit.md`, from the signoff run at commit ea0e779).
+
+A net whose held-victim glitch reaches half the supply, or that stands on `signoff/pending` under `miss:noise:CASE/NET` or `miss:views:CASE/NET`, is left out of the SDF. A noise failure without its row, or a `miss:noise` row for a net that passes, stops the sweep.
+
+`xtalk delay-fit` (bench `delay_fit`) holds the sweep's tables and SDF to direct runs on the sweep's own decks, in sessions and a run cache of its own. In each table (both edges, both directions, 60 and 300 ps) the two sample intervals with the largest change in delay that no break divides are run a third of the way in, where no sample lies, and the table is read there in alignment alone. The SDF is read back, its slew from its header, and each edge's min is held to the least stage delay of the same-direction runs at that slew (the table's worst alignment run afresh, a third of the way to each neighbouring sample, and the unseen points), max to the greatest of the opposite-direction runs, typ to the quiet run, and each IOPATH member to the driver delay of the same run. Every figure must lie within 5% of the run or 2 ps, whichever is larger, and the row's figure is the worst ratio of error to that bound. OpenSTA then reads each SDF with the kit's Liberty, the case's Verilog and its SPEF (`sta/read_sdf.tcl`), and rows `sdf_opensta` and `sdf_annotated` need no Warning or Error line, the min and max it holds equal to the SDF's within 1 fs, and every launch arc and net arc of the written nets annotated.
 
 ## Repository
 
@@ -98,8 +106,8 @@ The six CI nets take 1,001 runs and 24 deck loads in all, about 167 runs a net (
 | `src/layout/` | case files, the generator, Magic layout and Verilog writers |
 | `src/field/` | finite-volume Laplace solvers, 2D and 3D, and their checks |
 | `src/quasi3d/` | blend and its plane solves, filling factor, crossing table and cells, virtual ground, equation 3, runs, cross-section cache, pi-sections |
-| `src/views/` | SPEF writer, Magic netlist reader, OpenSTA check |
-| `src/bench/` | the capacitance bench and the crossings bench |
+| `src/views/` | SPEF writer, SDF writer and reader, Magic netlist reader, OpenSTA checks |
+| `src/bench/` | the capacitance, crossings, unequal-density, second-solver and delay-fit benches |
 | `tech/sky130/` | the generated crossing extension table |
 | `src/spice/` | libngspice session, kit netlist reader, deck writer, run cache |
 | `src/xtalk/` | measurements, delay tables with breaks, sweeps and their workers |
