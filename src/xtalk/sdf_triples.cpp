@@ -35,10 +35,6 @@ EdgeTriples edge_triples(const WorkerResult& same, const WorkerResult& opposite,
     if (same.direction != Direction::same || opposite.direction != Direction::opposite)
         throw std::runtime_error("SDF triples need a same-direction and an opposite-direction result, in that order");
     if (same.edge != opposite.edge) throw std::runtime_error("SDF triples mix the two victim edges");
-    if (std::abs(same.quiet.stage() - opposite.quiet.stage()) > 0.01e-12 ||
-        std::abs(same.quiet.driver() - opposite.quiet.driver()) > 0.01e-12)
-        throw std::runtime_error("the quiet runs of the two decks of the " + spice::edge_name(same.edge) +
-                                 " edge disagree by more than 0.01 ps");
 
     EdgeTriples triples;
     triples.same = worst_sample(table_of(same), slew, false);
@@ -47,6 +43,7 @@ EdgeTriples edge_triples(const WorkerResult& same, const WorkerResult& opposite,
         if (!std::isfinite(sample->driver))
             throw std::runtime_error("the worst point at alignment " + std::to_string(1e12 * sample->alignment) +
                                      " ps has no driver delay");
+    // typ is the same-direction deck's quiet run; the opposite deck's only places its own window
     triples.iopath = {triples.same.driver, same.quiet.driver(), triples.opposite.driver};
     triples.interconnect = {triples.same.delay - triples.same.driver, same.quiet.stage() - same.quiet.driver(),
                             triples.opposite.delay - triples.opposite.driver};

@@ -25,7 +25,8 @@ struct EdgeTriples {
 };
 
 // Throws unless the two results are the same and the opposite direction of
-// one victim edge, hold the slew, and agree on the quiet run within 0.01 ps.
+// one victim edge and hold the slew. typ comes from the same direction's
+// quiet run.
 EdgeTriples edge_triples(const WorkerResult& same, const WorkerResult& opposite, double slew);
 
 // The SDF entry of one net from the four results of its sweep.

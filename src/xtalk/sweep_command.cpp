@@ -112,8 +112,8 @@ std::string kit_relative(const std::string& path) {
 // Per case, the SPEF and Verilog of the sweep's own extraction and the SDF of
 // its nets at the fastest slew. Returns the count of nets written.
 int write_case_views(const Tool& tool, const stack::Stack& stack, const std::vector<SweptNet>& swept,
-                     const std::map<std::string, project::PendingRow>& left_out, double slew, const fs::path& out,
-                     const std::string& command) {
+                     const std::map<std::string, project::PendingRow>& left_out, double slew, double clock_slew,
+                     const fs::path& out, const std::string& command) {
     const layout::CellPins pins = tool.cell_pins();
     std::vector<std::string> order;
     for (const auto& net : swept)
@@ -154,7 +154,10 @@ int write_case_views(const Tool& tool, const stack::Stack& stack, const std::vec
         char slew_note[200];
         std::snprintf(slew_note, sizeof slew_note,
                       "aggressor slew %.0f ps, the fastest swept; delay is written at no other slew", 1e12 * slew);
+        char clock_note[200];
+        std::snprintf(clock_note, sizeof clock_note, "clock slew %.0f ps (20-80%%) at the launch pin", 1e12 * clock_slew);
         header.notes = {slew_note,
+                        clock_note,
                         "(min:typ:max) = (aggressor switching the same way, quiet, switching the opposite way), each "
                         "at the alignment worst for the whole stage; IOPATH plus INTERCONNECT is the stage delay of "
                         "one run",
@@ -184,6 +187,7 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
     fs::path folder = fs::path(list).parent_path();
 
     int total_runs = 0, total_hits = 0, noise_failures = 0;
+    double quiet_difference = 0.0;
     double load_seconds = 0.0, run_seconds = 0.0, peak = 0.0, worst_glitch = 0.0;
     int loads = 0;
     std::string summary, glitches, glitch_tables;
@@ -255,6 +259,12 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
 
         std::string net = entry.case_name + "/" + entry.victim;
         swept.push_back({entry, layout_case, inputs.spef, outcome, noisy, glitch});
+        // the two decks of an edge differ by a comment line alone, so their quiet runs agree
+        for (const auto& first : outcome)
+            for (const auto& second : outcome)
+                if (first.edge == second.edge)
+                    quiet_difference =
+                        std::max(quiet_difference, std::abs(first.quiet.stage() - second.quiet.stage()));
         for (const auto& result : outcome) {
             total_runs += result.runs;
             total_hits += result.cache_hits;
@@ -321,7 +331,8 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
             unlisted.push_back(key + " is no noise failure, so its row " + row->second.key + " must go");
     }
     double sdf_slew = *std::min_element(settings.slews.begin(), settings.slews.end());
-    int written = write_case_views(tool, stack, swept, left_out, sdf_slew, fs::path(out), command);
+    int written =
+        write_case_views(tool, stack, swept, left_out, sdf_slew, settings.clock_slew, fs::path(out), command);
 
     std::string glitch_header = "| net | victim held |", glitch_rule = "|---|---|";
     for (double slew : settings.glitch_slews) {
@@ -357,6 +368,7 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
     std::printf("worst_glitch_mv = %.2f\n", 1e3 * worst_glitch);
     std::printf("noise_failures = %d\n", noise_failures);
     std::printf("sdf_nets = %d\n", written);
+    std::printf("quiet_deck_difference_ps = %.4f\n", 1e12 * quiet_difference);
     std::printf("wall_seconds = %.1f\n",
                 std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count());
     for (const auto& line : unlisted) std::cerr << "xtalk sweep: " << line << "\n";

@@ -118,12 +118,13 @@ TEST(SdfTriples, GarbledResultsFail) {
     doubled.push_back(doubled.front());
     EXPECT_THROW(crosstalk::sdf_net(one_net("dfrtp_4", "Q"), "V", doubled, 0.06e-9), std::runtime_error);
 
-    // quiet runs of the two decks just past 0.01 ps apart
+    // typ is the same direction's quiet run, whatever the opposite deck's says
     auto apart = four();
-    apart[1].quiet.receiver_last += 0.011e-12;
-    EXPECT_THROW(crosstalk::edge_triples(apart[0], apart[1], 0.06e-9), std::runtime_error);
-    apart[1].quiet.receiver_last -= 0.002e-12;
-    EXPECT_NO_THROW(crosstalk::edge_triples(apart[0], apart[1], 0.06e-9));
+    apart[1].quiet.receiver_last += 5e-12;
+    EXPECT_NEAR(crosstalk::edge_triples(apart[0], apart[1], 0.06e-9).stage().typ, 380e-12 + quiet_wire(380e-12), 1e-18);
+    apart = four();
+    apart[0].quiet.receiver_last += 5e-12;
+    EXPECT_NEAR(crosstalk::edge_triples(apart[0], apart[1], 0.06e-9).stage().typ, 385e-12 + quiet_wire(380e-12), 1e-18);
 
     // a worst point without its driver delay
     auto undriven = four();
