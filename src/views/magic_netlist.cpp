@@ -82,9 +82,11 @@ int run_in_folder(const std::vector<std::string>& arguments, const std::string& 
     const std::string variable_name = extra_variable.substr(0, extra_variable.find('=') + 1);
     std::vector<char*> envp;
     for (char** entry = environ; *entry; ++entry) {
-        if (std::strncmp(*entry, variable_name.c_str(), variable_name.size()) != 0) envp.push_back(*entry);
+        if (variable_name.empty() || std::strncmp(*entry, variable_name.c_str(), variable_name.size()) != 0) {
+            envp.push_back(*entry);
+        }
     }
-    envp.push_back(const_cast<char*>(extra_variable.c_str()));
+    if (!extra_variable.empty()) envp.push_back(const_cast<char*>(extra_variable.c_str()));
     envp.push_back(nullptr);
 
     const pid_t child = fork();
@@ -108,25 +110,49 @@ int run_in_folder(const std::vector<std::string>& arguments, const std::string& 
     return WEXITSTATUS(status);
 }
 
-}  // namespace
+struct MagicSetup {
+    std::string rc_file;
+    std::string script;
+};
 
-std::string run_magic(const layout::Case& layout_case, const std::string& work_dir,
-                      const std::string& script_path) {
+MagicSetup magic_setup(const std::string& script_path) {
     namespace fs = std::filesystem;
-
-    // kit and script
     const char* pdk_root = std::getenv("PDK_ROOT");
     if (!pdk_root || !*pdk_root) throw std::runtime_error("PDK_ROOT is not set, so Magic has no sky130A rc file");
     const std::string rc_file = std::string(pdk_root) + "/sky130A/libs.tech/magic/sky130A.magicrc";
     if (!fs::exists(rc_file)) throw std::runtime_error(rc_file + ": Magic rc file not found");
     if (!fs::exists(script_path)) throw std::runtime_error(script_path + ": Magic script not found");
-    const std::string script = fs::absolute(script_path).string();
+    return {rc_file, fs::absolute(script_path).string()};
+}
+
+// Runs the script on WORK_DIR/CELL.mag and returns the netlist it wrote.
+std::string extract_cell(const MagicSetup& setup, const std::string& cell, const std::string& work_dir) {
+    const std::string spice_path = work_dir + "/" + cell + ".spice";
+    const std::string log_path = work_dir + "/magic.log";
+    const int exit_code = run_in_folder({"magic", "-dnull", "-noconsole", "-rcfile", setup.rc_file, setup.script},
+                                        work_dir, log_path, "XTALK_CASE=" + cell);
+    if (exit_code != 0) {
+        throw std::runtime_error("magic on " + cell + " exited with " + std::to_string(exit_code) + ", end of " +
+                                 log_path + ":" + log_tail(log_path));
+    }
+    if (!std::filesystem::exists(spice_path)) {
+        throw std::runtime_error("magic on " + cell + " wrote no " + spice_path + ", end of " + log_path + ":" +
+                                 log_tail(log_path));
+    }
+    return spice_path;
+}
+
+}  // namespace
+
+std::string run_magic(const layout::Case& layout_case, const std::string& work_dir,
+                      const std::string& script_path) {
+    namespace fs = std::filesystem;
+    const MagicSetup setup = magic_setup(script_path);
 
     // fresh folder contents
     fs::create_directories(work_dir);
     const std::string base = work_dir + "/" + layout_case.name;
     const std::string spice_path = base + ".spice";
-    const std::string log_path = work_dir + "/magic.log";
     const std::string pieces_path = base + ".pieces.spice";
     fs::remove(spice_path);
     fs::remove(pieces_path);
@@ -157,16 +183,7 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
     }
     layout::write_mag(drawn, base + ".mag");
 
-    const int exit_code = run_in_folder({"magic", "-dnull", "-noconsole", "-rcfile", rc_file, script}, work_dir,
-                                        log_path, "XTALK_CASE=" + layout_case.name);
-    if (exit_code != 0) {
-        throw std::runtime_error("magic on " + layout_case.name + " exited with " + std::to_string(exit_code) +
-                                 ", end of " + log_path + ":" + log_tail(log_path));
-    }
-    if (!fs::exists(spice_path)) {
-        throw std::runtime_error("magic on " + layout_case.name + " wrote no " + spice_path + ", end of " +
-                                 log_path + ":" + log_tail(log_path));
-    }
+    extract_cell(setup, layout_case.name, work_dir);
 
     // An unlabelled piece of a net would come back under a made-up name and
     // be counted as a net of its own, so every node must be a case net.
@@ -208,6 +225,46 @@ std::string run_magic(const layout::Case& layout_case, const std::string& work_d
         }
     }
     return spice_path;
+}
+
+std::string run_magic_layout(const std::string& mag_path, const std::string& script_path) {
+    namespace fs = std::filesystem;
+    const MagicSetup setup = magic_setup(script_path);
+
+    const fs::path layout = mag_path;
+    if (layout.extension() != ".mag") throw std::runtime_error(mag_path + ": not a Magic layout (.mag)");
+    if (!fs::exists(layout)) throw std::runtime_error(mag_path + ": Magic layout not found");
+    const std::string folder = layout.has_parent_path() ? layout.parent_path().string() : ".";
+    const std::string cell = layout.stem().string();
+
+    fs::remove(fs::path(folder) / (cell + ".spice"));
+    fs::remove(fs::path(folder) / (cell + ".ext"));
+    return extract_cell(setup, cell, folder);
+}
+
+std::string magic_version(const std::string& work_dir) {
+    std::filesystem::create_directories(work_dir);
+    const std::string log_path = work_dir + "/magic-version.log";
+    const int exit_code = run_in_folder({"magic", "--version"}, work_dir, log_path, "");
+    if (exit_code != 0) {
+        throw std::runtime_error("magic --version exited with " + std::to_string(exit_code) + ", end of " +
+                                 log_path + ":" + log_tail(log_path));
+    }
+
+    // a bare release number such as 8.3.629
+    std::ifstream input(log_path);
+    std::string version;
+    std::string rest;
+    input >> version;
+    input >> rest;
+    const bool digits_and_dots =
+        !version.empty() && std::isdigit(static_cast<unsigned char>(version.front())) &&
+        std::isdigit(static_cast<unsigned char>(version.back())) &&
+        version.find_first_not_of("0123456789.") == std::string::npos && version.find('.') != std::string::npos;
+    if (!digits_and_dots || !rest.empty()) {
+        throw std::runtime_error("magic --version gave no release number, " + log_path + ":" + log_tail(log_path));
+    }
+    return version;
 }
 
 std::vector<MagicCap> read_ext2spice(const std::string& path) {

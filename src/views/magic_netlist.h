@@ -32,6 +32,15 @@ struct MagicNetTotal {
 std::string run_magic(const layout::Case& layout_case, const std::string& work_dir,
                       const std::string& script_path);
 
+// Runs Magic on an existing layout CELL.mag with XTALK_CASE=CELL in the
+// layout's own folder and returns the path of CELL.spice beside it. Throws as
+// run_magic does when Magic fails or writes no netlist. The netlist is
+// returned as Magic wrote it.
+std::string run_magic_layout(const std::string& mag_path, const std::string& script_path);
+
+// release number printed by magic --version, such as 8.3.629
+std::string magic_version(const std::string& work_dir);
+
 // Capacitors of a wire-only ext2spice netlist. A field starting with $ begins
 // a comment. Any other element throws.
 std::vector<MagicCap> read_ext2spice(const std::string& path);
