@@ -8,8 +8,8 @@ xtalk reference deck {{case}}: victim {{victim}} from {{driver_cell}}, aggressor
 
 vvpwr vpwr 0 {vdd}
 
-* Each source below is a PWL in fractions of vdd that an e source scales, so
-* the alter commands of a sweep carry no supply value.
+* Each PWL source below runs in fractions of vdd and an e source scales it,
+* so the alter commands of a sweep carry no supply value.
 
 * victim driver, {{launch}}
 {{stimulus}}

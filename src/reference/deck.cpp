@@ -201,7 +201,7 @@ Points aggressor_points(const AggressorEdge& edge, const stack::LibertyHeader& l
     return {{0.0, from}, {start, from}, {edge.time + ramp / 2, 1.0 - from}};
 }
 
-// a ramp a thousand stop times away, which no run reaches
+// flat at the rail for a thousand stop times
 Points parked_points(Rail rail, double stop) {
     require_time(stop, "stop time");
     const double level = rail == Rail::low ? 0.0 : 1.0;
@@ -301,6 +301,9 @@ Deck reference_deck(const DeckInputs& inputs) {
 
     const Points aggressor_wave = inputs.aggressor_edge ? aggressor_points(*inputs.aggressor_edge, inputs.liberty)
                                                         : parked_points(Rail::low, inputs.stop);
+    char launch_ns[40];
+    std::snprintf(launch_ns, sizeof launch_ns, "%.6g", source.launch * 1e9);
+
     Deck deck;
     deck.launch = source.launch;
     deck.clock = "v(clock)";
@@ -316,7 +319,7 @@ Deck reference_deck(const DeckInputs& inputs) {
         {"header", included_file(inputs.header, "header")},
         {"netlist", inputs.netlist},
         {"launch", "loaded " + launch_name(inputs.launch) + ", " + driver.clock_pin + " launch edge at " +
-                       number(source.launch) + " s"},
+                       launch_ns + " ns"},
         {"stimulus", stimulus_text},
         {"driver_instance", driver_text},
         {"aggressor_points", pwl_text(aggressor_wave)},

@@ -593,9 +593,9 @@ TEST(ReferenceDeck, Dfrtp4QuietStageMatchesThePredictionDeck) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
         const char* name = edge == Edge::rise ? "rise" : "fall";
         std::printf("figure dfrtp_4 quiet %s: reference stage %.3f ps driver %.3f ps, prediction deck stage %.3f ps "
-                    "driver %.3f ps\n",
+                    "driver %.3f ps, stage difference %.4f ps\n",
                     name, 1e12 * ours[edge].stage, 1e12 * ours[edge].driver, 1e12 * theirs[edge].stage,
-                    1e12 * theirs[edge].driver);
+                    1e12 * theirs[edge].driver, 1e12 * (ours[edge].stage - theirs[edge].stage));
         EXPECT_NEAR(ours[edge].stage, theirs[edge].stage, 1e-12) << name;
         EXPECT_NEAR(ours[edge].driver, theirs[edge].driver, 1e-12) << name;
     }
