@@ -1,4 +1,5 @@
 #include <gtest/gtest.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -61,6 +62,8 @@ const stack::LibertyHeader& liberty() {
     static const stack::LibertyHeader header = stack::read_liberty_header(views::kit_liberty());
     return header;
 }
+
+double middle(Edge edge) { return crosstalk::liberty_levels(liberty(), edge).middle; }
 
 std::string kit_header() {
     return write_file("tt.spice", ".lib " + pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice tt\n" +
@@ -184,10 +187,6 @@ double value_at(const crosstalk::Waveform& wave, double time) {
     return wave.value[index - 1] + fraction * (wave.value[index] - wave.value[index - 1]);
 }
 
-double largest_excursion(const crosstalk::Waveform& wave, double rail, double from) {
-    return crosstalk::peak_excursion(wave, rail, from);
-}
-
 void run(spice::Session& session, const std::vector<std::string>& alters, double stop) {
     session.destroy_plots();
     for (const auto& command : alters) session.command(command);
@@ -208,7 +207,7 @@ struct Quiet {
 // Clock 50% of the launch edge, the first crossing after the start of its ramp.
 double launch_crossing(const crosstalk::Waveform& clock, Edge clock_edge, double launch) {
     const double ramp = reference::full_ramp(kClockSlew, clock_edge, liberty());
-    const auto crossing = crosstalk::first_crossing(clock, 0.9, clock_edge, launch - ramp);
+    const auto crossing = crosstalk::first_crossing(clock, middle(clock_edge), clock_edge, launch - ramp);
     if (!crossing) throw std::runtime_error("the clock has no launch edge");
     return *crossing;
 }
@@ -216,8 +215,8 @@ double launch_crossing(const crosstalk::Waveform& clock, Edge clock_edge, double
 Quiet quiet_delays(const crosstalk::Waveform& clock, Edge clock_edge, double launch, const crosstalk::Waveform& driver,
                    const crosstalk::Waveform& receiver, Edge edge) {
     const double start = launch_crossing(clock, clock_edge, launch);
-    const auto at_driver = crosstalk::first_crossing(driver, 0.9, edge, start);
-    const auto at_receiver = crosstalk::first_crossing(receiver, 0.9, edge, start);
+    const auto at_driver = crosstalk::first_crossing(driver, middle(edge), edge, start);
+    const auto at_receiver = crosstalk::first_crossing(receiver, middle(edge), edge, start);
     if (!at_driver || !at_receiver) throw std::runtime_error("the victim does not cross 50% after the launch");
     return {*at_receiver - start, *at_driver - start};
 }
@@ -251,11 +250,11 @@ void check_cell(const std::string& cell, layout::Pin victim_receiver, layout::Pi
         // settled at the rail before the launch, then one crossing before the stop
         const double before = edge == Edge::rise ? 0.0 : vdd;
         EXPECT_LT(std::abs(value_at(driver, deck.launch) - before), 0.1 * vdd) << cell << " " << reference::launch_name(launch);
-        const auto first = crosstalk::first_crossing(driver, 0.9, edge, deck.launch);
-        const auto last = crosstalk::last_crossing(driver, 0.9, edge, deck.launch);
+        const auto first = crosstalk::first_crossing(driver, middle(edge), edge, deck.launch);
+        const auto last = crosstalk::last_crossing(driver, middle(edge), edge, deck.launch);
         ASSERT_TRUE(first.has_value()) << cell << " " << reference::launch_name(launch);
         EXPECT_EQ(first, last) << cell << " " << reference::launch_name(launch);
-        EXPECT_FALSE(crosstalk::first_crossing(driver, 0.9, opposite(edge), deck.launch).has_value())
+        EXPECT_FALSE(crosstalk::first_crossing(driver, middle(opposite(edge)), opposite(edge), deck.launch).has_value())
             << cell << " " << reference::launch_name(launch);
         EXPECT_LT(*first, inputs.stop);
         EXPECT_LT(std::abs(driver.value.back() - (vdd - before)), 0.1 * vdd);
@@ -269,8 +268,8 @@ void check_cell(const std::string& cell, layout::Pin victim_receiver, layout::Pi
         run(session, quiet_alters(cell, launch, inputs.stop), inputs.stop);
         const double rail = launch == Launch::held_low ? 0.0 : vdd;
         const double from = deck.launch - reference::full_ramp(kClockSlew, clock_edge, liberty()) / 2;
-        const double at_driver = largest_excursion(wave(session, deck.victim_driver), rail, from);
-        const double at_receiver = largest_excursion(wave(session, deck.victim_receiver), rail, from);
+        const double at_driver = crosstalk::peak_excursion(wave(session, deck.victim_driver), rail, from);
+        const double at_receiver = crosstalk::peak_excursion(wave(session, deck.victim_receiver), rail, from);
         EXPECT_LT(at_driver, 0.1 * vdd) << cell << " " << reference::launch_name(launch);
         EXPECT_LT(at_receiver, 0.1 * vdd) << cell << " " << reference::launch_name(launch);
         std::printf("figure %s %s: largest excursion from the rail %.2f mV at the driver, %.2f mV at the receiver\n",
@@ -309,6 +308,52 @@ double level_at(const reference::Points& points, double time) {
         if (time <= t1) return time <= t0 ? v0 : v0 + (time - t0) / (t1 - t0) * (v1 - v0);
     }
     return points.back().second;
+}
+
+// Runs measure in a child process and returns its figures. libngspice loads a
+// second deck in one process far slower than the first, so each deck of a
+// test that needs two gets a process of its own.
+std::vector<double> measured_in_child(const std::function<std::vector<double>()>& measure) {
+    int pipe_ends[2];
+    if (pipe(pipe_ends) != 0) throw std::runtime_error("pipe failed");
+    const pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed");
+    if (child == 0) {
+        close(pipe_ends[0]);
+        std::string text;
+        int status = 0;
+        try {
+            char number[40];
+            for (double value : measure()) {
+                std::snprintf(number, sizeof number, "%.17g\n", value);
+                text += number;
+            }
+        } catch (const std::exception& failure) {
+            text = failure.what();
+            status = 1;
+        }
+        std::size_t written = 0;
+        while (written < text.size()) {
+            const ssize_t count = write(pipe_ends[1], text.data() + written, text.size() - written);
+            if (count <= 0) _exit(2);
+            written += static_cast<std::size_t>(count);
+        }
+        _exit(status);
+    }
+    close(pipe_ends[1]);
+    std::string text;
+    char buffer[4096];
+    ssize_t count = 0;
+    while ((count = read(pipe_ends[0], buffer, sizeof buffer)) > 0) text.append(buffer, static_cast<std::size_t>(count));
+    close(pipe_ends[0]);
+    int status = 0;
+    waitpid(child, &status, 0);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("child measurement failed: " + text);
+    std::vector<double> values;
+    std::istringstream stream(text);
+    double value = 0.0;
+    while (stream >> value) values.push_back(value);
+    return values;
 }
 
 }  // namespace
@@ -539,17 +584,23 @@ TEST(ReferenceDeck, Dfrtp4QuietStageMatchesThePredictionDeck) {
     const reference::DeckInputs inputs = deck_inputs(layout_case, false, kit_header(), kit_netlist());
     const reference::Deck deck = reference::reference_deck(inputs);
 
-    std::map<Edge, Quiet> ours, theirs;
-    {
+    const std::vector<double> ours = measured_in_child([&] {
         spice::Session session;
+        const auto begin = std::chrono::steady_clock::now();
         session.load(deck.lines);
+        std::vector<double> figures;
+        const double load = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
         for (Launch launch : {Launch::rise, Launch::fall}) {
             run(session, quiet_alters("dfrtp_4", launch, inputs.stop), inputs.stop);
             const Edge edge = launch == Launch::rise ? Edge::rise : Edge::fall;
-            ours[edge] = quiet_delays(wave(session, deck.clock), Edge::rise, deck.launch, wave(session, deck.victim_driver),
-                                      wave(session, deck.victim_receiver), edge);
+            const Quiet quiet = quiet_delays(wave(session, deck.clock), Edge::rise, deck.launch,
+                                             wave(session, deck.victim_driver), wave(session, deck.victim_receiver), edge);
+            figures.push_back(quiet.stage);
+            figures.push_back(quiet.driver);
         }
-    }
+        figures.push_back(load);
+        return figures;
+    });
 
     // the same two nets as SPEF, in pF and ohm
     views::SpefDesign spef;
@@ -578,25 +629,35 @@ TEST(ReferenceDeck, Dfrtp4QuietStageMatchesThePredictionDeck) {
     prediction.stop = schedule.launch() + kAfterLaunch;
     prediction.max_step = kMaxStep;
     prediction.aggressor_edge = {prediction.stop + 1e-9, 100e-12, spice::Edge::rise};
-    {
+    const std::vector<double> theirs = measured_in_child([&] {
         spice::Session session;
+        const auto begin = std::chrono::steady_clock::now();
         session.load(spice::driver_deck(prediction));
+        std::vector<double> figures;
+        const double load = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
         for (spice::Edge victim_edge : {spice::Edge::rise, spice::Edge::fall}) {
             const spice::Schedule launch = spice::driver_schedule("dfrtp_4", victim_edge, kClockSlew, kit_liberty);
             run(session, spice::stimulus_alters(launch, victim_edge, false, kit_liberty.voltage), prediction.stop);
             const Edge edge = victim_edge == spice::Edge::rise ? Edge::rise : Edge::fall;
-            theirs[edge] = quiet_delays(wave(session, "v(clock)"), Edge::rise, launch.launch(),
-                                        wave(session, "v(n_drv_V_Q)"), wave(session, "v(n_rcv_V_D)"), edge);
+            const Quiet quiet = quiet_delays(wave(session, "v(clock)"), Edge::rise, launch.launch(),
+                                             wave(session, "v(n_drv_V_Q)"), wave(session, "v(n_rcv_V_D)"), edge);
+            figures.push_back(quiet.stage);
+            figures.push_back(quiet.driver);
         }
-    }
+        figures.push_back(load);
+        return figures;
+    });
+    ASSERT_EQ(ours.size(), 5u);
+    ASSERT_EQ(theirs.size(), 5u);
+    std::printf("figure loads: reference deck %.1f s, prediction deck %.1f s\n", ours[4], theirs[4]);
 
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-        const char* name = edge == Edge::rise ? "rise" : "fall";
+    for (std::size_t index : {0u, 2u}) {
+        const char* name = index == 0 ? "rise" : "fall";
         std::printf("figure dfrtp_4 quiet %s: reference stage %.3f ps driver %.3f ps, prediction deck stage %.3f ps "
                     "driver %.3f ps, stage difference %.4f ps\n",
-                    name, 1e12 * ours[edge].stage, 1e12 * ours[edge].driver, 1e12 * theirs[edge].stage,
-                    1e12 * theirs[edge].driver, 1e12 * (ours[edge].stage - theirs[edge].stage));
-        EXPECT_NEAR(ours[edge].stage, theirs[edge].stage, 1e-12) << name;
-        EXPECT_NEAR(ours[edge].driver, theirs[edge].driver, 1e-12) << name;
+                    name, 1e12 * ours[index], 1e12 * ours[index + 1], 1e12 * theirs[index], 1e12 * theirs[index + 1],
+                    1e12 * (ours[index] - theirs[index]));
+        EXPECT_NEAR(ours[index], theirs[index], 1e-12) << name;
+        EXPECT_NEAR(ours[index + 1], theirs[index + 1], 1e-12) << name;
     }
 }
