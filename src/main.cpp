@@ -20,10 +20,12 @@
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
 #include "bench/delay_fit.h"
+#include "bench/magic_reference.h"
 #include "bench/second_solver.h"
 #include "bench/unequal_density.h"
 #include "bench/width_check.h"
 #include "layout/case.h"
+#include "reference/worker.h"
 #include "layout/cell_pins.h"
 #include "layout/generator.h"
 #include "layout/verilog.h"
@@ -923,6 +925,31 @@ int main(int argc, char** argv) {
     fit_command->add_option("--report", fit.report, "report file");
     fit_command->add_option("--workers", fit.workers, "worker processes at once, one ngspice each");
 
+    bench::ReferenceOptions reference_options;
+    reference_options.list = "tests/cases/ci.list";
+    reference_options.sweeps = "build/sweeps";
+    reference_options.work = "build/reference";
+    reference_options.pending = "signoff/pending";
+    reference_options.report = "reports/reference.md";
+    if (const char* header = std::getenv("SIGNOFF_HEADER")) reference_options.header = header;
+    if (const char* netlist = std::getenv("SIGNOFF_NETLIST")) reference_options.netlist = netlist;
+    auto* reference_command = app.add_subcommand(
+        "reference", "hold the SDF and glitch tables to ngspice on Magic's pieced RC with the kit's cells");
+    reference_command->add_option("--list", reference_options.list, "case list whose crosstalk nets were swept");
+    reference_command->add_option("--sweeps", reference_options.sweeps, "folder written by xtalk sweep");
+    reference_command->add_option("--work", reference_options.work, "folder of Magic's runs, the decks and the run cache");
+    reference_command->add_option("--pending", reference_options.pending, "pending list, whose miss rows leave nets out");
+    reference_command->add_option("--report", reference_options.report, "report file");
+    reference_command->add_option("--header", reference_options.header, "kit model header (default: $SIGNOFF_HEADER)");
+    reference_command->add_option("--netlist", reference_options.netlist, "the cells' netlist (default: $SIGNOFF_NETLIST)");
+    reference_command->add_option("--workers", reference_options.workers, "worker processes at once, one ngspice each");
+
+    std::string reference_task, reference_result;
+    auto* reference_worker_command =
+        app.add_subcommand("reference-worker", "one deck of the reference (started by reference)");
+    reference_worker_command->add_option("--task", reference_task, "task file")->required();
+    reference_worker_command->add_option("--result", reference_result, "result file")->required();
+
     std::string cost_report = "reports/ngspice-cost.md";
     auto* cost_command = app.add_subcommand("ngspice-cost", "measure deck loads, runs and the maximum step");
     cost_command->add_option("--list", list, "case list whose first crosstalk net is measured");
@@ -996,6 +1023,11 @@ int main(int argc, char** argv) {
         {fit_command->get_option("--work"), &fit.work},
         {fit_command->get_option("--pending"), &fit.pending},
         {fit_command->get_option("--report"), &fit.report},
+        {reference_command->get_option("--list"), &reference_options.list},
+        {reference_command->get_option("--sweeps"), &reference_options.sweeps},
+        {reference_command->get_option("--work"), &reference_options.work},
+        {reference_command->get_option("--pending"), &reference_options.pending},
+        {reference_command->get_option("--report"), &reference_options.report},
         {cost_command->get_option("--report"), &cost_report},
         {pending_command->get_option("--config"), &config},
         {pending_command->get_option("--pending"), &pending},
@@ -1023,6 +1055,14 @@ int main(int argc, char** argv) {
             return crosstalk::run_sweep(crosstalk_tool(kit), list, sweep_out, workers, run_folder, sweep_report,
                                         sweep_pending, command_line);
         if (*worker_command) return crosstalk::run_sweep_worker(task_path, result_path);
+        if (*reference_worker_command) return reference::run_worker(reference_task, reference_result);
+        if (*reference_command) {
+            reference_options.deck_template = tree_file("decks/reference.sp");
+            reference_options.magic_script = tree_file("scripts/magic_extract.tcl");
+            reference_options.tech_file = (fs::path(pdk_root()) / kit / "libs.tech" / "magic" / (kit + ".tech")).string();
+            reference_options.command = command_line;
+            return bench::run_reference(reference_options, crosstalk_tool(kit));
+        }
         if (*fit_command) {
             fit.sta_script = tree_file("sta/read_sdf.tcl");
             fit.liberty = xtalk::views::kit_liberty();

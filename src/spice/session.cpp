@@ -250,7 +250,7 @@ void Session::load(const std::vector<std::string>& deck) {
     if (!parsed) throw RunFailed("ngspice reported no circuit for deck \"" + deck.front() + "\"", output_);
 }
 
-void Session::run(double stop_time) {
+void Session::run(double stop_time, const std::string& analysis) {
     begin();
     measurable_ = false;
     plot_.clear();
@@ -259,7 +259,7 @@ void Session::run(double stop_time) {
     }
 
     const std::set<std::string> before = plot_names();
-    const auto failures = issue("run");
+    const auto failures = issue(analysis);
     if (!failures.empty()) throw RunFailed("ngspice run failed", failures);
 
     const std::string plot = ngSpice_CurPlot();

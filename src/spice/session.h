@@ -40,7 +40,10 @@ public:
 
     void command(const std::string& text);
     void load(const std::vector<std::string>& deck);
-    void run(double stop_time);
+    // Runs the deck's own analysis, or the given analysis command (such as
+    // "tran 5e-12 6e-9 0 5e-12" for a longer run of the same circuit). The
+    // plot must reach stop_time.
+    void run(double stop_time, const std::string& analysis = "run");
     Waveform vector(const std::string& name) const;
     void destroy_plots();
     std::vector<std::string> output() const { return output_; }

@@ -46,6 +46,16 @@ double peak_megabytes() {
 
 Waveform converted(const spice::Waveform& wave) { return {wave.time, wave.value}; }
 
+// stop time of a "tran STEP STOP ..." command
+double analysis_stop(const std::string& analysis) {
+    std::istringstream words(analysis);
+    std::string command;
+    double step = 0.0, stop = 0.0;
+    if (!(words >> command >> step >> stop) || command != "tran" || !(stop > 0.0))
+        throw std::runtime_error("analysis '" + analysis + "' is not a tran command with a stop time");
+    return stop;
+}
+
 double required(const std::optional<double>& value, const std::string& what) {
     if (!value) throw std::runtime_error("no " + what + " in the run");
     return *value;
@@ -81,6 +91,8 @@ nlohmann::json task_json(const WorkerTask& task) {
             {"curve_passes", task.settings.curve_passes},
             {"curve_share", task.settings.curve_share},
             {"curve_floor", task.settings.curve_floor},
+            {"max_step", task.settings.max_step},
+            {"glitch_settle", task.settings.glitch_settle},
             {"jump", task.settings.jump},
             {"victim_driver", task.victim_driver},
             {"victim_receiver", task.victim_receiver},
@@ -113,6 +125,8 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     task.settings.curve_passes = json.at("curve_passes").get<int>();
     task.settings.curve_share = json.at("curve_share").get<double>();
     task.settings.curve_floor = json.at("curve_floor").get<double>();
+    task.settings.max_step = json.at("max_step").get<double>();
+    task.settings.glitch_settle = json.at("glitch_settle").get<double>();
     task.settings.jump = json.at("jump").get<double>();
     task.victim_driver = json.at("victim_driver").get<std::string>();
     task.victim_receiver = json.at("victim_receiver").get<std::string>();
@@ -125,7 +139,7 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     }
     if (task.settings.slews.empty() || task.settings.alignments < 2 || task.settings.bisection_steps < 0 ||
         task.settings.worst_steps < 0 || task.settings.curve_passes < 0 || !(task.settings.curve_share > 0.0) ||
-        !(task.settings.curve_floor > 0.0) ||
+        !(task.settings.curve_floor > 0.0) || !(task.settings.max_step > 0.0) || !(task.settings.glitch_settle > 0.0) ||
         !(task.settings.jump > 0.0) || !(task.clock_slew > 0.0) || !(task.tail > 0.0))
         throw std::runtime_error("task has no slew, fewer than two alignments, or a count or time that is not positive");
     return task;
@@ -242,8 +256,10 @@ WorkerResult run_worker_task(const WorkerTask& task) {
     // Every point sets both sources, so its alters alone fix the circuit it
     // runs. A cached point that lacks a value now measured is run again.
     auto point = [&](const std::vector<std::string>& alters, const std::vector<std::string>& names,
-                     const std::function<std::map<std::string, double>()>& measure) {
-        std::string key = spice::run_key(digest, alters, version);
+                     const std::function<std::map<std::string, double>()>& measure, const std::string& analysis = "run") {
+        std::vector<std::string> commands = alters;
+        if (analysis != "run") commands.push_back(analysis);
+        std::string key = spice::run_key(digest, commands, version);
         spice::RunLookup lookup = spice::load_run(task.cache, key);
         bool complete = lookup.outcome == stack::CacheOutcome::hit;
         for (const auto& name : names) complete = complete && lookup.values.count(name) > 0;
@@ -259,7 +275,7 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         }
         for (const auto& alter : alters) session.command(alter);
         auto ran = Clock::now();
-        session.run(stop);
+        session.run(analysis == "run" ? stop : analysis_stop(analysis), analysis);
         result.run_seconds += seconds_since(ran);
         ++result.runs;
         std::map<std::string, double> values = measure();
@@ -354,18 +370,37 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         result.series.push_back(series);
     }
 
-    // held victim: the launch edge leaves it at its rail, and the aggressor swings towards the other
+    // Held victim: the launch edge leaves it at its rail, and the aggressor
+    // swings towards the other. A slow ramp centred on the quiet edge would
+    // begin while a clock gate's victim still follows the clock edge before
+    // the launch, so no ramp begins before the launch clock edge does, and a
+    // run that ends too soon for the ramp is made longer by its own analysis.
     if (task.glitch) {
         double rail = task.edge == spice::Edge::rise ? 0.0 : vdd;
         spice::Edge toward = task.edge == spice::Edge::rise ? spice::Edge::rise : spice::Edge::fall;
+        double share = toward == spice::Edge::rise ? liberty.slew_upper_rise - liberty.slew_lower_rise
+                                                   : liberty.slew_upper_fall - liberty.slew_lower_fall;
         for (double slew : task.settings.glitch_slews) {
-            spice::AggressorEdge edge{result.quiet.driver_middle, slew, toward};
+            double ramp = slew * 100.0 / share;
+            double middle = std::max(result.quiet.driver_middle, start + 0.5 * ramp);
+            double end = middle + 0.5 * ramp + task.settings.glitch_settle;
+            std::string analysis = "run";
+            if (end > stop) {
+                char text[160];
+                std::snprintf(text, sizeof text, "tran %.6g %.6g 0 %.6g", task.settings.max_step, end,
+                              task.settings.max_step);
+                analysis = text;
+            }
+            spice::AggressorEdge edge{middle, slew, toward};
             std::vector<std::string> alters = spice::stimulus_alters(schedule, task.edge, true, vdd);
             alters.push_back(spice::aggressor_alter(edge, liberty));
-            auto values = point(alters, {"peak"}, [&]() {
-                Waveform receiver = converted(session.vector(receiver_name));
-                return std::map<std::string, double>{{"peak", peak_excursion(receiver, rail, start)}};
-            });
+            auto values = point(
+                alters, {"peak"},
+                [&]() {
+                    Waveform receiver = converted(session.vector(receiver_name));
+                    return std::map<std::string, double>{{"peak", peak_excursion(receiver, rail, start)}};
+                },
+                analysis);
             result.glitches.push_back({slew, values.at("peak")});
         }
     }

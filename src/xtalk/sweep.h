@@ -34,6 +34,7 @@ struct SweepSettings {
     double jump = 25e-12;
     double clock_slew = 0.1e-9;
     double max_step = 5e-12;
+    double glitch_settle = 0.3e-9;  // a glitch run goes on this long past the end of the aggressor ramp
     double tail = 1.5e-9;  // stop time past the launch
 };
 

@@ -172,6 +172,33 @@ int write_case_views(const Tool& tool, const stack::Stack& stack, const std::vec
 
 }  // namespace
 
+WorkerTask net_task(const spice::DeckInputs& inputs, const layout::Case& layout_case, const std::string& deck_path,
+                    const std::string& liberty, const std::string& cache, const SweepSettings& settings) {
+    std::ofstream deck(deck_path);
+    for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
+    if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
+    deck.close();
+
+    const layout::Net* victim = layout_case.find_net(inputs.victim.name);
+    const layout::Net* aggressor = layout_case.find_net(inputs.aggressor.name);
+    if (!victim || !aggressor) throw std::runtime_error(layout_case.name + ": the deck's nets are not the case's");
+    WorkerTask task;
+    task.deck = fs::absolute(deck_path).string();
+    task.liberty = fs::absolute(liberty).string();
+    task.cache = fs::absolute(cache).string();
+    task.driver = inputs.victim.driver.cell;
+    task.edge = inputs.victim_edge;
+    task.direction = inputs.direction;
+    task.glitch = inputs.direction == Direction::same;
+    task.clock_slew = settings.clock_slew;
+    task.tail = settings.tail;
+    task.settings = settings;
+    task.victim_driver = spice::spice_node(layout::driver_instance(*victim) + ":" + inputs.victim.driver.pin);
+    task.victim_receiver = spice::spice_node(layout::receiver_instance(*victim) + ":" + inputs.victim.receiver.pin);
+    task.aggressor_near = spice::spice_node(layout::driver_instance(*aggressor) + ":" + inputs.aggressor.driver.pin);
+    return task;
+}
+
 int run_sweep(const Tool& tool, const std::string& list, const std::string& out, int workers,
               const std::string& run_folder, const std::string& report, const std::string& pending,
               const std::string& command) {
@@ -211,28 +238,8 @@ int run_sweep(const Tool& tool, const std::string& list, const std::string& out,
                 inputs.direction = direction;
                 std::string name = spice::edge_name(edge) + "-" + direction_name(direction);
                 std::string deck_path = (net_folder / ("deck-" + name + ".sp")).string();
-                std::ofstream deck(deck_path);
-                for (const auto& line : spice::driver_deck(inputs)) deck << line << "\n";
-                if (!deck) throw std::runtime_error(deck_path + ": cannot write the deck");
-                deck.close();
-
-                WorkerTask task;
-                task.deck = deck_path;
-                task.liberty = fs::absolute(stack.sources.liberty).string();
-                task.cache = fs::absolute(fs::path(tool.cache) / "ngspice").string();
-                task.driver = inputs.victim.driver.cell;
-                task.edge = edge;
-                task.direction = direction;
-                task.glitch = direction == Direction::same;
-                task.clock_slew = settings.clock_slew;
-                task.tail = settings.tail;
-                task.settings = settings;
-                task.victim_driver = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.victim)) + ":" +
-                                                       inputs.victim.driver.pin);
-                task.victim_receiver = spice::spice_node(
-                    layout::receiver_instance(*layout_case.find_net(entry.victim)) + ":" + inputs.victim.receiver.pin);
-                task.aggressor_near = spice::spice_node(layout::driver_instance(*layout_case.find_net(entry.aggressor)) +
-                                                        ":" + inputs.aggressor.driver.pin);
+                WorkerTask task = net_task(inputs, layout_case, deck_path, stack.sources.liberty,
+                                           (fs::path(tool.cache) / "ngspice").string(), settings);
                 std::string task_path = (net_folder / ("task-" + name + ".json")).string();
                 std::string result_path = (net_folder / ("result-" + name + ".json")).string();
                 fs::remove(result_path);

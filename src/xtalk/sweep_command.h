@@ -44,6 +44,11 @@ spice::DeckInputs net_deck_inputs(const Tool& tool, const stack::Stack& stack,
                                   const quasi3d::CrossingTable& crossings, const layout::Case& layout_case,
                                   const CrosstalkNet& entry, const SweepSettings& settings);
 
+// Writes the deck of one victim edge and aggressor direction and returns its
+// worker's task, glitch runs with the same direction.
+WorkerTask net_task(const spice::DeckInputs& inputs, const layout::Case& layout_case, const std::string& deck_path,
+                    const std::string& liberty, const std::string& cache, const SweepSettings& settings);
+
 // `xtalk sweep` and `xtalk sweep-worker`. The sweep also writes, in
 // OUT/views/CASE/, each case's SPEF, Verilog and SDF, the SDF holding every
 // swept net of the case that the pending list does not leave out.
