@@ -312,8 +312,9 @@ is still on ``signoff/pending``.
      - high
      - Two delay rows, and the prediction run once on Magic's capacitance.
        The coupling error of every crosstalk net is reported.
-     - row ``delay_fit``; ``delay_magic`` and the run on Magic's
-       capacitance not built yet
+     - rows ``delay_fit`` and ``delay_magic`` with the prediction on Magic's
+       capacitance in ``reports/reference.md``, where the model part stays
+       within 0.05% and the two nets past a bound miss on extraction
    * - R6
      - Doubling every transistor length crashes ngspice on the
        special_nfet_01v8 bins, and a crash is no catch.
@@ -339,7 +340,7 @@ is still on ``signoff/pending``.
      - The delay rows read the SDF back at its stated aggressor slew.
      - fault ``sdf_min_max_swapped`` on row ``delay_fit``, which reads the
        slew from the SDF's header; ``Sdf.*`` round trips with every member
-       different; ``delay_magic`` not built yet
+       different; ``delay_magic`` reads the same SDF back
    * - R10
      - An aggressor driven through a flop cannot be swept in slew.
      - medium
@@ -466,8 +467,8 @@ is still on ``signoff/pending``.
      - high
      - ``delay_magic`` is held to 5% or 2 ps with no wider figure; a net
        that misses is left out and listed.
-     - not built yet; the rule stands in the pending row for the Magic
-       reference
+     - row ``delay_magic``; the ``miss:views`` rows of the two nets of
+       par_met1_s1_l100_a2, which miss on extraction
    * - T7
      - Coupling in SPEF was one-sided. Five crossing cases of the CI sample
        carried a cap under one net only (0.036 to 0.061 fF), because each
@@ -501,8 +502,9 @@ is still on ``signoff/pending``.
      - Glitch is tabled at 60, 100, 150, 200, 300, 600 and 1000 ps and read
        linearly in log glitch against log slew, never outside the table.
        The CI sweep reproduces 315.9 mV at 150 ps on its own grid point.
-     - ``GlitchTable.*``, ``Sweep.GlitchTableOfAWorker``; the glitch table
-       of every CI net in the sweep's report; ``glitch_magic`` not built yet
+     - ``GlitchTable.*``, ``Sweep.GlitchTableOfAWorker``, ``MagicJudge.*``;
+       row ``glitch_magic`` at 60 to 1000 ps with 80 and 450 ps between the
+       table's slews
    * - T3
      - Quiet, same and opposite points shared one deck per victim edge, so
        a patch that grounds the coupling for the opposite case moved the
@@ -514,7 +516,7 @@ is still on ``signoff/pending``.
        and the run cache keys follow the deck text.
      - ``Deck.OppositeDirectionLoadsItsOwnDeck``; the CI sweep, where the
        same-direction workers took every point from the cache after the
-       change; fault ``miller_factor_one`` not built yet
+       change; fault ``miller_factor_one`` on row ``delay_magic``
    * - T4
      - The CI budget missed work the design requires: about 204 runs a net,
        and a cold build of 5.5 minutes on 2 cores.
@@ -554,6 +556,16 @@ is still on ``signoff/pending``.
        ``capacitance_median`` with the wider cases; the by-width table of
        ``reports/capacitance.md``;
        ``reports/random-parallel-7741/capacitance.md``
+   * - T8
+     - Magic's whole-ohm piece resistances move the reference: a 4.99 um
+       met1 piece reads 4 ohm against 4.455 ohm from the sheet resistance,
+       and the held-low glitch of the CI net moved by 8 mV.
+     - medium
+     - Each piece's resistance is the sheet resistance of Magic's
+       technology file times its squares; ``ext2sim`` and ``extresist`` are
+       not used.
+     - ``MagicRc.*`` (4.455 ohm on met1 by hand from the file's 125
+       milliohm per square); bench ``reference``
    * - U1
      - A case with a bad driver cell or pin left a complete SPEF and no
        Verilog, because the pins were checked only when the Verilog was

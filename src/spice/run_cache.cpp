@@ -148,9 +148,33 @@ std::vector<IncludedFile> deck_includes(const std::vector<std::string>& deck, co
     return walk.files;
 }
 
+// The deck with the path of every .include and .lib replaced, so a copy of
+// the project whose files lie elsewhere keys the same runs.
+std::vector<std::string> without_include_paths(const std::vector<std::string>& deck) {
+    std::vector<std::string> result;
+    for (const auto& line : deck) {
+        std::istringstream words(line);
+        std::vector<std::string> tokens;
+        std::string token;
+        while (words >> token) tokens.push_back(token);
+        std::string keyword = tokens.empty() ? "" : lower(tokens.front());
+        bool include = (keyword == ".include" || keyword == ".inc") && tokens.size() >= 2;
+        bool library = keyword == ".lib" && tokens.size() >= 3;
+        if (!include && !library) {
+            result.push_back(line);
+            continue;
+        }
+        tokens[1] = "<included file>";
+        std::string text;
+        for (const auto& word : tokens) text += (text.empty() ? "" : " ") + word;
+        result.push_back(text);
+    }
+    return result;
+}
+
 std::string deck_digest(const std::vector<std::string>& deck, const std::string& base) {
     json material;
-    material["deck"] = deck;
+    material["deck"] = without_include_paths(deck);
     material["includes"] = json::array();
     for (const auto& file : deck_includes(deck, base)) material["includes"].push_back(file.sha256);
     return stack::sha256_hex(material.dump());

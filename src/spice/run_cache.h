@@ -9,7 +9,7 @@
 namespace xtalk::spice {
 
 // Raise whenever the entry layout or the meaning of a stored value changes.
-constexpr int kRunCacheFormat = 1;
+constexpr int kRunCacheFormat = 2;
 
 inline const std::string kDefaultRunCache = "build/cache/ngspice";
 
@@ -35,7 +35,9 @@ struct IncludedFile {
 std::vector<IncludedFile> deck_includes(const std::vector<std::string>& deck, const std::string& base = ".");
 
 // SHA-256 over the deck text and the content of every file it includes, so
-// a sweep hashes the kit files once per deck rather than once per point.
+// a sweep hashes the kit files once per deck rather than once per point. The
+// paths of included files are left out of the text, so a copy of the project
+// at another path, as signoff makes for a fault, keys the same runs.
 std::string deck_digest(const std::vector<std::string>& deck, const std::string& base = ".");
 
 std::string run_key(const std::string& deck_digest, const std::vector<std::string>& alters,

@@ -185,15 +185,17 @@ TEST(RunCache, GarbledEntryMissesAndIsOverwritten) {
     const std::string path = spice::run_entry_path(folder, key);
     const std::string other_key(64, 'a');
 
+    const std::string format = std::to_string(spice::kRunCacheFormat);
+    const std::string foreign = std::to_string(spice::kRunCacheFormat + 1);
     const std::vector<std::string> garbled = {
         "{ not json",
         "[]",
-        "{\"format\": 1, \"key\": \"" + key + "\", \"values\": {}}",
-        "{\"format\": 1, \"key\": \"" + key + "\", \"values\": {\"stage_delay\": \"3e-10\"}}",
-        "{\"format\": 1, \"key\": \"" + key + "\", \"values\": {\"stage_delay\": null}}",
-        "{\"format\": 2, \"key\": \"" + key + "\", \"values\": {\"stage_delay\": 3e-10}}",
-        "{\"format\": 1, \"key\": \"" + other_key + "\", \"values\": {\"stage_delay\": 3e-10}}",
-        "{\"format\": 1, \"key\": \"" + key + "\"}",
+        "{\"format\": " + format + ", \"key\": \"" + key + "\", \"values\": {}}",
+        "{\"format\": " + format + ", \"key\": \"" + key + "\", \"values\": {\"stage_delay\": \"3e-10\"}}",
+        "{\"format\": " + format + ", \"key\": \"" + key + "\", \"values\": {\"stage_delay\": null}}",
+        "{\"format\": " + foreign + ", \"key\": \"" + key + "\", \"values\": {\"stage_delay\": 3e-10}}",
+        "{\"format\": " + format + ", \"key\": \"" + other_key + "\", \"values\": {\"stage_delay\": 3e-10}}",
+        "{\"format\": " + format + ", \"key\": \"" + key + "\"}",
     };
     for (const auto& text : garbled) {
         write_text(path, text);
@@ -232,3 +234,21 @@ TEST(RunCache, FailedRunIsNeverStored) {
 }
 
 TEST(RunCache, DefaultFolder) { EXPECT_EQ(spice::kDefaultRunCache, "build/cache/ngspice"); }
+
+TEST(RunCache, CopyAtAnotherPathKeysTheSameRuns) {
+    Bench original = bench("original");
+    Bench copy = bench("copy");
+    ASSERT_NE(original.folder, copy.folder);
+    // the decks differ only in the path of the cell file they include
+    EXPECT_NE(original.point.deck, copy.point.deck);
+    EXPECT_EQ(key_of(original), key_of(copy));
+
+    // the same path with other content still misses
+    write_text(copy.folder / "cells.sp", ".subckt cell a b\nr1 a b 3k\n.ends\n");
+    EXPECT_NE(key_of(original), key_of(copy));
+
+    // and so does another section of the same library
+    Bench other = bench("section");
+    other.point.deck[1] = ".lib models/library.sp ss";
+    EXPECT_NE(key_of(original), key_of(other));
+}

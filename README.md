@@ -98,6 +98,16 @@ A net whose held-victim glitch reaches half the supply, or that stands on `signo
 
 `xtalk delay-fit` (bench `delay_fit`) holds the sweep's tables and SDF to direct runs on the sweep's own decks, in sessions and a run cache of its own. In each table (both edges, both directions, 60 and 300 ps) the two sample intervals with the largest change in delay that no break divides are run a third of the way in, where no sample lies, and the table is read there in alignment alone. The SDF is read back, its slew from its header, and each edge's min is held to the least stage delay of the same-direction runs at that slew (the table's worst alignment run afresh, a third of the way to each neighbouring sample, and the unseen points), max to the greatest of the opposite-direction runs, typ to the quiet run, and each IOPATH member to the driver delay of the same run. Every figure must lie within 5% of the run or 2 ps, whichever is larger, and the row's figure is the worst ratio of error to that bound. OpenSTA then reads each SDF with the kit's Liberty, the case's Verilog and its SPEF (`sta/read_sdf.tcl`), and rows `sdf_opensta` and `sdf_annotated` need no Warning or Error line, the min and max it holds equal to the SDF's within 1 fs, and every launch arc and net arc of the written nets annotated.
 
+## The Magic reference
+
+`xtalk reference` (bench `reference`, rows `delay_magic` and `glitch_magic`) holds the SDF and the glitch tables to ngspice on Magic's extraction of each crosstalk case with the kit's transistor-level cells, which `signoff` gives it as a model header (`$SIGNOFF_HEADER`) and the six cells' netlists (`$SIGNOFF_NETLIST`). Its code under `src/reference/` shares nothing with the prediction beyond the ngspice session and the measurement functions, and reads back only what the sweep wrote.
+
+Each signal wire is cut into pieces of 4.99 um with 0.01 um gaps, labelled NET_k, and Magic (8.3.629 here) extracts the pieced layout with `ext2spice` and coupling. Every capacitance comes from that netlist, caps between pieces of one net are dropped, and the pieces are chained through half of each piece's resistance, which is the sheet resistance in Magic's technology file times the piece's squares (4.455 ohm for a met1 piece at 0.14 um), because `ext2sim` rounds it to whole ohms. `extresist` is not used, since it moves coupling to the substrate. Magic's tracker reports that from 8.3.679 on its sidewall coupling is half the technology file's coefficient, and the bench refuses such a release. Pieces move a 400 um net's total by -0.2% against the whole wire.
+
+The reference deck (`decks/reference.sp`) has its own stimulus for each cell, launched along the same Liberty arc with the clock slew the SDF states. Its own search runs 11 alignments over the prediction's window and halves the bracket round the worst of them five times, per edge and direction, at the aggressor slew the SDF states, and the held victim is hit at 60, 80, 100, 150, 200, 300, 450, 600 and 1000 ps. Each SDF stage triple must lie within 5% or 2 ps of the reference, and each glitch within 25 mV. The prediction is also run on Magic's capacitance (our RC, with each net's ground and each pair's coupling scaled to Magic's pieced totals) at the reference's worst alignments, so the report splits every error into extraction and model. In a run of the bench on all six CI nets with the code of commit 55a0a88, before the two misses were listed on `signoff/pending`, the model part was within 0.05% on every figure, and the two nets that miss, A1 and V of the three-line case par_met1_s1_l100_a2, miss on extraction: as the middle line V couples 20.6 fF against Magic's 22.5 fF with 2.6 times Magic's ground, and Magic couples the two outer lines not at all. Both stand on `signoff/pending` and are left out of the SDF.
+
+A held victim's aggressor ramp never begins before the launch clock edge does. A slow ramp centred on the quiet driver edge once began while dlclkp_1's held-high GCLK still followed the clock edge before the launch, and put its glitch at 1000 ps 27.7 mV above the reference; such a run is now made longer by a `tran` command of its own.
+
 ## Repository
 
 | Path | Contents |
@@ -107,7 +117,8 @@ A net whose held-victim glitch reaches half the supply, or that stands on `signo
 | `src/field/` | finite-volume Laplace solvers, 2D and 3D, and their checks |
 | `src/quasi3d/` | blend and its plane solves, filling factor, crossing table and cells, virtual ground, equation 3, runs, cross-section cache, pi-sections |
 | `src/views/` | SPEF writer, SDF writer and reader, Magic netlist reader, OpenSTA checks |
-| `src/bench/` | the capacitance, crossings, unequal-density, second-solver and delay-fit benches |
+| `src/bench/` | the capacitance, crossings, unequal-density, second-solver, delay-fit and reference benches |
+| `src/reference/` | the Magic reference: pieced layout and RC, its deck, stimulus, search and workers |
 | `tech/sky130/` | the generated crossing extension table |
 | `src/spice/` | libngspice session, kit netlist reader, deck writer, run cache |
 | `src/xtalk/` | measurements, delay tables with breaks, sweeps and their workers |
