@@ -20,6 +20,7 @@
 #include "bench/capacitance.h"
 #include "bench/crossings.h"
 #include "bench/delay_fit.h"
+#include "bench/kit_tables.h"
 #include "bench/magic_reference.h"
 #include "bench/second_solver.h"
 #include "bench/unequal_density.h"
@@ -966,6 +967,25 @@ int main(int argc, char** argv) {
     worker_command->add_option("--task", task_path, "task file")->required();
     worker_command->add_option("--result", result_path, "result file")->required();
 
+    bench::KitTablesOptions kit_tables;
+    kit_tables.work = "build/kit-tables";
+    kit_tables.report = "reports/kit-tables.md";
+    auto* kit_tables_command = app.add_subcommand(
+        "kit-tables", "hold each driver's launch arc on a lumped load to the kit's Liberty tables");
+    kit_tables_command->add_option("--liberty", kit_tables.liberty, "the kit's tt Liberty (default: under PDK_ROOT)");
+    kit_tables_command->add_option("--work", kit_tables.work, "folder of the decks, runs and run cache");
+    kit_tables_command->add_option("--report", kit_tables.report, "report file");
+    kit_tables_command->add_option("--library-report", kit_tables.library_report,
+                                   "also run libs.tech/ngspice at each cell's 20 fF point and compare it here");
+    kit_tables_command->add_option("--cell", kit_tables.cells, "driver cells to run, all six when none is given");
+    kit_tables_command->add_option("--workers", kit_tables.workers, "worker processes at once, one ngspice each");
+
+    std::string kit_tables_task, kit_tables_result;
+    auto* kit_tables_worker_command =
+        app.add_subcommand("kit-tables-worker", "one deck of kit-tables (started by kit-tables)");
+    kit_tables_worker_command->add_option("--task", kit_tables_task, "task file")->required();
+    kit_tables_worker_command->add_option("--result", kit_tables_result, "result file")->required();
+
     std::string config = "signoff/xtalk.toml";
     std::string pending = "signoff/pending";
     auto* pending_command = app.add_subcommand("pending-check", "fail when an accuracy row stands on the pending list");
@@ -1029,6 +1049,8 @@ int main(int argc, char** argv) {
         {reference_command->get_option("--pending"), &reference_options.pending},
         {reference_command->get_option("--report"), &reference_options.report},
         {cost_command->get_option("--report"), &cost_report},
+        {kit_tables_command->get_option("--work"), &kit_tables.work},
+        {kit_tables_command->get_option("--report"), &kit_tables.report},
         {pending_command->get_option("--config"), &config},
         {pending_command->get_option("--pending"), &pending},
     };
@@ -1069,6 +1091,14 @@ int main(int argc, char** argv) {
             fit.command = command_line;
             fit.commit = commit_name();
             return bench::run_delay_fit(fit);
+        }
+        if (*kit_tables_worker_command) return bench::run_kit_tables_worker(kit_tables_task, kit_tables_result);
+        if (*kit_tables_command) {
+            kit_tables.kit = stack::kit_paths(pdk_root(), kit);
+            if (kit_tables.liberty.empty()) kit_tables.liberty = xtalk::views::kit_liberty();
+            kit_tables.command = command_line;
+            kit_tables.commit = commit_name();
+            return bench::run_kit_tables(kit_tables);
         }
         if (*cost_command)
             return crosstalk::run_ngspice_cost(crosstalk_tool(kit), list, cost_report, command_line, workers, run_folder);

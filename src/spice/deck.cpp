@@ -27,8 +27,6 @@ constexpr double kEventRamp = 0.05e-9;
 constexpr double kResetLow = 0.1e-9;
 // gap between a clock edge and a reset or data ramp
 constexpr double kHold = 0.25e-9;
-// from the end of a clock edge to the start of the next one
-constexpr double kSettle = 0.5e-9;
 
 const std::map<std::string, std::set<std::string>> kOutputs = {
     {"dfrtp_4", {"Q"}},    {"dlxtp_1", {"Q"}},     {"sdfxbp_1", {"Q", "Q_N"}},
@@ -236,9 +234,10 @@ const std::map<std::string, bool>& receiver_ties(const std::string& cell, const 
 }
 
 Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock_slew,
-                         const stack::LibertyHeader& liberty) {
+                         const stack::LibertyHeader& liberty, double settle) {
     const DriverCell& driver = driver_cell(cell);
     require_positive(clock_slew, "clock slew");
+    require_positive(settle, "clock settle time");
     const double rise = full_ramp(clock_slew, liberty.slew_lower_rise, liberty.slew_upper_rise);
     const double fall = full_ramp(clock_slew, liberty.slew_lower_fall, liberty.slew_upper_fall);
 
@@ -254,8 +253,8 @@ Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock
     schedule.rising[0] = kResetLow + kEventRamp + kHold + rise / 2;
     for (std::size_t k = 0; k < 2; ++k) {
         schedule.data[k] = schedule.rising[k] + rise / 2 + kHold + kEventRamp / 2;
-        schedule.falling[k] = schedule.rising[k] + rise / 2 + kSettle + fall / 2;
-        schedule.rising[k + 1] = schedule.falling[k] + fall / 2 + kSettle + rise / 2;
+        schedule.falling[k] = schedule.rising[k] + rise / 2 + settle + fall / 2;
+        schedule.rising[k + 1] = schedule.falling[k] + fall / 2 + settle + rise / 2;
     }
     if (driver.kind == DriverKind::flop) return schedule;
 
@@ -265,14 +264,14 @@ Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock
 
     // a clock gate's falling launch, the whole clock moved by half a period
     const double launch = schedule.rising[2];
-    const double period = rise + fall + 2 * kSettle;
+    const double period = rise + fall + 2 * settle;
     schedule.launch_edge = Edge::fall;
     schedule.clock_ramp = fall;
     schedule.falling = {launch - period, launch};
     schedule.rising.clear();
     schedule.data.clear();
     for (double edge : schedule.falling) {
-        schedule.rising.push_back(edge - fall / 2 - kSettle - rise / 2);
+        schedule.rising.push_back(edge - fall / 2 - settle - rise / 2);
         schedule.data.push_back(edge + fall / 2 + kHold + kEventRamp / 2);
     }
     return schedule;

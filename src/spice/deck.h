@@ -106,8 +106,11 @@ struct Schedule {
     double launch() const { return launch_edge == Edge::rise ? rising.back() : falling.back(); }
 };
 
+// from the end of a clock edge to the start of the next one
+constexpr double kClockSettle = 0.5e-9;
+
 Schedule driver_schedule(const std::string& cell, Edge victim_edge, double clock_slew,
-                         const stack::LibertyHeader& liberty);
+                         const stack::LibertyHeader& liberty, double settle = kClockSettle);
 
 // the SPICE node of a SPEF node such as drv_V:Q or V:3
 std::string spice_node(const std::string& spef_node);
