@@ -319,7 +319,11 @@ is still on ``signoff/pending``.
        special_nfet_01v8 bins, and a crash is no catch.
      - high
      - Double L only on nfet_01v8 and pfet_01v8_hvt.
-     - not built yet
+     - ``KitTables.DoubledLengthDeckLoadsAndRuns``,
+       ``KitTables.DoubledSpecialNfetStopsTheDeck``,
+       ``KitTables.FaultPatchAppliesToTheReader``; fault
+       ``driver_length_doubled`` on row ``kit_tables``, caught in
+       ``signoff run`` at 63.4%
    * - R7
      - Fault copies run the unpatched binary through a copied build folder.
      - high

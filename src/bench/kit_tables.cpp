@@ -577,7 +577,10 @@ int run_kit_tables(const KitTablesOptions& options) {
                 "clock's high and low phases last 3 ns, so that every output has settled before the launch, and a "
                 "run whose output is more than 2% of the supply from its rail when the launch edge starts fails. "
                 "The row `kit_tables` judges the median of the absolute delay errors, limit "
-             << fixed("%.0f", kLimitPct) << "%. Slew is printed beside it and not judged.\n\n";
+             << fixed("%.0f", kLimitPct)
+             << "%. Slew is printed beside it and not judged. The two model libraries of the kit are compared at "
+                "the 20 fF point of each cell and edge in `reports/kit-tables-library.md`, which `xtalk kit-tables "
+                "--library-report` writes.\n\n";
         text << "Delay median " << fixed("%.1f", delay_median) << "% over " << delays.size()
              << " points, slew median " << fixed("%.1f", slew_median) << "%. Worst delay: " << worst_text(worst_delay)
              << ". Worst slew: " << worst_text(worst_slew) << ".\n\n";

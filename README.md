@@ -98,16 +98,26 @@ A net whose held-victim glitch reaches half the supply, or that stands on `signo
 
 `xtalk delay-fit` (bench `delay_fit`) holds the sweep's tables and SDF to direct runs on the sweep's own decks, in sessions and a run cache of its own. In each table (both edges, both directions, 60 and 300 ps) the two sample intervals with the largest change in delay that no break divides are run a third of the way in, where no sample lies, and the table is read there in alignment alone. The SDF is read back, its slew from its header, and each edge's min is held to the least stage delay of the same-direction runs at that slew (the table's worst alignment run afresh, a third of the way to each neighbouring sample, and the unseen points), max to the greatest of the opposite-direction runs, typ to the quiet run, and each IOPATH member to the driver delay of the same run. Every figure must lie within 5% of the run or 2 ps, whichever is larger, and the row's figure is the worst ratio of error to that bound. OpenSTA then reads each SDF with the kit's Liberty, the case's Verilog and its SPEF (`sta/read_sdf.tcl`), and rows `sdf_opensta` and `sdf_annotated` need no Warning or Error line, the min and max it holds equal to the SDF's within 1 fs, and every launch arc and net arc of the written nets annotated.
 
+## Drivers against the kit's tables
+
+`xtalk kit-tables` (bench `kit_tables`) holds the launch arc of each driver cell to the kit's own tt Liberty. Each cell's plain netlist, as our kit netlist reader gives it, runs in ngspice with its output on a lumped capacitor and its launch pin on a ramp whose 20-80% time is the table's input transition (the header's `slew_derate_from_library` is 1). Delay and output slew are measured at the Liberty thresholds and compared with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the arc, read bilinearly at the same transition and load by our Liberty table reader, which refuses a point outside a table. Per cell and edge we run eight points: three index loads centred on the one nearest 20 fF at the two index transitions either side of the sweep's 100 ps clock slew, and 20 fF and 50 fF at the middle of those transitions, between index points in both axes. The clock's phases last 3 ns there, because the output of dlclkp_1 follows its clock and needs that long to settle at 59 fF, and a run whose output is more than 2% of the supply from its rail when the launch edge starts fails. The step is 5 ps, the same as the crosstalk decks, and a 1 ps step moved no delay or slew of dfrtp_4 and dlclkp_1 by more than 0.2 ps.
+
+The row `kit_tables` holds the median absolute delay error to 25%. It is 19.99% over 96 points, and the slew median, printed beside it and not judged, is 11.91% (`reports/kit-tables.md`). Our runs are faster than the tables at 94 of the 96 points, by 36.4% at worst (edfxtp_1 rising at 53 ps and 9.25 fF). The margin is thin for the flops. Alone, dfrtp_4 sits at 28.5% and sdfxbp_1 at 26.3%, past the row's limit, and dlxtp_1 and edfxtp_1 at 22.7% and 23.0%, while the clock gates sit at 12.4% (dlclkp_1) and 15.6% (sdlclkp_4). The bench takes 96 runs and six deck loads, about 40 s of wall time at three workers.
+
+At the 20 fF point of each cell and edge, `libs.tech/combined/sky130.lib.spice` is 21.7% from the tables at the median and `libs.tech/ngspice/sky130.lib.spice` 27.4%, so the combined library that every deck loads agrees better (`reports/kit-tables-library.md`, from `xtalk kit-tables --library-report`). The ngspice library is faster at every one of the 12 points, as on the crosstalk deck above.
+
+The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01v8_hvt devices that our kit netlist reader gives, and leaves the special_nfet_01v8 alone, because that model has bins for L from 0.15 to 0.18 um only and ngspice stops on a doubled one. Under it dfrtp_4 rises in 692.5 ps at 20 fF where it took 308.7 ps, and the row reads 63.4%, so `kit_tables` fails.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `src/stack/` | Magic technology, LEF and Liberty header readers, layer table, lateral calibration and its cache |
+| `src/stack/` | Magic technology, LEF and Liberty header readers, the Liberty table reader, layer table, lateral calibration and its cache |
 | `src/layout/` | case files, the generator, Magic layout and Verilog writers |
 | `src/field/` | finite-volume Laplace solvers, 2D and 3D, and their checks |
 | `src/quasi3d/` | blend and its plane solves, filling factor, crossing table and cells, virtual ground, equation 3, runs, cross-section cache, pi-sections |
 | `src/views/` | SPEF writer, SDF writer and reader, Magic netlist reader, OpenSTA checks |
-| `src/bench/` | the capacitance, crossings, unequal-density, second-solver and delay-fit benches |
+| `src/bench/` | the capacitance, crossings, unequal-density, second-solver, delay-fit, reference and kit-tables benches |
 | `tech/sky130/` | the generated crossing extension table |
 | `src/spice/` | libngspice session, kit netlist reader, deck writer, run cache |
 | `src/xtalk/` | measurements, delay tables with breaks, sweeps and their workers |
