@@ -164,7 +164,7 @@ TablePoint library_point(const std::vector<TablePoint>& points) {
 spice::Schedule point_schedule(const TablePoint& point, const stack::LibertyHeader& liberty) {
     if (!(point.transition > 0.0) || !(point.load > 0.0))
         throw std::runtime_error(point.cell + ": a kit-tables point needs a positive transition and load");
-    const double slew = point.transition * liberty.time_unit_ns * kNanosecond * derate(liberty);
+    const double slew = point.transition * kNanosecond * derate(liberty);
     return spice::driver_schedule(point.cell, point.edge, slew, liberty, kSettle);
 }
 
@@ -172,7 +172,7 @@ std::vector<std::string> point_alters(const TablePoint& point, const stack::Libe
     const spice::Schedule schedule = point_schedule(point, liberty);
     return {spice::data_alter(schedule, point.edge, false, liberty.voltage),
             "alter @vclock[pwl] = [ " + spice::clock_points(schedule, false, liberty.voltage) + " ]",
-            "alter @cload[capacitance] = " + number(point.load * liberty.cap_unit_pf * kPicofarad)};
+            "alter @cload[capacitance] = " + number(point.load * kPicofarad)};
 }
 
 std::string model_library(const stack::KitPaths& kit, const std::string& name) {
@@ -238,7 +238,7 @@ CellDeck cell_deck(const spice::KitCell& cell, const std::string& models, const 
     lines.push_back("v" + data + " " + data + " 0 pwl(" + spice::data_points(first, points.front().edge, false, vdd) + ")");
     lines.push_back("vclock clock 0 pwl(" + spice::clock_points(first, false, vdd) + ")");
     lines.push_back(instance);
-    lines.push_back("cload out 0 " + number(points.front().load * liberty.cap_unit_pf * kPicofarad));
+    lines.push_back("cload out 0 " + number(points.front().load * kPicofarad));
     lines.push_back("");
     lines.push_back(".save v(clock) v(out)");
     lines.push_back(".tran " + number(max_step) + " " + number(deck.stop) + " 0 " + number(max_step));

@@ -13,8 +13,8 @@
 namespace xtalk::bench {
 
 // One output edge of a cell's launch arc at an input transition and a lumped
-// load, in the table's own units (ns, pF). The transition is the table's
-// index_1 value, so the ramp's 20-80% time is that times the header's
+// load, in ns and pF as the table reader gives them. The transition is read
+// on index_1, so the ramp's 20-80% time is that times the header's
 // slew_derate_from_library.
 struct TablePoint {
     std::string cell;  // short name, dfrtp_4
