@@ -414,7 +414,7 @@ bool same_point(const TablePoint& first, const TablePoint& second) {
 }
 
 std::string worst_text(const Comparison& worst) {
-    return worst.figure + " of " + point_name(worst.point) + ", " + picoseconds(worst.run) + " ps run against " +
+    return point_name(worst.point) + ", " + picoseconds(worst.run) + " ps run against " +
            picoseconds(worst.table) + " ps in the table (" + percent(worst.error_pct()) + "%)";
 }
 
@@ -551,7 +551,7 @@ int run_kit_tables(const KitTablesOptions& options) {
     std::printf("runs = %d\n", runs);
     std::printf("cache_hits = %d\n", hits);
     std::printf("wall_seconds = %.1f\n", seconds);
-    std::cerr << "kit-tables: worst " << worst_text(worst_delay) << "\n";
+    std::cerr << "kit-tables: worst delay " << worst_text(worst_delay) << "\n";
 
     const std::string runs_text = std::to_string(runs) + " runs and " + std::to_string(hits) + " cached points on " +
                                   std::to_string(jobs.size()) + " decks, " + fixed("%.1f", load_seconds) +
