@@ -102,7 +102,7 @@ A net whose held-victim glitch reaches half the supply, or that stands on `signo
 
 `xtalk kit-tables` (bench `kit_tables`) holds the launch arc of each driver cell to the kit's own tt Liberty. Each cell's plain netlist, as our kit netlist reader gives it, runs in ngspice with its output on a lumped capacitor and its launch pin on a ramp whose 20-80% time is the table's input transition (the header's `slew_derate_from_library` is 1). Delay and output slew are measured at the Liberty thresholds and compared with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the arc, read bilinearly at the same transition and load by our Liberty table reader, which refuses a point outside a table. Per cell and edge we run eight points: three index loads centred on the one nearest 20 fF at the two index transitions either side of the sweep's 100 ps clock slew, and 20 fF and 50 fF at the middle of those transitions, between index points in both axes. The clock's phases last 3 ns there, because the output of dlclkp_1 follows its clock and needs that long to settle at 59 fF, and a run whose output is more than 2% of the supply from its rail when the launch edge starts fails. The step is 5 ps, the same as the crosstalk decks, and a 1 ps step moved no delay or slew of dfrtp_4 and dlclkp_1 by more than 0.2 ps.
 
-The row `kit_tables` holds the median absolute delay error to 25%. It is 19.99% over 96 points, and the slew median, printed beside it and not judged, is 11.91% (`reports/kit-tables.md`). Our runs are faster than the tables at 94 of the 96 points, by 36.4% at worst (edfxtp_1 rising at 53 ps and 9.25 fF). The margin is thin for the flops. Alone, dfrtp_4 sits at 28.5% and sdfxbp_1 at 26.3%, past the row's limit, and dlxtp_1 and edfxtp_1 at 22.7% and 23.0%, while the clock gates sit at 12.4% (dlclkp_1) and 15.6% (sdlclkp_4). The bench takes 96 runs and six deck loads, about 40 s of wall time at three workers.
+The row `kit_tables` holds the median absolute delay error to 25%. In the run at commit 3a887226b93b it is 19.99% over 96 points, and the slew median, printed beside it and not judged, is 11.91% (`reports/kit-tables.md`). Our runs are faster than the tables at 94 of the 96 points, by 36.4% at worst (edfxtp_1 rising at 53 ps and 9.25 fF). The margin is thin for the flops. Alone, dfrtp_4 sits at 28.5% and sdfxbp_1 at 26.3%, past the row's limit, and dlxtp_1 and edfxtp_1 at 22.7% and 23.0%, while the clock gates sit at 12.4% (dlclkp_1) and 15.6% (sdlclkp_4). The bench takes 96 runs and six deck loads, 51 s of wall time with two workers on two cores.
 
 At the 20 fF point of each cell and edge, `libs.tech/combined/sky130.lib.spice` is 21.7% from the tables at the median and `libs.tech/ngspice/sky130.lib.spice` 27.4%, so the combined library that every deck loads agrees better (`reports/kit-tables-library.md`, from `xtalk kit-tables --library-report`). The ngspice library is faster at every one of the 12 points, as on the crosstalk deck above.
 
