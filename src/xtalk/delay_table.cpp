@@ -99,16 +99,21 @@ std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int s
     // A jump can hide a second one in the half that bisection left behind, so
     // every pass looks again at all neighbours not yet bisected to the end.
     std::vector<std::pair<double, double>> bracketed;
+    // pairs on a slope, where halving split the change instead of keeping it in one half
+    std::vector<std::pair<double, double>> sloped;
+    auto listed = [](const std::vector<std::pair<double, double>>& pairs, double left, double right) {
+        return std::find(pairs.begin(), pairs.end(), std::make_pair(left, right)) != pairs.end();
+    };
     for (int pass = 0; pass < kBreakPasses; ++pass) {
         std::vector<Sample> evaluated;
         for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
             Sample left = samples[index];
             Sample right = samples[index + 1];
             if (!(std::abs(right.delay - left.delay) > jump)) continue;
-            if (std::find(bracketed.begin(), bracketed.end(), std::make_pair(left.alignment, right.alignment)) !=
-                bracketed.end())
+            if (listed(bracketed, left.alignment, right.alignment) || listed(sloped, left.alignment, right.alignment))
                 continue;
 
+            bool slope = false;
             for (int step = 0; step < steps; ++step) {
                 double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
                 if (!(middle > left.alignment && middle < right.alignment))
@@ -117,22 +122,31 @@ std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int s
                 Sample point{middle, delay_at(middle)};
                 if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
                 evaluated.push_back(point);
-                if (std::abs(point.delay - left.delay) >= std::abs(right.delay - point.delay))
+                double whole = std::abs(right.delay - left.delay);
+                double first = std::abs(point.delay - left.delay), second = std::abs(right.delay - point.delay);
+                if (std::max(first, second) < kSlopeShare * whole) {
+                    sloped.push_back({left.alignment, point.alignment});
+                    sloped.push_back({point.alignment, right.alignment});
+                    slope = true;
+                    break;
+                }
+                if (first >= second)
                     right = point;
                 else
                     left = point;
             }
-            bracketed.push_back({left.alignment, right.alignment});
+            if (!slope) bracketed.push_back({left.alignment, right.alignment});
         }
         if (evaluated.empty()) break;
         samples.insert(samples.end(), evaluated.begin(), evaluated.end());
         std::sort(samples.begin(), samples.end(), by_alignment);
     }
 
-    // every neighbouring pair still apart by more than the jump is a break, bracketed to the end or not
+    // every neighbouring pair still apart by more than the jump and not on a slope is a break
     std::vector<double> breaks;
     for (std::size_t index = 0; index + 1 < samples.size(); ++index)
-        if (std::abs(samples[index + 1].delay - samples[index].delay) > jump)
+        if (std::abs(samples[index + 1].delay - samples[index].delay) > jump &&
+            !listed(sloped, samples[index].alignment, samples[index + 1].alignment))
             breaks.push_back(samples[index].alignment + 0.5 * (samples[index + 1].alignment - samples[index].alignment));
     return breaks;
 }

@@ -16,15 +16,19 @@ struct Sample {
 
 // Samples must be at least two, in strictly increasing alignment. Between
 // neighbours whose delays differ by more than `jump`, the pair is bisected
-// exactly `steps` times, each step keeping the half with the larger change in
-// delay. The search then looks again at every neighbouring pair, the points it
-// added included, and bisects each new pair that still differs by more than
-// `jump`, for at most kBreakPasses passes. A break stands between every pair
-// of neighbours left differing by more than `jump`, at the pair's midpoint.
+// up to `steps` times, each step keeping the half with the larger change in
+// delay. A step whose larger half holds less than kSlopeShare of the pair's
+// change has found a slope, not a jump, and ends the bisection of that pair;
+// its two halves are not searched again. The search then looks again at every
+// neighbouring pair, the points it added included, and bisects each new pair
+// that still differs by more than `jump`, for at most kBreakPasses passes. A
+// break stands between every pair of neighbours left differing by more than
+// `jump` that is not a slope's half, at the pair's midpoint.
 // Every point evaluated is added to the samples in alignment order, so the
 // last sample left of each break and the first one right of it are both
 // evaluated points.
 constexpr int kBreakPasses = 3;
+constexpr double kSlopeShare = 0.75;
 std::vector<double> find_breaks(std::vector<Sample>& samples, double jump, int steps,
                                 const std::function<double(double)>& delay_at);
 

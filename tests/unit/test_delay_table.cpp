@@ -173,7 +173,8 @@ TEST(FindBreaks, SteepButContinuousIsNoBreak) {
     };
     std::vector<Sample> samples = sampled(steep);
     EXPECT_TRUE(find_breaks(samples, 0.025, 6, steep).empty());
-    EXPECT_EQ(samples.size(), 11u + 6u);
+    // the first halving splits the change evenly, so the search stops there
+    EXPECT_EQ(samples.size(), 11u + 1u);
     EXPECT_TRUE(sorted(samples));
 }
 
@@ -541,4 +542,24 @@ TEST(RefineCurve, GarbledInputFails) {
                  std::invalid_argument);
     std::vector<Sample> unordered{{0.0, 0.1}, {0.04, 0.2}, {0.02, 0.1}};
     EXPECT_THROW(refine_curve(unordered, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
+}
+
+TEST(FindBreaks, SteepSlopeIsNoBreak) {
+    // 100 ps of change spread evenly over 0.06 to 0.14 ns: halving splits it, so one step ends the search
+    auto ramp = [](double alignment) {
+        if (alignment < 0.06) return 0.40;
+        if (alignment > 0.14) return 0.30;
+        return 0.40 - 1.25 * (alignment - 0.06);
+    };
+    std::vector<Sample> samples = sampled(ramp);
+    int calls = 0;
+    std::vector<double> breaks = find_breaks(samples, 0.02, 5, [&](double x) {
+        ++calls;
+        return ramp(x);
+    });
+    EXPECT_TRUE(breaks.empty());
+    EXPECT_LE(calls, 4);
+    // a jump of the same size is still bisected to the end and found
+    std::vector<Sample> cliffs = sampled(cliff(0.113, 0.30, -0.015));
+    EXPECT_EQ(find_breaks(cliffs, 0.025, 6, cliff(0.113, 0.30, -0.015)).size(), 1u);
 }

@@ -86,9 +86,9 @@ ngspice runs through libngspice, one instance per worker process and one thread 
 
 The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.4 times faster than a fresh load per point.
 
-Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most), and every pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most). A halving whose larger half keeps less than three quarters of the pair's change has found a slope, not a jump, and ends the search of that pair; every other pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
 
-The six CI nets take 1,001 runs and 24 deck loads in all, about 167 runs a net (the sweep at commit 650748b, counted from its run cache). None is a noise failure: the largest glitch is 740.5 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
+The six CI nets take 945 runs and 24 deck loads in all, about 158 runs a net (a sweep from an empty run cache with the code of the commit that brought in the slope rule). Before that rule, the bisection of continuous slopes and the curve refinement took the count to 1,333. None is a noise failure: the largest glitch is 740.5 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
 
 ## SDF and the delay fit
 
