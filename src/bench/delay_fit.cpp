@@ -114,18 +114,20 @@ std::vector<double> worst_probes(const DelayTable& table, double slew, bool grea
     return probes;
 }
 
-double stated_slew(const views::SdfRead& sdf) {
-    static const std::regex pattern(R"(aggressor slew ([0-9]+(\.[0-9]*)?) ps)");
+double stated_picoseconds(const views::SdfRead& sdf, const std::string& what) {
+    const std::regex pattern(what + R"( ([0-9]+(\.[0-9]*)?) ps)");
     std::vector<double> found;
     for (const auto& note : sdf.header.notes) {
         std::smatch match;
         if (std::regex_search(note, match, pattern)) found.push_back(std::stod(match[1].str()) * 1e-12);
     }
     if (found.size() != 1)
-        throw std::runtime_error("the SDF of " + sdf.header.design + " states its aggressor slew " +
+        throw std::runtime_error("the SDF of " + sdf.header.design + " states its " + what + " " +
                                  std::to_string(found.size()) + " times, where once is needed");
     return found.front();
 }
+
+double stated_slew(const views::SdfRead& sdf) { return stated_picoseconds(sdf, "aggressor slew"); }
 
 const FitPoint& worst_point(const std::vector<FitPoint>& points) {
     if (points.empty()) throw std::runtime_error("no point was judged");

@@ -39,6 +39,9 @@ std::vector<double> unseen_alignments(const crosstalk::DelayTable& table, double
 // divides from it.
 std::vector<double> worst_probes(const crosstalk::DelayTable& table, double slew, bool greatest);
 
+// A time that an SDF's header states once in a note "WHAT N ps", in s.
+double stated_picoseconds(const views::SdfRead& sdf, const std::string& what);
+
 // The aggressor slew that an SDF's header states in its note "aggressor slew N ps".
 double stated_slew(const views::SdfRead& sdf);
 

@@ -35,18 +35,7 @@ namespace xtalk::bench {
 namespace fs = std::filesystem;
 using reference::Launch;
 
-double stated_clock_slew(const views::SdfRead& sdf) {
-    static const std::regex pattern(R"(clock slew ([0-9]+(\.[0-9]*)?) ps)");
-    std::vector<double> found;
-    for (const auto& note : sdf.header.notes) {
-        std::smatch match;
-        if (std::regex_search(note, match, pattern)) found.push_back(std::stod(match[1].str()) * 1e-12);
-    }
-    if (found.size() != 1)
-        throw std::runtime_error("the SDF of " + sdf.header.design + " states its clock slew " +
-                                 std::to_string(found.size()) + " times, where once is needed");
-    return found.front();
-}
+double stated_clock_slew(const views::SdfRead& sdf) { return stated_picoseconds(sdf, "clock slew"); }
 
 void check_magic_version(const std::string& version) {
     static const std::regex pattern(R"((\d+)\.(\d+)\.(\d+))");
