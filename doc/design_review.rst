@@ -568,7 +568,7 @@ is still on ``signoff/pending``.
      - Each piece's resistance is the sheet resistance of Magic's
        technology file times its squares; ``ext2sim`` and ``extresist`` are
        not used.
-     - ``MagicRc.*`` (4.455 ohm on met1 by hand from the file's 125
+     - ``MagicRc.*`` (4.455 ohm on met1 from the file's 125
        milliohm per square); bench ``reference``
    * - U1
      - A case with a bad driver cell or pin left a complete SPEF and no
