@@ -8,7 +8,7 @@
 |---|---|
 | `make sheets` | builds `xtalk`, sweeps the crosstalk nets of `tests/cases/ci.list` in ngspice, then writes the SPEF and the Verilog netlist of every case of the list into `build/sheets/`, and the SDF beside them for each crosstalk case |
 | `make fastcap` | installs FastCap2 (`fastcap2==2.1` from PyPI) into `build/venv-fastcap` with `/usr/bin/python3`, and does nothing when it is there |
-| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml` (whose `delay_fit` bench sweeps the crosstalk nets of `tests/cases/ci.list`), prints `signoff/pending` and fails if an accuracy row stands on it |
+| `make test` | builds, installs FastCap2, runs the unit tests under `ctest`, runs `signoff run signoff/xtalk.toml` (whose `crosstalk` bench sweeps the crosstalk nets of `tests/cases/ci.list`, then runs delay-fit and the Magic reference), prints `signoff/pending` and fails if an accuracy row stands on it |
 | `make full` | compares every generated case with Magic into `reports/capacitance-full.md`, the random parallel draw of `tests/fixtures/random-parallel-7741/` into `reports/random-parallel-7741/capacitance.md`, every predicted crossing cell with our 3D solves into `reports/filling-factor-full.md`, and sweeps the six dfrtp_4-driven parallel nets of `tests/cases/crosstalk.list` into `reports/crosstalk.md` |
 | `make crossing-table` | measures delta_w of the five crossing geometries afresh into `tech/sky130/crossing-extension.csv` (about 13 core-minutes) |
 
