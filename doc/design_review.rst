@@ -647,6 +647,13 @@ is still on ``signoff/pending``.
        filling-factor bench put the blend's coupling to such a crossing 10.9
        and 12.5% under our 3D solve (G2).
      - the flush cells of ``reports/filling-factor-full.md``
+   * - V1
+     - The SDF stated the clock's 20-80% time alone, and a clock buffer's
+       longer-tailed edge of that time puts falling GCLK stages past 5%.
+     - medium
+     - Its note and the README name the linear ramp.
+     - ``MagicReference.ClockSlewIsReadOnce``; bench ``crosstalk`` reads
+       the note
 
 Minor, with no change: Magic reports each piece's lumped resistance in whole
 ohms, which is negligible on these routes and will be stated in the reference

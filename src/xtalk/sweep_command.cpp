@@ -155,7 +155,9 @@ int write_case_views(const Tool& tool, const stack::Stack& stack, const std::vec
         std::snprintf(slew_note, sizeof slew_note,
                       "aggressor slew %.0f ps, the fastest swept; delay is written at no other slew", 1e12 * slew);
         char clock_note[200];
-        std::snprintf(clock_note, sizeof clock_note, "clock slew %.0f ps (20-80%%) at the launch pin", 1e12 * clock_slew);
+        std::snprintf(clock_note, sizeof clock_note,
+                      "clock slew %.0f ps (20-80%%) at the launch pin, a linear ramp (the kit Liberty's driver waveform)",
+                      1e12 * clock_slew);
         header.notes = {slew_note,
                         clock_note,
                         "(min:typ:max) = (aggressor switching the same way, quiet, switching the opposite way), each "

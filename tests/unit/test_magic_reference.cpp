@@ -19,7 +19,8 @@ TEST(MagicReference, VersionJustBeforeAndAtTheHalvedSidewall) {
 TEST(MagicReference, ClockSlewIsReadOnce) {
     views::SdfRead sdf;
     sdf.header.design = "case";
-    sdf.header.notes = {"aggressor slew 60 ps, the fastest swept", "clock slew 100 ps (20-80%) at the launch pin"};
+    sdf.header.notes = {"aggressor slew 60 ps, the fastest swept",
+                        "clock slew 100 ps (20-80%) at the launch pin, a linear ramp (the kit Liberty's driver waveform)"};
     EXPECT_NEAR(bench::stated_clock_slew(sdf), 100e-12, 1e-24);
     sdf.header.notes = {"aggressor slew 60 ps"};
     EXPECT_THROW(bench::stated_clock_slew(sdf), std::runtime_error);

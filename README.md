@@ -92,7 +92,7 @@ The six CI nets take 945 runs and 24 deck loads in all, about 158 runs a net (a 
 
 ## SDF and the delay fit
 
-The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the corner, the model library and the run. On the rising victims of dfrtp_4, sdfxbp_1 and dlxtp_1 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (165, 233 and 189 ps) sits on the net (`reports/delay-fit.md`, from the signoff run at commit ea0e779).
+The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The launch pin is driven by a linear ramp whose 20-80% time is the clock slew (100 ps), which is the driver waveform that the kit's Liberty names (`driver_waveform_rise` and `driver_waveform_fall` are "ramp"), so the triples hold for that edge. A clock buffer's edge of the same 20-80% time has a longer tail near the rail, and with it the clock gates' falling GCLK stage delays lie outside the specification's 5% of the SDF. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the clock slew and its waveform, the corner, the model library and the run. On the rising victims of dfrtp_4, sdfxbp_1 and dlxtp_1 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (165, 233 and 189 ps) sits on the net (`reports/delay-fit.md`, from the signoff run at commit ea0e779).
 
 A net whose held-victim glitch reaches half the supply, or that stands on `signoff/pending` under `miss:noise:CASE/NET` or `miss:views:CASE/NET`, is left out of the SDF. A noise failure without its row, or a `miss:noise` row for a net that passes, stops the sweep.
 
