@@ -1,8 +1,9 @@
 dlxtp_1 driving a 20 ohm net into sdfxbp_1 D, quiet GATE-to-D stage delay at a 100 ps GATE slew
 
-* kit models at tt, kit cells
+* kit models at tt, and $CELLS the cells extracted from the kit's layout
+* (build/cache/cells/KEY/cells.spice, written by xtalk)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $CELLS
 .temp 25
 
 vpwr vpwr 0 1.8

@@ -11,6 +11,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -39,6 +40,8 @@
 #include "stack/stack.h"
 #include "xtalk/cost.h"
 #include "xtalk/sweep_command.h"
+#include "spice/cell_compare.h"
+#include "spice/cell_extraction.h"
 #include "spice/deck.h"
 #include "spice/run_cache.h"
 #include "spice/session.h"
@@ -745,6 +748,27 @@ int run_filling_factor(const std::string& kit, const std::string& table_path, co
     return 0;
 }
 
+// the six cells extracted from the kit's layout, once a process
+std::string extracted_cells(const std::string& kit) {
+    static std::map<std::string, std::string> extracted;
+    auto found = extracted.find(kit);
+    if (found != extracted.end()) return found->second;
+    const std::string netlist = spice::extracted_cells(stack::kit_paths(pdk_root(), kit), calibration_cache,
+                                                       tree_file("scripts/magic_cell_extract.tcl"));
+    extracted[kit] = netlist;
+    return netlist;
+}
+
+// The benches inside signoff name the netlist that signoff simulates, and our
+// extraction must be that netlist, so a bench stops before any run on a difference.
+void require_signoff_cells(const std::string& kit, const CLI::Option* option, const std::string& signoff_netlist) {
+    if (option->count() == 0) return;
+    if (signoff_netlist.empty())
+        throw std::runtime_error("--signoff-netlist is empty, so our cells cannot be compared with signoff's");
+    spice::compare_cell_netlists(extracted_cells(kit), signoff_netlist, spice::kKitCells);
+    std::cerr << "cells: our extraction of " << spice::kKitCells.size() << " cells matches " << signoff_netlist << "\n";
+}
+
 // the tool as the sweep and cost commands see it, read once the flags are parsed
 crosstalk::Tool crosstalk_tool(const std::string& kit) {
     crosstalk::Tool tool;
@@ -758,6 +782,7 @@ crosstalk::Tool crosstalk_tool(const std::string& kit) {
     };
     tool.commit = commit_name;
     tool.cell_pins = []() { return layout::read_cell_pins(xtalk::views::kit_liberty(), kCells); };
+    tool.cells = [kit]() { return extracted_cells(kit); };
     return tool;
 }
 
@@ -908,6 +933,9 @@ int main(int argc, char** argv) {
     std::string sweep_report;
     sweep_command->add_option("--report", sweep_report, "short report of the worst delays and glitches");
     std::string sweep_pending = "signoff/pending";
+    std::string signoff_netlist;
+    auto* sweep_signoff = sweep_command->add_option("--signoff-netlist", signoff_netlist,
+                                                    "the cells' netlist that signoff simulates, which our extraction must match");
     sweep_command->add_option("--pending", sweep_pending, "pending list, whose miss:noise and miss:views rows leave nets out of the SDF");
 
     bench::DelayFitOptions fit;
@@ -978,6 +1006,8 @@ int main(int argc, char** argv) {
     kit_tables_command->add_option("--library-report", kit_tables.library_report,
                                    "also run libs.tech/ngspice at each cell's 20 fF point and compare it here");
     kit_tables_command->add_option("--cell", kit_tables.cells, "driver cells to run, all six when none is given");
+    auto* kit_tables_signoff = kit_tables_command->add_option(
+        "--signoff-netlist", signoff_netlist, "the cells' netlist that signoff simulates, which our extraction must match");
     kit_tables_command->add_option("--workers", kit_tables.workers, "worker processes at once, one ngspice each");
 
     std::string kit_tables_task, kit_tables_result;
@@ -1073,9 +1103,11 @@ int main(int argc, char** argv) {
         if (*pending_command) return run_pending_check(config, pending);
         if (*unequal_command)
             return run_unequal_density(kit, unequal_case, unequal_victim, unequal_report, unequal_work, command_line);
-        if (*sweep_command)
+        if (*sweep_command) {
+            require_signoff_cells(kit, sweep_signoff, signoff_netlist);
             return crosstalk::run_sweep(crosstalk_tool(kit), list, sweep_out, workers, run_folder, sweep_report,
                                         sweep_pending, command_line);
+        }
         if (*worker_command) return crosstalk::run_sweep_worker(task_path, result_path);
         if (*reference_worker_command) return reference::run_worker(reference_task, reference_result);
         if (*reference_command) {
@@ -1095,6 +1127,8 @@ int main(int argc, char** argv) {
         if (*kit_tables_worker_command) return bench::run_kit_tables_worker(kit_tables_task, kit_tables_result);
         if (*kit_tables_command) {
             kit_tables.kit = stack::kit_paths(pdk_root(), kit);
+            require_signoff_cells(kit, kit_tables_signoff, signoff_netlist);
+            kit_tables.netlist = extracted_cells(kit);
             if (kit_tables.liberty.empty()) kit_tables.liberty = xtalk::views::kit_liberty();
             kit_tables.command = command_line;
             kit_tables.commit = commit_name();

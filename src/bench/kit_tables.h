@@ -47,7 +47,7 @@ struct CellDeck {
     double stop = 0.0;  // s
 };
 
-// The plain kit netlist of a driver cell, its output on a lumped capacitor
+// A driver cell as the netlist reader gives it, its output on a lumped capacitor
 // (cload) and its launch pin on a ramp, every other input driven or tied as
 // the crosstalk decks do it. The deck holds the first point's stimulus, and
 // each point sets its own by point_alters. The stop time serves every point.
@@ -112,6 +112,7 @@ int run_kit_tables_worker(const std::string& task_path, const std::string& resul
 
 struct KitTablesOptions {
     stack::KitPaths kit;
+    std::string netlist;  // the cells extracted from the kit's layout
     std::string liberty;
     std::string work;
     std::string report;

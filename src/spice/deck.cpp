@@ -506,7 +506,8 @@ std::vector<std::string> driver_deck(const DeckInputs& inputs) {
         if (std::find(wanted.begin(), wanted.end(), cell) != wanted.end()) cells.push_back(cell);
     for (const auto& cell : wanted)
         if (std::find(cells.begin(), cells.end(), cell) == cells.end()) fail("cell " + cell + " is not a kit cell here");
-    const std::map<std::string, KitCell> kit_cells = read_kit_cells(inputs.kit.spice, cells);
+    if (inputs.cells.empty()) fail("no netlist of the extracted cells is given");
+    const std::map<std::string, KitCell> kit_cells = read_kit_cells(inputs.cells, cells);
     std::string cell_text;
     for (const auto& cell : cells)
         for (const auto& line : kit_cells.at(cell).lines) cell_text += line + "\n";

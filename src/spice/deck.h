@@ -40,6 +40,7 @@ std::string direction_name(Direction direction);
 struct DeckInputs {
     std::string template_path;  // decks/driver.sp
     stack::KitPaths kit;
+    std::string cells;  // netlist of the cells extracted from the kit's layout
     views::SpefDesign spef;
     DeckNet victim;
     DeckNet aggressor;

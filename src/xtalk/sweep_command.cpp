@@ -77,6 +77,7 @@ spice::DeckInputs net_deck_inputs(const Tool& tool, const stack::Stack& stack,
     spice::DeckInputs inputs;
     inputs.template_path = tool.file("decks/driver.sp");
     inputs.kit = stack.sources;
+    inputs.cells = tool.cells();
     inputs.spef = quasi3d::assemble_spef(layout_case, stack, extraction);
     inputs.victim = deck_net(layout_case, entry.victim);
     inputs.aggressor = deck_net(layout_case, entry.aggressor);

@@ -25,6 +25,7 @@ struct Tool {
     std::function<quasi3d::CrossingTable(const stack::Stack&, const std::string&)> crossings;
     std::function<std::string()> commit;
     std::function<layout::CellPins()> cell_pins;  // pins of the six cells in the kit's Liberty
+    std::function<std::string()> cells;           // netlist of the six cells extracted from the kit's layout
 };
 
 // A crosstalk line of a case list: "crosstalk CASE VICTIM AGGRESSOR".

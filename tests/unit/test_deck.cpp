@@ -15,6 +15,7 @@
 #include <set>
 #include <sstream>
 
+#include "extracted_cells.h"
 #include "layout/cell_pins.h"
 #include "quasi3d/extract.h"
 #include "quasi3d/section_cache.h"
@@ -60,6 +61,7 @@ spice::DeckInputs inputs() {
     spice::DeckInputs result;
     result.template_path = kSource + "/decks/driver.sp";
     result.kit = made.stack.sources;
+    result.cells = extracted_cells();
     result.spef = made.spef;
     result.victim = deck_net(made.layout_case, "V");
     result.aggressor = deck_net(made.layout_case, "A1");
@@ -919,14 +921,20 @@ TEST(DeckNgspice, BatchDeckMatchesTheLatchQuietDelay) {
     std::vector<std::string> deck;
     std::string line;
     int paths = 0;
+    int cells = 0;
     while (std::getline(input, line)) {
         for (std::size_t at = line.find("$PDK_ROOT"); at != std::string::npos; at = line.find("$PDK_ROOT")) {
             line.replace(at, 9, root);
             ++paths;
         }
+        if (line.rfind(".include $CELLS", 0) == 0) {
+            line = ".include " + extracted_cells();
+            ++cells;
+        }
         deck.push_back(line);
     }
-    EXPECT_EQ(paths, 2);
+    EXPECT_EQ(paths, 1);
+    EXPECT_EQ(cells, 1);
     const auto measured = batch_run(deck, {"stage_rise"});
     std::printf("dlxtp_1 rise quiet stage: batch deck %.3f ps, deck writer %.3f ps\n", 1e12 * measured.at("stage_rise"),
                 1e12 * ours.stage);

@@ -11,6 +11,7 @@
 #include <functional>
 #include <sstream>
 
+#include "extracted_cells.h"
 #include "child_process.h"
 #include "bench/kit_tables.h"
 #include "stack/text.h"
@@ -264,7 +265,7 @@ TEST(KitTables, TaskAndResultRoundTrip) {
 }
 
 TEST(KitTables, DeckHoldsTheCellItsLoadAndItsStimulus) {
-    const spice::KitCell cell = spice::read_kit_cell(kit_files().spice, "dfrtp_4");
+    const spice::KitCell cell = spice::read_kit_cell(extracted_cells(), "dfrtp_4");
     const std::vector<TablePoint> points = {{"dfrtp_4", Edge::rise, 0.0531329, 0.0166006, true},
                                             {"dfrtp_4", Edge::fall, 0.122474, 0.05, false}};
     const std::string models = bench::model_library(kit_files(), "combined");
@@ -308,7 +309,7 @@ TEST(KitTables, DeckHoldsTheCellItsLoadAndItsStimulus) {
 }
 
 TEST(KitTables, GarbledDeckInputsFail) {
-    const spice::KitCell cell = spice::read_kit_cell(kit_files().spice, "dfrtp_4");
+    const spice::KitCell cell = spice::read_kit_cell(extracted_cells(), "dfrtp_4");
     const std::string models = bench::model_library(kit_files(), "combined");
     const TablePoint point{"dfrtp_4", Edge::rise, 0.0531329, 0.0166006, true};
     auto failure = [&](const spice::KitCell& deck_cell, const std::vector<TablePoint>& points, double step,
@@ -338,16 +339,17 @@ TEST(KitTables, GarbledDeckInputsFail) {
 // function on the unpatched reader's lines, the same rule that the patch
 // puts into the reader.
 TEST(KitTables, DoubledLengthDeckLoadsAndRuns) {
-    const spice::KitCell cell = spice::read_kit_cell(kit_files().spice, "dfrtp_4");
+    const spice::KitCell cell = spice::read_kit_cell(extracted_cells(), "dfrtp_4");
     int count = 0;
     const spice::KitCell longer =
         doubled(cell, {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}, &count);
     EXPECT_EQ(count, 30);  // of 34 devices, the four special nfets kept
     EXPECT_TRUE(std::any_of(longer.lines.begin(), longer.lines.end(), [](const std::string& line) {
-        return line.find("sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=300000u") != std::string::npos;
+        return line.find("sky130_fd_pr__pfet_01v8_hvt") != std::string::npos && line.find(" w=1 l=0.3") != std::string::npos;
     }));
     EXPECT_TRUE(std::any_of(longer.lines.begin(), longer.lines.end(), [](const std::string& line) {
-        return line.find("sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u") != std::string::npos;
+        return line.find("sky130_fd_pr__special_nfet_01v8") != std::string::npos &&
+               line.find(" w=0.36 l=0.15") != std::string::npos;
     }));
 
     const std::vector<double> plain = run_cell(cell, "plain", scratch() / "cache-plain");
@@ -375,7 +377,7 @@ TEST(KitTables, DoubledLengthDeckLoadsAndRuns) {
 // Why the fault leaves the special nfet alone: with its length doubled too,
 // ngspice finds no model bin and the deck does not run.
 TEST(KitTables, DoubledSpecialNfetStopsTheDeck) {
-    const spice::KitCell cell = spice::read_kit_cell(kit_files().spice, "dfrtp_4");
+    const spice::KitCell cell = spice::read_kit_cell(extracted_cells(), "dfrtp_4");
     int count = 0;
     const spice::KitCell every = doubled(
         cell, {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}, &count);

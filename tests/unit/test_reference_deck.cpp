@@ -15,6 +15,7 @@
 #include <optional>
 #include <sstream>
 
+#include "extracted_cells.h"
 #include "child_process.h"
 #include "reference/deck.h"
 #include "reference/stimulus.h"
@@ -70,8 +71,6 @@ std::string kit_header() {
     return write_file("tt.spice", ".lib " + pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice tt\n" +
                                       ".temp 25\n.param vdd=1.8\n");
 }
-
-std::string kit_netlist() { return pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; }
 
 // The six cells with the kit's ports, each port a megohm to ground, so a deck loads in an instant.
 const std::map<std::string, std::string> kStubPorts = {
@@ -229,7 +228,7 @@ void check_cell(const std::string& cell, layout::Pin victim_receiver, layout::Pi
                 std::optional<layout::Pin> held_receiver = std::nullopt) {
     const auto begin = std::chrono::steady_clock::now();
     const layout::Case layout_case = small_case(cell, victim_receiver, aggressor_receiver, held_receiver);
-    const reference::DeckInputs inputs = deck_inputs(layout_case, held_receiver.has_value(), kit_header(), kit_netlist());
+    const reference::DeckInputs inputs = deck_inputs(layout_case, held_receiver.has_value(), kit_header(), extracted_cells());
     const reference::Deck deck = reference::reference_deck(inputs);
     const double vdd = liberty().voltage;
     ASSERT_EQ(vdd, 1.8);
@@ -537,7 +536,7 @@ TEST(ReferenceDeck, Sdlclkp4Runs) { check_cell("sdlclkp_4", {"sdlclkp_4", "GATE"
 // own deck, built through its public functions on the same RC as a SPEF.
 TEST(ReferenceDeck, Dfrtp4QuietStageMatchesThePredictionDeck) {
     const layout::Case layout_case = small_case("dfrtp_4", {"sdfxbp_1", "D"}, {"dlxtp_1", "GATE"});
-    const reference::DeckInputs inputs = deck_inputs(layout_case, false, kit_header(), kit_netlist());
+    const reference::DeckInputs inputs = deck_inputs(layout_case, false, kit_header(), extracted_cells());
     const reference::Deck deck = reference::reference_deck(inputs);
 
     const std::vector<double> ours = measured_in_child([&] {
@@ -575,6 +574,7 @@ TEST(ReferenceDeck, Dfrtp4QuietStageMatchesThePredictionDeck) {
     spice::DeckInputs prediction;
     prediction.template_path = kSource + "/decks/driver.sp";
     prediction.kit = stack::kit_paths(pdk_root(), "sky130A");
+    prediction.cells = extracted_cells();
     prediction.spef = spef;
     prediction.victim = {"V", {"dfrtp_4", "Q"}, {"sdfxbp_1", "D"}};
     prediction.aggressor = {"A1", {"dfrtp_4", "Q"}, {"dlxtp_1", "GATE"}};
