@@ -6,7 +6,7 @@ xtalk driver deck {design}: victim {victim} {victim_edge}, aggressor {aggressor}
 * the tt section's AGAUSS draws are multiplied by zero, and the seed keeps the draws repeatable anyway
 .options seed=1
 
-* kit cells
+* cells extracted from the kit's layout
 {cells}
 
 * supply

@@ -3,7 +3,7 @@ xtalk reference deck {{case}}: victim {{victim}} from {{driver_cell}}, aggressor
 * kit models at the corner, .temp and .param vdd
 .include {{header}}
 
-* kit cells
+* cells extracted from the kit's layout, as signoff gives them
 .include {{netlist}}
 
 vvpwr vpwr 0 {vdd}

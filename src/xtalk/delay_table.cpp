@@ -259,6 +259,42 @@ int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks
     return runs;
 }
 
+int refine_steep(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
+                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at) {
+    if (samples.size() < 2) fail("steep-pair refinement needs at least two samples");
+    check_samples(samples, "sample");
+    if (passes < 0) fail("steep-pair refinement pass count " + std::to_string(passes) + " is negative");
+    if (!delay_at || !tolerance) fail("steep-pair refinement has no delay or tolerance function");
+
+    int runs = 0;
+    for (int pass = 0; pass < passes; ++pass) {
+        std::vector<double> middles;
+        for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
+            const Sample& left = samples[index];
+            const Sample& right = samples[index + 1];
+            if (std::any_of(breaks.begin(), breaks.end(), [&](double position) {
+                    return position > left.alignment && position <= right.alignment;
+                }))
+                continue;
+            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
+            if (!(middle > left.alignment && middle < right.alignment)) continue;
+            double allowed = tolerance(std::min(std::abs(left.delay), std::abs(right.delay)));
+            if (!(allowed > 0.0)) fail("steep-pair tolerance at alignment " + number(middle) + " is not positive");
+            if (std::abs(right.delay - left.delay) > allowed) middles.push_back(middle);
+        }
+        if (middles.empty()) break;
+        for (double middle : middles) {
+            Sample point{middle, delay_at(middle)};
+            if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
+            samples.push_back(point);
+            ++runs;
+        }
+        std::sort(samples.begin(), samples.end(), by_alignment);
+        check_samples(samples, "refined sample");
+    }
+    return runs;
+}
+
 Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,
                     const std::function<double(double)>& delay_at) {
     if (samples.empty()) fail("worst-alignment search needs at least one sample");

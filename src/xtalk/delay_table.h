@@ -51,6 +51,16 @@ Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& bre
 int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
                  const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at);
 
+// Steep pairs are halved too. A parabola cannot see a kink, such as the
+// alignment past which the aggressor no longer moves the victim, and a
+// straight line between two samples errs by at most their change wherever
+// the delay between them stays within their two values. So each pair of
+// neighbouring samples that no break divides and whose delays differ by
+// more than tolerance(the lesser delay) has its midpoint run and kept, for
+// at most `passes` passes. Returns the count of runs.
+int refine_steep(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
+                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at);
+
 // `refined` holds, per slew, the points that the break search evaluated off the
 // grid. It may be left empty when there are none, and so may `driver`.
 struct DelayTable {

@@ -91,6 +91,9 @@ nlohmann::json task_json(const WorkerTask& task) {
             {"curve_passes", task.settings.curve_passes},
             {"curve_share", task.settings.curve_share},
             {"curve_floor", task.settings.curve_floor},
+            {"steep_passes", task.settings.steep_passes},
+            {"steep_share", task.settings.steep_share},
+            {"steep_floor", task.settings.steep_floor},
             {"max_step", task.settings.max_step},
             {"glitch_settle", task.settings.glitch_settle},
             {"jump", task.settings.jump},
@@ -125,6 +128,9 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     task.settings.curve_passes = json.at("curve_passes").get<int>();
     task.settings.curve_share = json.at("curve_share").get<double>();
     task.settings.curve_floor = json.at("curve_floor").get<double>();
+    task.settings.steep_passes = json.at("steep_passes").get<int>();
+    task.settings.steep_share = json.at("steep_share").get<double>();
+    task.settings.steep_floor = json.at("steep_floor").get<double>();
     task.settings.max_step = json.at("max_step").get<double>();
     task.settings.glitch_settle = json.at("glitch_settle").get<double>();
     task.settings.jump = json.at("jump").get<double>();
@@ -139,7 +145,8 @@ WorkerTask task_from_json(const nlohmann::json& json) {
     }
     if (task.settings.slews.empty() || task.settings.alignments < 2 || task.settings.bisection_steps < 0 ||
         task.settings.worst_steps < 0 || task.settings.curve_passes < 0 || !(task.settings.curve_share > 0.0) ||
-        !(task.settings.curve_floor > 0.0) || !(task.settings.max_step > 0.0) || !(task.settings.glitch_settle > 0.0) ||
+        !(task.settings.curve_floor > 0.0) || task.settings.steep_passes < 0 || !(task.settings.steep_share > 0.0) ||
+        !(task.settings.steep_floor > 0.0) || !(task.settings.max_step > 0.0) || !(task.settings.glitch_settle > 0.0) ||
         !(task.settings.jump > 0.0) || !(task.clock_slew > 0.0) || !(task.tail > 0.0))
         throw std::runtime_error("task has no slew, fewer than two alignments, or a count or time that is not positive");
     return task;
@@ -366,6 +373,10 @@ WorkerResult run_worker_task(const WorkerTask& task) {
         if (slew == *std::min_element(task.settings.slews.begin(), task.settings.slews.end()))
             refine_worst(series.samples, series.breaks, task.direction == Direction::opposite,
                          task.settings.worst_steps, delay_at);
+        auto steep = [&](double delay) {
+            return std::max(task.settings.steep_share * std::abs(delay), task.settings.steep_floor);
+        };
+        refine_steep(series.samples, series.breaks, task.settings.steep_passes, steep, delay_at);
         for (auto& sample : series.samples) sample.driver = drivers.at(sample.alignment);
         result.series.push_back(series);
     }

@@ -31,6 +31,10 @@ struct SweepSettings {
     int curve_passes = 4;
     double curve_share = 0.0125;
     double curve_floor = 0.5e-12;
+    // A pair whose change exceeds the delay_fit bound itself is halved.
+    int steep_passes = 4;
+    double steep_share = 0.05;
+    double steep_floor = 2e-12;
     double jump = 25e-12;
     double clock_slew = 0.1e-9;
     double max_step = 5e-12;

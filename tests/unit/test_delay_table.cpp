@@ -544,6 +544,76 @@ TEST(RefineCurve, GarbledInputFails) {
     EXPECT_THROW(refine_curve(unordered, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
 }
 
+TEST(RefineSteep, PairJustPastTheToleranceIsHalvedInEitherDirection) {
+    // 5% of the lesser delay: 0.020 for a pair between 0.40 and 0.42
+    auto five_percent = [](double delay) { return 0.05 * delay; };
+    for (bool rising : {true, false}) {
+        const double low = 0.40;
+        for (const auto& [high, expected] : std::vector<std::pair<double, int>>{{0.4199, 0}, {0.4201, 1}}) {
+            std::vector<Sample> samples = rising ? std::vector<Sample>{{0.0, low}, {0.02, high}}
+                                                 : std::vector<Sample>{{0.0, high}, {0.02, low}};
+            auto line = [&](double x) { return samples[0].delay + (samples[1].delay - samples[0].delay) * x / 0.02; };
+            EXPECT_EQ(refine_steep(samples, {}, 4, five_percent, line), expected) << rising << " " << high;
+        }
+    }
+}
+
+TEST(RefineSteep, KinkIsFoundAndTheFitTightens) {
+    // falling 2 ps per ps until the aggressor stops moving the victim at 0.105 ns, flat after
+    auto kink = [](double alignment) { return alignment < 0.105 ? 0.45 - 2.0 * (alignment - 0.08) : 0.40; };
+    std::vector<Sample> samples = sampled(kink);
+    const double tolerance = 0.004;
+    int runs = refine_steep(samples, {}, 4, [&](double) { return tolerance; }, kink);
+    EXPECT_GT(runs, 0);
+    EXPECT_TRUE(sorted(samples));
+    for (std::size_t index = 0; index + 1 < samples.size(); ++index)
+        EXPECT_LE(std::abs(samples[index + 1].delay - samples[index].delay), tolerance) << samples[index].alignment;
+
+    DelayTable table;
+    table.slews = {0.06};
+    table.alignments = grid();
+    table.delay = {std::vector<double>{}};
+    for (double alignment : grid()) table.delay[0].push_back(kink(alignment));
+    std::vector<Sample> refined;
+    for (const Sample& sample : samples)
+        if (std::abs(std::round(sample.alignment / 0.02) * 0.02 - sample.alignment) > 1e-12) refined.push_back(sample);
+    table.refined = {refined};
+    // a third of the way into the grid interval that holds the kink, and in the last interval
+    EXPECT_NEAR(interpolate(table, 0.06, 0.1067), kink(0.1067), tolerance);
+    EXPECT_NEAR(interpolate(table, 0.06, 0.1033), kink(0.1033), tolerance);
+    EXPECT_NEAR(interpolate(table, 0.06, 0.193), kink(0.193), tolerance);
+}
+
+TEST(RefineSteep, NeverAcrossABreakAndBoundedByPasses) {
+    auto cliffs = cliff(0.113, 0.30, -0.015);
+    std::vector<Sample> samples = sampled(cliffs);
+    std::vector<double> seen;
+    int runs = refine_steep(samples, {0.113}, 3, [](double) { return 1e-6; }, [&](double x) {
+        seen.push_back(x);
+        return cliffs(x);
+    });
+    for (double x : seen) EXPECT_FALSE(x > 0.10 && x < 0.12) << x;
+    EXPECT_EQ(runs, static_cast<int>(seen.size()));
+
+    // a steady slope wants more than two passes; the count stops it
+    auto slope = [](double x) { return 0.3 + 0.5 * x; };
+    std::vector<Sample> sloped = sampled(slope);
+    EXPECT_EQ(refine_steep(sloped, {}, 2, [](double) { return 1e-9; }, slope), 10 + 20);
+}
+
+TEST(RefineSteep, GarbledInputFails) {
+    auto flat = [](double) { return 0.1; };
+    std::vector<Sample> one{{0.0, 0.1}};
+    EXPECT_THROW(refine_steep(one, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
+    std::vector<Sample> good = sampled(cliff(0.113, 0.30, -0.015));
+    EXPECT_THROW(refine_steep(good, {}, -1, [](double) { return 1e-3; }, flat), std::invalid_argument);
+    EXPECT_THROW(refine_steep(good, {}, 2, [](double) { return 0.0; }, flat), std::invalid_argument);
+    EXPECT_THROW(refine_steep(good, {}, 2, [](double) { return 1e-9; }, [](double) { return kNaN; }),
+                 std::invalid_argument);
+    std::vector<Sample> unordered{{0.0, 0.1}, {0.04, 0.2}, {0.02, 0.1}};
+    EXPECT_THROW(refine_steep(unordered, {}, 2, [](double) { return 1e-3; }, flat), std::invalid_argument);
+}
+
 TEST(FindBreaks, SteepSlopeIsNoBreak) {
     // 100 ps of change spread evenly over 0.06 to 0.14 ns: halving splits it, so one step ends the search
     auto ramp = [](double alignment) {
