@@ -324,7 +324,7 @@ is still on ``signoff/pending``.
        ``KitTables.DoubledSpecialNfetStopsTheDeck``,
        ``KitTables.FaultPatchAppliesToTheReader``; fault
        ``driver_length_doubled`` on row ``kit_tables``, caught in
-       ``signoff run`` at 63.4%
+       ``signoff run`` at 109.3% on the extracted cells (commit 1ecd19b)
    * - R7
      - Fault copies run the unpatched binary through a copied build folder.
      - high
@@ -647,6 +647,28 @@ is still on ``signoff/pending``.
        filling-factor bench put the blend's coupling to such a crossing 10.9
        and 12.5% under our 3D solve (G2).
      - the flush cells of ``reports/filling-factor-full.md``
+   * - C1
+     - The kit's plain netlists have no junction geometry or wiring
+       capacitance, and their launch arcs ran faster than the kit's tables
+       at 94 of 96 points (median 19.99%, dfrtp_4 alone 28.5%).
+     - high
+     - Every deck uses the six cells extracted from the kit's layout with
+       capacitance alone, the netlist signoff simulates for
+       ``parasitics = "c"``. Our own Magic extraction is cached by the
+       hashes of its inputs, and the ngspice benches stop when it differs
+       from ``$SIGNOFF_NETLIST``.
+     - ``CellExtraction.*``, ``CellCompare.*``; row ``kit_tables`` at 10%
+   * - C2
+     - A kink of a delay curve, where the aggressor stops moving the victim,
+       sat between two samples that the break search took for a slope and
+       the bend rule's parabola did not see. On the extracted cells the
+       table read 24.57 ps above the run a third of the way in, 1.2 times
+       the ``delay_fit`` bound.
+     - high
+     - Each pair that no break divides and whose change exceeds the bound
+       itself is halved, four passes at most, at every swept slew. The CI
+       sweep takes 165 more runs, and ``delay_fit`` reads 0.30.
+     - ``RefineSteep.*``; row ``delay_fit``
    * - V1
      - The SDF stated the clock's 20-80% time alone, and a clock buffer's
        longer-tailed edge of that time puts falling GCLK stages past 5%.

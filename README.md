@@ -65,6 +65,14 @@ Each net's blend sees its coupling to another net in its own way. A line just pa
 
 Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports/capacitance.md`). Magic couples one crossing about 8 times less than our 3D solve does, and FastCap2 agrees with our 3D solver on a crossing, so Magic cannot judge how a multi-layer route splits its charge. The victim of the unequal-density case is therefore held to our 3D solve of its whole window instead (row `capacitance_unequal_density`, bench `xtalk unequal-density`, `reports/unequal-density.md`): ours is 7.3% above the window and 22.7% above Magic, and the victim stays on `signoff/pending` as a miss against Magic. The window takes 908,000 unknowns at a grading of 0.3 from a 0.01 um corner, 35 s on one thread and 328 MB. The planted fault `eta_swapped`, which replaces every eta by 1 - eta in the blend, puts the victim 47.1% above the window in the signoff run at 737023f, so the row fails under it.
 
+## Cells
+
+The drivers and receivers are six sequential cells of sky130_fd_sc_hd: dfrtp_4, dlxtp_1, sdfxbp_1, edfxtp_1, dlclkp_1 and sdlclkp_4. The kit ships them as plain transistor netlists, with no junction geometry and no wiring capacitance, while its Liberty tables were characterised on extracted layouts. On the plain netlists our launch arcs ran faster than the tables at 94 of 96 points. Every deck therefore uses the cells extracted from the kit's own layout with capacitance alone, which is also the netlist that `signoff` simulates, because `signoff/xtalk.toml` gives the six cells `parasitics = "c"`.
+
+`xtalk` extracts them itself from `libs.ref/sky130_fd_sc_hd/mag/` with Magic and the settings `signoff` uses (`scripts/magic_cell_extract.tcl`: flat, `extract no resistance`, `ext2spice cthresh 0`). It drops `#` from node names and the zero-valued caps, and sorts the caps, because Magic writes them in another order on each run. The netlist is cached as `build/cache/cells/KEY/cells.spice`, where the key is the SHA-256 of the six layouts, Magic's technology file, the script and Magic's version. The sweep, delay-fit, ngspice-cost, kit-tables, `make sheets` and the deck tests all read it. Inside `signoff`, the sweep and kit-tables are given `--signoff-netlist "$SIGNOFF_NETLIST"` and stop before any run when our netlist differs from signoff's in a port, a device, a device parameter, or a cap by more than 1e-6 of its value, naming the cell and the element. With Magic 8.3.629 the two agree on every cell. dfrtp_4, for example, has 34 devices and 98 caps (16.557 fF) in both.
+
+The extracted cells cost little more in ngspice. On the CI net of dfrtp_4, `xtalk ngspice-cost --workers 2` with the code of commit 1ecd19b, run side by side on one machine with the same command at commit 8a826f9 on the plain cells, put a run at the 5 ps step at 0.730 s against 0.605 s (+21%) and a deck load at 6.24 s against 6.55 s, nearly all of which is the kit's models. The delays themselves grow: the quiet rising stage of that net is 546.5 ps against 390.2 ps.
+
 ## Crosstalk delay in ngspice
 
 `xtalk sweep` measures the crosstalk delay of each net named on a `crosstalk CASE VICTIM AGGRESSOR` line of a case list. CI sweeps one net per driver cell, six in all, and writes their tables to `build/sweeps/`. The dfrtp_4 net is V of par_met1_s2_l400_a1 (400 um of met1, one aggressor at twice the minimum spacing), kept from the first release. For each other cell the net is the first 100 um met1 case of minimum width in `all.list` where that cell drives a net, with its neighbour as the aggressor.
@@ -78,21 +86,21 @@ Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports
 | dlclkp_1 | CLK to GCLK, positive_unate | V of par_met1_s2_l100_a1 | A1 |
 | sdlclkp_4 | CLK to GCLK, positive_unate (SCE low) | A2 of par_met1_s1_l100_a2 | V |
 
-`tests/cases/crosstalk.list` names every signal net of the minimum-width parallel family as a victim, 90 in all, for `make full`. The deck (`decks/driver.sp`) holds the kit's transistor netlists of the driver and every receiver, both nets' RC and coupling from our SPEF, and a PWL source at the aggressor's near end, so the aggressor's 20-80% time is exactly the swept slew. The flops are launched by the third rising clock edge, after the victim has pulsed once so that every receiver starts from a captured state. The latch is launched by GATE with D changed while GATE is low, and a clock gate's GCLK follows CLK with GATE open, its falling edge launched by a falling CLK. In the held decks the latch keeps GATE low and a clock gate keeps GATE low (GCLK held low) or CLK high (GCLK held high). Each victim edge and aggressor direction loads a deck of its own, so a change aimed at the opposite-direction points reaches nothing else.
+`tests/cases/crosstalk.list` names every signal net of the minimum-width parallel family as a victim, 90 in all, for `make full`. The deck (`decks/driver.sp`) holds the extracted netlists of the driver and every receiver, both nets' RC and coupling from our SPEF, and a PWL source at the aggressor's near end, so the aggressor's 20-80% time is exactly the swept slew. The flops are launched by the third rising clock edge, after the victim has pulsed once so that every receiver starts from a captured state. The latch is launched by GATE with D changed while GATE is low, and a clock gate's GCLK follows CLK with GATE open, its falling edge launched by a falling CLK. In the held decks the latch keeps GATE low and a clock gate keeps GATE low (GCLK held low) or CLK high (GCLK held high). Each victim edge and aggressor direction loads a deck of its own, so a change aimed at the opposite-direction points reaches nothing else.
 
-Every figure stands on the kit's `libs.tech/combined/sky130.lib.spice` at tt. The older `libs.tech/ngspice` library gives the quiet rising stage delay of dlxtp_1 on the small net of `decks/quiet_batch_dlxtp_1.sp` as 231.6 ps against 246.4 ps (6.0% shorter), from `ngspice -b` of that deck with each library.
+Every figure stands on the kit's `libs.tech/combined/sky130.lib.spice` at tt. The older `libs.tech/ngspice` library gives the quiet rising stage delay of dlxtp_1 on the small net of `decks/quiet_batch_dlxtp_1.sp` as 326.4 ps against 352.3 ps (7.3% shorter), from `ngspice -b` of that deck with each library and the extracted cells of commit 1ecd19b.
 
 ngspice runs through libngspice, one instance per worker process and one thread per run, each worker in its own folder under `build/runs/`. A worker loads its deck once (6 to 11 s, almost all of it the kit's models) and reaches every point by `alter` on the aggressor and data sources (0.2 to 0.9 s a run). A run that prints an error, "Timestep too small" or an aborted analysis, or whose plot stops short of its stop time, fails the worker and the sweep, and is never measured or cached. Measured points are cached under `build/cache/ngspice`, keyed by the SHA-256 of the deck, every file it includes, the point's alters and the ngspice version.
 
-The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.4 times faster than a fresh load per point.
+The maximum step is 5 ps, the largest at which every delay of the CI net stays within 0.2 ps of a run at 0.5 ps (`reports/ngspice-cost.md`, made by `xtalk ngspice-cost`). The same report times a sweep of five alignments by `alter` in one loaded deck at 3.3 times faster than a fresh load per point.
 
-Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most). A halving whose larger half keeps less than three quarters of the pair's change has found a slope, not a jump, and ends the search of that pair; every other pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
+Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most). A halving whose larger half keeps less than three quarters of the pair's change has found a slope, not a jump, and ends the search of that pair; every other pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Last, at every swept slew, each pair that no break divides and whose delays differ by more than the `delay_fit` bound itself (5% of the lesser delay, or 2 ps) is halved, for four passes at most. A parabola does not see a kink, such as the alignment past which the aggressor no longer moves the victim, while a straight line between two samples errs by at most their change wherever the curve stays between them. On the falling opposite-direction curve of A1 of par_met1_s1_l100_a1 such a kink between +41.95 and +83.32 ps had put the table 24.57 ps above the run a third of the way in, 1.2 times the bound, in a run of the crosstalk bench on the extracted cells with the code of commit 7caee1a. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
 
-The six CI nets take 945 runs and 24 deck loads in all, about 158 runs a net (a sweep from an empty run cache with the code of the commit that brought in the slope rule). Before that rule, the bisection of continuous slopes and the curve refinement took the count to 1,333. None is a noise failure: the largest glitch is 740.5 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
+The six CI nets take 1,062 runs and 24 deck loads in all, about 177 runs a net, of which the steep pairs add 165 (the signoff run at commit 1ecd19b, from an empty run cache, against 897 in the run at commit 7caee1a). None is a noise failure: the largest glitch is 695.1 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
 
 ## SDF and the delay fit
 
-The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The launch pin is driven by a linear ramp whose 20-80% time is the clock slew (100 ps), which is the driver waveform that the kit's Liberty names (`driver_waveform_rise` and `driver_waveform_fall` are "ramp"), so the triples hold for that edge. A clock buffer's edge of the same 20-80% time has a longer tail near the rail, and with it the clock gates' falling GCLK stage delays lie outside the specification's 5% of the SDF. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the clock slew and its waveform, the corner, the model library and the run. On the rising victims of dfrtp_4, sdfxbp_1 and dlxtp_1 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (165, 233 and 189 ps) sits on the net (`reports/delay-fit.md`, from the signoff run at commit ea0e779).
+The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The launch pin is driven by a linear ramp whose 20-80% time is the clock slew (100 ps), which is the driver waveform that the kit's Liberty names (`driver_waveform_rise` and `driver_waveform_fall` are "ramp"), so the triples hold for that edge. A clock buffer's edge of the same 20-80% time has a longer tail near the rail, and with it the clock gates' falling GCLK stage delays lie outside the specification's 5% of the SDF. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the clock slew and its waveform, the corner, the model library and the run. On the rising victim of dfrtp_4 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (156.4 ps) sits on the net. On that of sdfxbp_1 it pulls the driver pin back too, and the push-out (220.7 ps) sits on IOPATH (`reports/delay-fit.md`, from the signoff run at commit 1ecd19b).
 
 A net whose held-victim glitch reaches half the supply, or that stands on `signoff/pending` under `miss:noise:CASE/NET` or `miss:views:CASE/NET`, is left out of the SDF. A noise failure without its row, or a `miss:noise` row for a net that passes, stops the sweep.
 
@@ -100,23 +108,32 @@ A net whose held-victim glitch reaches half the supply, or that stands on `signo
 
 ## The Magic reference
 
-`xtalk reference` (rows `delay_magic` and `glitch_magic` of bench `crosstalk`) holds the SDF and the glitch tables to ngspice on Magic's extraction of each crosstalk case with the kit's transistor-level cells, which `signoff` gives it as a model header (`$SIGNOFF_HEADER`) and the six cells' netlists (`$SIGNOFF_NETLIST`). Its code under `src/reference/` shares nothing with the prediction beyond the ngspice session and the measurement functions, and reads back only what the sweep wrote.
+`xtalk reference` (rows `delay_magic` and `glitch_magic` of bench `crosstalk`) holds the SDF and the glitch tables to ngspice on Magic's extraction of each crosstalk case with the same extracted cells, which `signoff` gives it as a model header (`$SIGNOFF_HEADER`) and the six cells' netlist (`$SIGNOFF_NETLIST`). Its code under `src/reference/` shares nothing with the prediction beyond the ngspice session and the measurement functions, and reads back only what the sweep wrote.
 
 Each signal wire is cut into pieces of 4.99 um with 0.01 um gaps, labelled NET_k, and Magic (8.3.629 here) extracts the pieced layout with `ext2spice` and coupling. Every capacitance comes from that netlist, caps between pieces of one net are dropped, and the pieces are chained through half of each piece's resistance, which is the sheet resistance in Magic's technology file times the piece's squares (4.455 ohm for a met1 piece at 0.14 um), because `ext2sim` rounds it to whole ohms. `extresist` is not used, since it moves coupling to the substrate. Magic's tracker reports that from 8.3.679 on its sidewall coupling is half the technology file's coefficient, and the bench refuses such a release. Pieces move a 400 um net's total by -0.2% against the whole wire.
 
-The reference deck (`decks/reference.sp`) has its own stimulus for each cell, launched along the same Liberty arc with the clock slew the SDF states. Its own search runs 11 alignments over the prediction's window and halves the bracket round the worst of them five times, per edge and direction, at the aggressor slew the SDF states, and the held victim is hit at 60, 80, 100, 150, 200, 300, 450, 600 and 1000 ps. Each SDF stage triple must lie within 5% or 2 ps of the reference, and each glitch within 25 mV. The prediction is also run on Magic's capacitance (our RC, with each net's ground and each pair's coupling scaled to Magic's pieced totals) at the reference's worst alignments, so the report splits every error into extraction and model. In a run of the bench on all six CI nets with the code of commit 55a0a88, before the two misses were listed on `signoff/pending`, the model part was within 0.05% on every figure, and the two nets that miss, A1 and V of the three-line case par_met1_s1_l100_a2, miss on extraction: as the middle line V couples 20.6 fF against Magic's 22.5 fF with 2.6 times Magic's ground, and Magic couples the two outer lines not at all. Both stand on `signoff/pending` and are left out of the SDF.
+The reference deck (`decks/reference.sp`) has its own stimulus for each cell, launched along the same Liberty arc with the clock slew the SDF states. Its own search runs 11 alignments over the prediction's window and halves the bracket round the worst of them five times, per edge and direction, at the aggressor slew the SDF states, and the held victim is hit at 60, 80, 100, 150, 200, 300, 450, 600 and 1000 ps. Each SDF stage triple must lie within 5% or 2 ps of the reference, and each glitch within 25 mV. The prediction is also run on Magic's capacitance (our RC, with each net's ground and each pair's coupling scaled to Magic's pieced totals) at the reference's worst alignments, so the report splits every error into extraction and model. In a run of the sweep and the bench on all six CI nets with the code of commit 1ecd19b, with the two misses taken out of its pending list, the model part was within 0.22% on every figure, and the two nets that miss, A1 and V of the three-line case par_met1_s1_l100_a2, miss on extraction: as the middle line V couples 20.6 fF against Magic's 22.5 fF with 2.6 times Magic's ground, and Magic couples the two outer lines not at all. Both stand on `signoff/pending` and are left out of the SDF.
 
 A held victim's aggressor ramp never begins before the launch clock edge does. A slow ramp centred on the quiet driver edge once began while dlclkp_1's held-high GCLK still followed the clock edge before the launch, and put its glitch at 1000 ps 27.7 mV above the reference; such a run is now made longer by a `tran` command of its own.
 
 ## Drivers against the kit's tables
 
-`xtalk kit-tables` (bench `kit_tables`) holds the launch arc of each driver cell to the kit's own tt Liberty. Each cell's plain netlist, as our kit netlist reader gives it, runs in ngspice with its output on a lumped capacitor and its launch pin on a ramp whose 20-80% time is the table's input transition (the header's `slew_derate_from_library` is 1). Delay and output slew are measured at the Liberty thresholds and compared with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the arc, read bilinearly at the same transition and load by our Liberty table reader, which refuses a point outside a table. Per cell and edge we run eight points: three index loads centred on the one nearest 20 fF at the two index transitions either side of the sweep's 100 ps clock slew, and 20 fF and 50 fF at the middle of those transitions, between index points in both axes. The clock's phases last 3 ns there, because the output of dlclkp_1 follows its clock and needs that long to settle at 59 fF, and a run whose output is more than 2% of the supply from its rail when the launch edge starts fails. The step is 5 ps, the same as the crosstalk decks, and a 1 ps step moved no delay or slew of dfrtp_4 and dlclkp_1 by more than 0.2 ps.
+`xtalk kit-tables` (bench `kit_tables`) holds the launch arc of each driver cell to the kit's own tt Liberty. Each extracted cell, as our netlist reader gives it, runs in ngspice with its output on a lumped capacitor and its launch pin on a ramp whose 20-80% time is the table's input transition (the header's `slew_derate_from_library` is 1). Delay and output slew are measured at the Liberty thresholds and compared with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the arc, read bilinearly at the same transition and load by our Liberty table reader, which refuses a point outside a table. Per cell and edge we run eight points: three index loads centred on the one nearest 20 fF at the two index transitions either side of the sweep's 100 ps clock slew, and 20 fF and 50 fF at the middle of those transitions, between index points in both axes. The clock's phases last 3 ns there, because the output of dlclkp_1 follows its clock and needs that long to settle at 59 fF, and a run whose output is more than 2% of the supply from its rail when the launch edge starts fails. The step is 5 ps, the same as the crosstalk decks.
 
-The row `kit_tables` holds the median absolute delay error to 25%. In the run at commit 3a887226b93b it is 19.99% over 96 points, and the slew median, printed beside it and not judged, is 11.91% (`reports/kit-tables.md`). Our runs are faster than the tables at 94 of the 96 points, by 36.4% at worst (edfxtp_1 rising at 53 ps and 9.25 fF). The margin is thin for the flops. Alone, dfrtp_4 sits at 28.5% and sdfxbp_1 at 26.3%, past the row's limit, and dlxtp_1 and edfxtp_1 at 22.7% and 23.0%, while the clock gates sit at 12.4% (dlclkp_1) and 15.6% (sdlclkp_4). The bench takes 96 runs and six deck loads, 51 s of wall time with two workers on two cores.
+The row `kit_tables` holds the median absolute delay error to 10%, the specification's figure for extracted netlists. In the signoff run at commit 1ecd19b it is 4.79% over 96 points, and the slew median, printed beside it and not judged, is 5.62% (`reports/kit-tables.md`). The worst point is edfxtp_1 rising at 53 ps and 64.7 fF, 14.1% slower than the table. On the kit's plain netlists the same bench gave 19.99%, faster than the tables at 94 of the 96 points (`reports/kit-tables.md` from the signoff run at commit 42cdc9f).
 
-At the 20 fF point of each cell and edge, `libs.tech/combined/sky130.lib.spice` is 21.7% from the tables at the median and `libs.tech/ngspice/sky130.lib.spice` 27.4%, so the combined library that every deck loads agrees better (`reports/kit-tables-library.md`, from `xtalk kit-tables --library-report`). The ngspice library is faster at every one of the 12 points, as on the crosstalk deck above.
+| cell | rise, plain (%) | rise, extracted (%) | fall, plain (%) | fall, extracted (%) | cell, extracted (%) |
+|---|---|---|---|---|---|
+| dfrtp_4 | 31.3 | 2.3 | 28.1 | 7.2 | 4.5 |
+| dlxtp_1 | 15.5 | 7.0 | 28.7 | 4.7 | 5.4 |
+| sdfxbp_1 | 19.4 | 4.0 | 31.7 | 4.5 | 4.2 |
+| edfxtp_1 | 25.3 | 10.1 | 22.7 | 4.6 | 6.6 |
+| dlclkp_1 | 6.5 | 6.1 | 15.4 | 0.7 | 2.6 |
+| sdlclkp_4 | 13.6 | 0.9 | 16.7 | 4.9 | 2.7 |
 
-The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01v8_hvt devices that our kit netlist reader gives, and leaves the special_nfet_01v8 alone, because that model has bins for L from 0.15 to 0.18 um only and ngspice stops on a doubled one. Under it dfrtp_4 rises in 692.5 ps at 20 fF where it took 308.7 ps, and the row reads 63.4%, so `kit_tables` fails.
+At the 20 fF point of each cell and edge, `libs.tech/combined/sky130.lib.spice` is 5.2% from the tables at the median and `libs.tech/ngspice/sky130.lib.spice` 3.2% (`reports/kit-tables-library.md`, from `xtalk kit-tables --library-report` at commit 1ecd19b). On the extracted cells the combined library is slower than the tables at 11 of the 12 points and the ngspice library faster at 11. Every deck stays on the combined library, because it is the one that `signoff` simulates.
+
+The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01v8_hvt devices that our netlist reader gives, and leaves the special_nfet_01v8 alone, because that model has bins for L from 0.15 to 0.18 um only and ngspice stops on a doubled one. Under it the row reads 109.3% in the signoff run at commit 1ecd19b, so `kit_tables` fails.
 
 ## Repository
 
@@ -130,7 +147,7 @@ The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01
 | `src/bench/` | the capacitance, crossings, unequal-density, second-solver, delay-fit, reference and kit-tables benches, and the Liberty table reader |
 | `src/reference/` | the Magic reference: pieced layout and RC, its deck, stimulus, search and workers |
 | `tech/sky130/` | the generated crossing extension table |
-| `src/spice/` | libngspice session, kit netlist reader, deck writer, run cache |
+| `src/spice/` | libngspice session, the cells' extraction and its comparison with signoff's netlist, the netlist reader, deck writer, run cache |
 | `src/xtalk/` | measurements, delay tables with breaks, sweeps and their workers |
 | `decks/` | SPICE deck templates |
 | `sta/`, `scripts/` | OpenSTA and Magic scripts, the histogram script |
