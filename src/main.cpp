@@ -759,12 +759,13 @@ std::string extracted_cells(const std::string& kit) {
     return netlist;
 }
 
-// The benches inside signoff name the netlist that signoff simulates, and our
-// extraction must be that netlist, so a bench stops before any run on a difference.
-void require_signoff_cells(const std::string& kit, const CLI::Option* option, const std::string& signoff_netlist) {
-    if (option->count() == 0) return;
-    if (signoff_netlist.empty())
-        throw std::runtime_error("--signoff-netlist is empty, so our cells cannot be compared with signoff's");
+// Inside signoff our extraction must be the netlist that signoff simulates,
+// so a bench stops before any run on a difference.
+void require_signoff_cells(const std::string& kit, bool against_signoff) {
+    if (!against_signoff) return;
+    const char* signoff_netlist = std::getenv("SIGNOFF_NETLIST");
+    if (!signoff_netlist || !*signoff_netlist)
+        throw std::runtime_error("--against-signoff needs SIGNOFF_NETLIST, which signoff sets for a bench with cells");
     spice::compare_cell_netlists(extracted_cells(kit), signoff_netlist, spice::kKitCells);
     std::cerr << "cells: our extraction of " << spice::kKitCells.size() << " cells matches " << signoff_netlist << "\n";
 }
@@ -933,9 +934,9 @@ int main(int argc, char** argv) {
     std::string sweep_report;
     sweep_command->add_option("--report", sweep_report, "short report of the worst delays and glitches");
     std::string sweep_pending = "signoff/pending";
-    std::string signoff_netlist;
-    auto* sweep_signoff = sweep_command->add_option("--signoff-netlist", signoff_netlist,
-                                                    "the cells' netlist that signoff simulates, which our extraction must match");
+    bool against_signoff = false;
+    sweep_command->add_flag("--against-signoff", against_signoff,
+                            "stop unless our extraction of the cells equals $SIGNOFF_NETLIST");
     sweep_command->add_option("--pending", sweep_pending, "pending list, whose miss:noise and miss:views rows leave nets out of the SDF");
 
     bench::DelayFitOptions fit;
@@ -1006,8 +1007,8 @@ int main(int argc, char** argv) {
     kit_tables_command->add_option("--library-report", kit_tables.library_report,
                                    "also run libs.tech/ngspice at each cell's 20 fF point and compare it here");
     kit_tables_command->add_option("--cell", kit_tables.cells, "driver cells to run, all six when none is given");
-    auto* kit_tables_signoff = kit_tables_command->add_option(
-        "--signoff-netlist", signoff_netlist, "the cells' netlist that signoff simulates, which our extraction must match");
+    kit_tables_command->add_flag("--against-signoff", against_signoff,
+                                 "stop unless our extraction of the cells equals $SIGNOFF_NETLIST");
     kit_tables_command->add_option("--workers", kit_tables.workers, "worker processes at once, one ngspice each");
 
     std::string kit_tables_task, kit_tables_result;
@@ -1104,7 +1105,7 @@ int main(int argc, char** argv) {
         if (*unequal_command)
             return run_unequal_density(kit, unequal_case, unequal_victim, unequal_report, unequal_work, command_line);
         if (*sweep_command) {
-            require_signoff_cells(kit, sweep_signoff, signoff_netlist);
+            require_signoff_cells(kit, against_signoff);
             return crosstalk::run_sweep(crosstalk_tool(kit), list, sweep_out, workers, run_folder, sweep_report,
                                         sweep_pending, command_line);
         }
@@ -1127,7 +1128,7 @@ int main(int argc, char** argv) {
         if (*kit_tables_worker_command) return bench::run_kit_tables_worker(kit_tables_task, kit_tables_result);
         if (*kit_tables_command) {
             kit_tables.kit = stack::kit_paths(pdk_root(), kit);
-            require_signoff_cells(kit, kit_tables_signoff, signoff_netlist);
+            require_signoff_cells(kit, against_signoff);
             kit_tables.netlist = extracted_cells(kit);
             if (kit_tables.liberty.empty()) kit_tables.liberty = xtalk::views::kit_liberty();
             kit_tables.command = command_line;

@@ -209,42 +209,34 @@ double interpolate(const DelayTable& table, double slew, double alignment) {
     return delay_on_side(table, index, side_of(breaks_at(table, index), alignment), alignment);
 }
 
-int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
-                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at) {
-    if (samples.size() < 2) fail("curve refinement needs at least two samples");
+namespace {
+
+bool divided(const std::vector<double>& breaks, double left, double right) {
+    return std::any_of(breaks.begin(), breaks.end(),
+                       [&](double position) { return position > left && position <= right; });
+}
+
+// Runs the midpoint of each pair of neighbours that no break divides and
+// that `wanted` picks by the index of its left sample, pass after pass, until
+// a pass picks none or `passes` have run.
+int halve_pairs(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes, const std::string& what,
+                const std::function<bool(std::size_t, double)>& wanted,
+                const std::function<double(double)>& delay_at) {
+    if (samples.size() < 2) fail(what + " needs at least two samples");
     check_samples(samples, "sample");
-    if (passes < 0) fail("curve refinement pass count " + std::to_string(passes) + " is negative");
-    if (!delay_at || !tolerance) fail("curve refinement has no delay or tolerance function");
-    auto divided = [&](double left, double right) {
-        for (double position : breaks)
-            if (position > left && position <= right) return true;
-        return false;
-    };
-    // parabola through three samples, read at x
-    auto parabola = [](const Sample& p, const Sample& q, const Sample& r, double x) {
-        return p.delay * (x - q.alignment) * (x - r.alignment) / ((p.alignment - q.alignment) * (p.alignment - r.alignment)) +
-               q.delay * (x - p.alignment) * (x - r.alignment) / ((q.alignment - p.alignment) * (q.alignment - r.alignment)) +
-               r.delay * (x - p.alignment) * (x - q.alignment) / ((r.alignment - p.alignment) * (r.alignment - q.alignment));
-    };
+    if (passes < 0) fail(what + " pass count " + std::to_string(passes) + " is negative");
+    if (!delay_at) fail(what + " has no delay function");
 
     int runs = 0;
     for (int pass = 0; pass < passes; ++pass) {
         std::vector<double> middles;
         for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
-            const Sample& left = samples[index];
-            const Sample& right = samples[index + 1];
-            if (divided(left.alignment, right.alignment)) continue;
-            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
-            if (!(middle > left.alignment && middle < right.alignment)) continue;
-            double line = 0.5 * (left.delay + right.delay);
-            double bend = 0.0;
-            if (index > 0 && !divided(samples[index - 1].alignment, left.alignment))
-                bend = std::max(bend, std::abs(parabola(samples[index - 1], left, right, middle) - line));
-            if (index + 2 < samples.size() && !divided(right.alignment, samples[index + 2].alignment))
-                bend = std::max(bend, std::abs(parabola(left, right, samples[index + 2], middle) - line));
-            double allowed = tolerance(line);
-            if (!(allowed > 0.0)) fail("curve tolerance at alignment " + number(middle) + " is not positive");
-            if (bend > allowed) middles.push_back(middle);
+            const double left = samples[index].alignment;
+            const double right = samples[index + 1].alignment;
+            if (divided(breaks, left, right)) continue;
+            const double middle = left + 0.5 * (right - left);
+            if (!(middle > left && middle < right)) continue;
+            if (wanted(index, middle)) middles.push_back(middle);
         }
         if (middles.empty()) break;
         for (double middle : middles) {
@@ -259,40 +251,44 @@ int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks
     return runs;
 }
 
+}  // namespace
+
+int refine_curve(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
+                 const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at) {
+    if (!tolerance) fail("curve refinement has no tolerance function");
+    // parabola through three samples, read at x
+    auto parabola = [](const Sample& p, const Sample& q, const Sample& r, double x) {
+        return p.delay * (x - q.alignment) * (x - r.alignment) / ((p.alignment - q.alignment) * (p.alignment - r.alignment)) +
+               q.delay * (x - p.alignment) * (x - r.alignment) / ((q.alignment - p.alignment) * (q.alignment - r.alignment)) +
+               r.delay * (x - p.alignment) * (x - q.alignment) / ((r.alignment - p.alignment) * (r.alignment - q.alignment));
+    };
+    auto bent = [&](std::size_t index, double middle) {
+        const Sample& left = samples[index];
+        const Sample& right = samples[index + 1];
+        double line = 0.5 * (left.delay + right.delay);
+        double bend = 0.0;
+        if (index > 0 && !divided(breaks, samples[index - 1].alignment, left.alignment))
+            bend = std::max(bend, std::abs(parabola(samples[index - 1], left, right, middle) - line));
+        if (index + 2 < samples.size() && !divided(breaks, right.alignment, samples[index + 2].alignment))
+            bend = std::max(bend, std::abs(parabola(left, right, samples[index + 2], middle) - line));
+        double allowed = tolerance(line);
+        if (!(allowed > 0.0)) fail("curve tolerance at alignment " + number(middle) + " is not positive");
+        return bend > allowed;
+    };
+    return halve_pairs(samples, breaks, passes, "curve refinement", bent, delay_at);
+}
+
 int refine_steep(std::vector<Sample>& samples, const std::vector<double>& breaks, int passes,
                  const std::function<double(double)>& tolerance, const std::function<double(double)>& delay_at) {
-    if (samples.size() < 2) fail("steep-pair refinement needs at least two samples");
-    check_samples(samples, "sample");
-    if (passes < 0) fail("steep-pair refinement pass count " + std::to_string(passes) + " is negative");
-    if (!delay_at || !tolerance) fail("steep-pair refinement has no delay or tolerance function");
-
-    int runs = 0;
-    for (int pass = 0; pass < passes; ++pass) {
-        std::vector<double> middles;
-        for (std::size_t index = 0; index + 1 < samples.size(); ++index) {
-            const Sample& left = samples[index];
-            const Sample& right = samples[index + 1];
-            if (std::any_of(breaks.begin(), breaks.end(), [&](double position) {
-                    return position > left.alignment && position <= right.alignment;
-                }))
-                continue;
-            double middle = left.alignment + 0.5 * (right.alignment - left.alignment);
-            if (!(middle > left.alignment && middle < right.alignment)) continue;
-            double allowed = tolerance(std::min(std::abs(left.delay), std::abs(right.delay)));
-            if (!(allowed > 0.0)) fail("steep-pair tolerance at alignment " + number(middle) + " is not positive");
-            if (std::abs(right.delay - left.delay) > allowed) middles.push_back(middle);
-        }
-        if (middles.empty()) break;
-        for (double middle : middles) {
-            Sample point{middle, delay_at(middle)};
-            if (!std::isfinite(point.delay)) fail("delay at alignment " + number(middle) + " is not finite");
-            samples.push_back(point);
-            ++runs;
-        }
-        std::sort(samples.begin(), samples.end(), by_alignment);
-        check_samples(samples, "refined sample");
-    }
-    return runs;
+    if (!tolerance) fail("steep-pair refinement has no tolerance function");
+    auto steep = [&](std::size_t index, double middle) {
+        const Sample& left = samples[index];
+        const Sample& right = samples[index + 1];
+        double allowed = tolerance(std::min(std::abs(left.delay), std::abs(right.delay)));
+        if (!(allowed > 0.0)) fail("steep-pair tolerance at alignment " + number(middle) + " is not positive");
+        return std::abs(right.delay - left.delay) > allowed;
+    };
+    return halve_pairs(samples, breaks, passes, "steep-pair refinement", steep, delay_at);
 }
 
 Sample refine_worst(std::vector<Sample>& samples, const std::vector<double>& breaks, bool greatest, int steps,

@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include "extracted_cells.h"
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -240,4 +242,52 @@ TEST_F(CommandLine, BinaryInACopyOfTheTreeReadsTheCopy) {
     EXPECT_NE(result.err.find((copy / "signoff" / "pending").string() + ": cannot open the pending list"),
               std::string::npos)
         << result.err;
+}
+
+// --against-signoff cannot pass without signoff's netlist, and a netlist one
+// cap away from ours stops the bench before any deck is written.
+TEST_F(CommandLine, AgainstSignoffNeedsItsNetlistAndAnEqualOne) {
+    const char* before = std::getenv("SIGNOFF_NETLIST");
+    const std::string saved = before ? before : "";
+    unsetenv("SIGNOFF_NETLIST");
+    const Outcome unset = run(folder_, "kit-tables --against-signoff --work work --report kit.md");
+    EXPECT_EQ(unset.status, 1);
+    EXPECT_NE(unset.err.find("needs SIGNOFF_NETLIST"), std::string::npos) << unset.err;
+    const Outcome sweep = run(folder_, "sweep --against-signoff --list cases/run.list --out sweeps");
+    EXPECT_EQ(sweep.status, 1);
+    EXPECT_NE(sweep.err.find("needs SIGNOFF_NETLIST"), std::string::npos) << sweep.err;
+
+    // our own extraction, in the tree's cache as the tool keeps it, with one cap of dfrtp_4 moved by 2e-6
+    std::istringstream lines(read_text(extracted_cells()));
+    std::string text;
+    std::string line;
+    bool in_cell = false;
+    bool moved = false;
+    while (std::getline(lines, line)) {
+        if (line.rfind(".subckt sky130_fd_sc_hd__dfrtp_4 ", 0) == 0) in_cell = true;
+        if (in_cell && !moved && line.rfind("C", 0) == 0) {
+            const auto space = line.rfind(' ');
+            const double value = std::stod(line.substr(space + 1));
+            std::ostringstream number;
+            number.precision(17);
+            number << value * (1 + 2e-6);
+            line = line.substr(0, space + 1) + number.str();
+            moved = true;
+        }
+        text += line + "\n";
+    }
+    ASSERT_TRUE(moved);
+    const fs::path theirs = folder_ / "signoff-cells.spice";
+    std::ofstream(theirs) << text;
+    setenv("SIGNOFF_NETLIST", theirs.c_str(), 1);
+    const Outcome differs = run(folder_, "kit-tables --against-signoff --work work --report kit.md");
+    EXPECT_EQ(differs.status, 1);
+    EXPECT_NE(differs.err.find("dfrtp_4: capacitance"), std::string::npos) << differs.err;
+    EXPECT_FALSE(fs::exists(folder_ / "work" / "decks"));
+    EXPECT_FALSE(fs::exists(folder_ / "kit.md"));
+
+    if (before)
+        setenv("SIGNOFF_NETLIST", saved.c_str(), 1);
+    else
+        unsetenv("SIGNOFF_NETLIST");
 }

@@ -69,7 +69,7 @@ Against Magic the crossing family sits high (median 7.0%, worst +23.5%, `reports
 
 The drivers and receivers are six sequential cells of sky130_fd_sc_hd: dfrtp_4, dlxtp_1, sdfxbp_1, edfxtp_1, dlclkp_1 and sdlclkp_4. The kit ships them as plain transistor netlists, with no junction geometry and no wiring capacitance, while its Liberty tables were characterised on extracted layouts. On the plain netlists our launch arcs ran faster than the tables at 94 of 96 points. Every deck therefore uses the cells extracted from the kit's own layout with capacitance alone, which is also the netlist that `signoff` simulates, because `signoff/xtalk.toml` gives the six cells `parasitics = "c"`.
 
-`xtalk` extracts them itself from `libs.ref/sky130_fd_sc_hd/mag/` with Magic and the settings `signoff` uses (`scripts/magic_cell_extract.tcl`: flat, `extract no resistance`, `ext2spice cthresh 0`). It drops `#` from node names and the zero-valued caps, and sorts the caps, because Magic writes them in another order on each run. The netlist is cached as `build/cache/cells/KEY/cells.spice`, where the key is the SHA-256 of the six layouts, Magic's technology file, the script and Magic's version. The sweep, delay-fit, ngspice-cost, kit-tables, `make sheets` and the deck tests all read it. Inside `signoff`, the sweep and kit-tables are given `--signoff-netlist "$SIGNOFF_NETLIST"` and stop before any run when our netlist differs from signoff's in a port, a device, a device parameter, or a cap by more than 1e-6 of its value, naming the cell and the element. With Magic 8.3.629 the two agree on every cell. dfrtp_4, for example, has 34 devices and 98 caps (16.557 fF) in both.
+`xtalk` extracts them itself from `libs.ref/sky130_fd_sc_hd/mag/` with Magic and the settings `signoff` uses (`scripts/magic_cell_extract.tcl`: flat, `extract no resistance`, `ext2spice cthresh 0`). It drops `#` from node names and the zero-valued caps, and sorts the caps, because Magic writes them in another order on each run. The netlist is cached as `build/cache/cells/KEY/cells.spice`, where the key is the SHA-256 of the six layouts, Magic's technology file, the script and Magic's version. The sweep, delay-fit, ngspice-cost, kit-tables, `make sheets` and the deck tests all read it. Inside `signoff`, the sweep and kit-tables are given `--against-signoff`, which reads `$SIGNOFF_NETLIST`, fails when it is not set, and stops the bench before any run when our netlist differs from signoff's in a port, a device, a device parameter, or a cap by more than 1e-6 of its value, naming the cell and the element. With Magic 8.3.629 the two agree on every cell. dfrtp_4, for example, has 34 devices and 98 caps (16.557 fF) in both.
 
 The extracted cells cost little more in ngspice. On the CI net of dfrtp_4, `xtalk ngspice-cost --workers 2` with the code of commit 1ecd19b, run side by side on one machine with the same command at commit 8a826f9 on the plain cells, put a run at the 5 ps step at 0.730 s against 0.605 s (+21%) and a deck load at 6.24 s against 6.55 s, nearly all of which is the kit's models. The delays themselves grow: the quiet rising stage of that net is 546.5 ps against 390.2 ps.
 
