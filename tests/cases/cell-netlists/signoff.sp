@@ -1,5 +1,5 @@
-* The cells of bench probe
-* sky130_fd_sc_hd__dfrtp_4, extracted by Magic
+* Made-up cells in the form signoff writes for parasitics = "c"
+* sky130_fd_sc_hd__dfrtp_4
 .subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q
 X0 a_27_47 CLK VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1092 pd=1.36 as=0.0567 ps=0.69 w=0.42 l=0.15
 X1 a_27_47 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1664 pd=1.8 as=0.0864 ps=0.91 w=0.64 l=0.15
@@ -20,7 +20,7 @@ Cw6 Q VGND 2.9563e-16
 Cw7 a_1108_47 a_761_289 6.3e-17
 .ends sky130_fd_sc_hd__dfrtp_4
 
-* sky130_fd_sc_hd__dlclkp_1, extracted by Magic
+* sky130_fd_sc_hd__dlclkp_1
 .subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
 X0 GCLK a_83_21 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
 X1 GCLK a_83_21 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15
