@@ -96,11 +96,11 @@ The maximum step is 5 ps, the largest at which every delay of the CI net stays w
 
 Stage delay runs from the launch clock at 50% to the receiver pin at 50%: the first crossing with an aggressor switching the same way (min), the last with one switching the opposite way (max), and the last with the aggressor quiet (typ). Alignments cover the aggressor edges that overlap the victim's own 20-80% transition at the driver, with one aggressor slew either side, on seven points. Between neighbours whose delays differ by more than 25 ps, five bisection steps find each break, where the victim is pulled back across 50% and the last crossing jumps, and the table is never interpolated across a break. Bisection follows the half with the larger change, so the search looks again at the pairs it leaves behind (three passes at most). A halving whose larger half keeps less than three quarters of the pair's change has found a slope, not a jump, and ends the search of that pair; every other pair still apart by more than 25 ps is a break. Where a parabola through a pair and its next sample departs from the straight line at the pair's midpoint by more than a quarter of the `delay_fit` bound (1.25%, or 0.5 ps), the midpoint is run, for four passes at most. At the fastest swept slew (60 ps), at which the SDF is written, the worst sample of each curve is then refined between its neighbours by four halvings of the bracket, never across a break. Last, at every swept slew, each pair that no break divides and whose delays differ by more than the `delay_fit` bound itself (5% of the lesser delay, or 2 ps) is halved, for four passes at most. A parabola does not see a kink, such as the alignment past which the aggressor no longer moves the victim, while a straight line between two samples errs by at most their change wherever the curve stays between them. On the falling opposite-direction curve of A1 of par_met1_s1_l100_a1 such a kink between +41.95 and +83.32 ps had put the table 24.57 ps above the run a third of the way in, 1.2 times the bound, in a run of the crosstalk bench on the extracted cells with the code of commit 7caee1a. Delay is modelled at the swept slews only and never read between them, because the breaks move with slew. The report says for every worst point whether it lies inside the alignment window or on its first or last alignment. A held victim (the launch edge captures its own value) is hit by an aggressor swinging towards the other rail at 60, 100, 150, 200, 300, 600 and 1000 ps, and the glitch is read between those slews linearly in log glitch against log slew. A net whose glitch reaches half the supply at the receiver is a noise failure and gets no delay table.
 
-The six CI nets take 1,062 runs and 24 deck loads in all, about 177 runs a net, of which the steep pairs add 165 (the signoff run at commit 1ecd19b, from an empty run cache, against 897 in the run at commit 7caee1a). None is a noise failure: the largest glitch is 695.1 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
+The six CI nets take 1,062 runs and 24 deck loads in all, about 177 runs a net, of which the steep pairs add 165 (the signoff runs at commits 1ecd19b and cc438c4, each from an empty run cache, against 897 in the run at commit 7caee1a). None is a noise failure: the largest glitch is 695.1 mV, held high on A1 of par_met1_s1_l100_a1 (sdfxbp_1) at a 60 ps aggressor.
 
 ## SDF and the delay fit
 
-The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The launch pin is driven by a linear ramp whose 20-80% time is the clock slew (100 ps), which is the driver waveform that the kit's Liberty names (`driver_waveform_rise` and `driver_waveform_fall` are "ramp"), so the triples hold for that edge. A clock buffer's edge of the same 20-80% time has a longer tail near the rail, and with it the clock gates' falling GCLK stage delays lie outside the specification's 5% of the SDF. The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the clock slew and its waveform, the corner, the model library and the run. On the rising victim of dfrtp_4 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (156.4 ps) sits on the net. On that of sdfxbp_1 it pulls the driver pin back too, and the push-out (220.7 ps) sits on IOPATH (`reports/delay-fit.md`, from the signoff run at commit 1ecd19b).
+The sweep writes, for each crosstalk case, the SPEF and Verilog of its own extraction and an SDF (OVI 3.0, the Liberty's 1 ns unit) into `build/sweeps/views/CASE/`. Each net carries the IOPATH triples of its driver's launch arc, as the kit's Liberty types it (`(posedge CLK) Q`, `(posedge GATE) Q` for dlxtp_1, `CLK GCLK` for the clock gates), and the INTERCONNECT triples from the driver pin to the receiver pin, per victim edge. (min:typ:max) is (same direction, quiet, opposite direction), each taken at the alignment that is worst for the whole stage at a 60 ps aggressor. The launch pin is driven by a linear ramp whose 20-80% time is the clock slew (100 ps), which is the driver waveform that the kit's Liberty names (`driver_waveform_rise` and `driver_waveform_fall` are "ramp"), so the triples hold for that edge. A clock buffer's edge of the same 20-80% time has a longer tail near the rail, and with it the clock gates' falling GCLK stage delays lie outside the specification's 5% of the SDF (measured on the kit's plain netlists, before the decks took the extracted cells). The driver delay runs from the clock at 50% to the driver pin's first (min) or last (typ, max) crossing of 50% in the same run as the stage delay, and the interconnect member is the stage delay less the driver delay, so IOPATH plus INTERCONNECT is that run's stage delay. A net member can be negative, and is written as it is. Comment lines under the header state the aggressor slew, the clock slew and its waveform, the corner, the model library and the run. On the rising victim of dfrtp_4 the opposite aggressor pulls the receiver back across 50% but not the driver pin, so IOPATH max equals typ and the whole push-out (156.4 ps) sits on the net. On that of sdfxbp_1 it pulls the driver pin back too, and the push-out (220.7 ps) sits on IOPATH (`reports/delay-fit.md`, from the signoff run of the clean-clone CI at commit cc438c4).
 
 A net whose held-victim glitch reaches half the supply, or that stands on `signoff/pending` under `miss:noise:CASE/NET` or `miss:views:CASE/NET`, is left out of the SDF. A noise failure without its row, or a `miss:noise` row for a net that passes, stops the sweep.
 
@@ -120,7 +120,7 @@ A held victim's aggressor ramp never begins before the launch clock edge does. A
 
 `xtalk kit-tables` (bench `kit_tables`) holds the launch arc of each driver cell to the kit's own tt Liberty. Each extracted cell, as our netlist reader gives it, runs in ngspice with its output on a lumped capacitor and its launch pin on a ramp whose 20-80% time is the table's input transition (the header's `slew_derate_from_library` is 1). Delay and output slew are measured at the Liberty thresholds and compared with `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the arc, read bilinearly at the same transition and load by our Liberty table reader, which refuses a point outside a table. Per cell and edge we run eight points: three index loads centred on the one nearest 20 fF at the two index transitions either side of the sweep's 100 ps clock slew, and 20 fF and 50 fF at the middle of those transitions, between index points in both axes. The clock's phases last 3 ns there, because the output of dlclkp_1 follows its clock and needs that long to settle at 59 fF, and a run whose output is more than 2% of the supply from its rail when the launch edge starts fails. The step is 5 ps, the same as the crosstalk decks.
 
-The row `kit_tables` holds the median absolute delay error to 10%, the specification's figure for extracted netlists. In the signoff run at commit 1ecd19b it is 4.79% over 96 points, and the slew median, printed beside it and not judged, is 5.62% (`reports/kit-tables.md`). The worst point is edfxtp_1 rising at 53 ps and 64.7 fF, 14.1% slower than the table. On the kit's plain netlists the same bench gave 19.99%, faster than the tables at 94 of the 96 points (`reports/kit-tables.md` from the signoff run at commit 42cdc9f).
+The row `kit_tables` holds the median absolute delay error to 10%, the specification's figure for extracted netlists. In the signoff runs at commits 1ecd19b and cc438c4 it is 4.79% over 96 points, and the slew median, printed beside it and not judged, is 5.62% (`reports/kit-tables.md`). The worst point is edfxtp_1 rising at 53 ps and 64.7 fF, 14.1% slower than the table. On the kit's plain netlists the same bench gave 19.99%, faster than the tables at 94 of the 96 points (`reports/kit-tables.md` from the signoff run at commit 42cdc9f).
 
 | cell | rise, plain (%) | rise, extracted (%) | fall, plain (%) | fall, extracted (%) | cell, extracted (%) |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The row `kit_tables` holds the median absolute delay error to 10%, the specifica
 
 At the 20 fF point of each cell and edge, `libs.tech/combined/sky130.lib.spice` is 5.2% from the tables at the median and `libs.tech/ngspice/sky130.lib.spice` 3.2% (`reports/kit-tables-library.md`, from `xtalk kit-tables --library-report` at commit 1ecd19b). On the extracted cells the combined library is slower than the tables at 11 of the 12 points and the ngspice library faster at 11. Every deck stays on the combined library, because it is the one that `signoff` simulates.
 
-The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01v8_hvt devices that our netlist reader gives, and leaves the special_nfet_01v8 alone, because that model has bins for L from 0.15 to 0.18 um only and ngspice stops on a doubled one. Under it the row reads 109.3% in the signoff run at commit 1ecd19b, so `kit_tables` fails.
+The planted fault `driver_length_doubled` doubles L on the nfet_01v8 and pfet_01v8_hvt devices that our netlist reader gives, and leaves the special_nfet_01v8 alone, because that model has bins for L from 0.15 to 0.18 um only and ngspice stops on a doubled one. Under it the row reads 109.3% in the signoff runs at commits 1ecd19b and cc438c4, so `kit_tables` fails.
 
 ## Repository
 
