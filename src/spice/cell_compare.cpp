@@ -5,13 +5,13 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <map>
 #include <optional>
 #include <stdexcept>
 #include <utility>
 
 #include "spice/kit_netlist.h"
+#include "spice/netlist_statements.h"
 #include "stack/text.h"
 
 namespace xtalk::spice {
@@ -19,7 +19,6 @@ namespace xtalk::spice {
 namespace {
 
 using stack::text::lower;
-using stack::text::words;
 
 // Device parameters are written by two tools from the same numbers, so only
 // the printing may differ.
@@ -52,40 +51,6 @@ struct Netlist {
     std::string path;
     std::map<std::string, Cell> cells;  // by short name
 };
-
-struct Statement {
-    std::vector<std::string> words;
-    int line = 0;  // the first, when continued
-};
-
-std::vector<Statement> read_statements(const std::string& path) {
-    std::ifstream input(path, std::ios::binary);
-    if (!input) fail(path, 0, "cannot open the netlist");
-
-    std::vector<Statement> statements;
-    std::string text;
-    for (int line = 1; std::getline(input, text); ++line) {
-        std::vector<std::string> tokens = words(text);
-
-        // Magic ends the capacitors of floating nodes with "$ **FLOATING", an inline comment
-        const auto comment =
-            std::find_if(tokens.begin(), tokens.end(), [](const std::string& word) { return word.front() == '$'; });
-        tokens.erase(comment, tokens.end());
-        if (tokens.empty() || tokens.front().front() == '*') continue;
-
-        if (tokens.front().front() == '+') {
-            if (statements.empty()) fail(path, line, "continuation line with nothing to continue");
-            tokens.front().erase(0, 1);
-            if (tokens.front().empty()) tokens.erase(tokens.begin());
-            auto& previous = statements.back().words;
-            previous.insert(previous.end(), tokens.begin(), tokens.end());
-            continue;
-        }
-        statements.push_back({tokens, line});
-    }
-    if (input.bad()) fail(path, 0, "read failed");
-    return statements;
-}
 
 // a number with an optional scale letter; meg, units and anything else after it are refused
 std::optional<double> scaled_number(const std::string& token) {

@@ -7,11 +7,10 @@
 #include <charconv>
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <map>
-#include <sstream>
 #include <stdexcept>
 
+#include "spice/netlist_statements.h"
 #include "stack/calibration_cache.h"
 #include "stack/text.h"
 #include "views/magic_netlist.h"
@@ -20,20 +19,11 @@ namespace xtalk::spice {
 
 namespace fs = std::filesystem;
 using stack::text::lower;
-using stack::text::words;
 
 namespace {
 
 [[noreturn]] void fail(const std::string& path, int line, const std::string& message) {
     throw std::runtime_error(path + (line > 0 ? ":" + std::to_string(line) : "") + ": " + message);
-}
-
-std::string read_file(const std::string& path, const std::string& what) {
-    std::ifstream input(path, std::ios::binary);
-    if (!input) throw std::runtime_error(path + ": cannot read the " + what);
-    std::ostringstream text;
-    text << input.rdbuf();
-    return text.str();
 }
 
 // Capacitance in farads, written exactly: ext2spice gives fF with an f
@@ -63,35 +53,6 @@ std::string cell_layout(const stack::KitPaths& kit, const std::string& cell) {
 }
 
 std::vector<std::string> cell_subckt(const std::string& magic_netlist, const std::string& cell) {
-    std::istringstream input(read_file(magic_netlist, "netlist of " + cell));
-
-    // statements, continuation lines joined
-    struct Statement {
-        std::vector<std::string> words;
-        int line = 0;
-    };
-    std::vector<Statement> statements;
-    std::string text;
-    for (int number = 1; std::getline(input, text); ++number) {
-        std::vector<std::string> tokens = words(text);
-
-        // ext2spice ends some lines with a comment such as "$ **FLOATING"
-        for (std::size_t k = 0; k < tokens.size(); ++k)
-            if (tokens[k].front() == '$') {
-                tokens.resize(k);
-                break;
-            }
-        if (tokens.empty() || tokens.front().front() == '*') continue;
-        if (tokens.front().front() == '+') {
-            if (statements.empty()) fail(magic_netlist, number, "continuation line with nothing to continue");
-            tokens.front().erase(0, 1);
-            if (tokens.front().empty()) tokens.erase(tokens.begin());
-            statements.back().words.insert(statements.back().words.end(), tokens.begin(), tokens.end());
-            continue;
-        }
-        statements.push_back({tokens, number});
-    }
-
     const std::string name = kit_cell_name(cell);
     std::vector<std::string> lines;
     std::map<std::string, std::string> spelling;  // node without '#' to node as written
@@ -110,7 +71,7 @@ std::vector<std::string> cell_subckt(const std::string& magic_netlist, const std
     bool open = false;
     bool closed = false;
     int devices = 0;
-    for (const Statement& statement : statements) {
+    for (const Statement& statement : read_statements(magic_netlist)) {
         const std::vector<std::string>& tokens = statement.words;
         const std::string keyword = lower(tokens.front());
         if (closed) fail(magic_netlist, statement.line, "'" + tokens.front() + "' after the .ends of " + name);
